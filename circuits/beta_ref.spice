@@ -1,0 +1,39 @@
+.subckt beta_ref iref_core iref_sf iref_det_a iref_det_b det_en vdd vss
+
+* BETA MULTIPLIER
+* The NMOS pair has the length and about the current density of the amplifier's
+* input device, so that device's gm times an rppd load tracks this reference.
+* A longer pair matches better but tracks 10 to 15 % worse over temperature.
+xn_diode vgn vgn vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; 25 uA at about 12 uA/um
+xn_degen ncas vgn vr vss sg13_lv_nmos w=64u l=0.13u ng=64  ; K = 32 raises v(vr) to 0.15 V and cuts the offset gain
+xr_beta vr vss vss rppd w=1u l=22.6u b=0                   ; 5.9 kohm sets 25 uA at tt
+
+* Short-channel M2 would follow vdd through DIBL, so its drain is cascoded.
+* The cascode gate sits one I*R (about 85 mV) above vgn.
+xn_casc vgp vcas ncas vss sg13_lv_nmos w=32u l=0.5u ng=16  ; weak inversion, Vdsat near 0.1 V at 1.08 V
+xr_shift vcas vgn vss rppd w=1u l=13u b=0                  ; 3.4 kohm level shift
+xp_mirror vcas vgp vdd vdd sg13_lv_pmos w=75u l=3u ng=5    ; 5 fingers of 5 uA, long L for output resistance
+xp_diode vgp vgp vdd vdd sg13_lv_pmos w=75u l=3u ng=5      ; matches xp_mirror
+
+* START-UP
+xn_sense su vgn vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; sinks about 12 uA once biased, 25 times the pull-up
+xp_pullup su vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1   ; 0.2 to 0.5 uA
+xn_kick vgp su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1     ; off below 10 nA when biased
+
+* OUTPUT MIRRORS
+xp_core iref_core vgp vdd vdd sg13_lv_pmos w=150u l=3u ng=10 ; 50 uA
+xp_sf iref_sf vgp vdd vdd sg13_lv_pmos w=150u l=3u ng=10     ; 50 uA
+
+* The detector mirrors keep the main W/L at a third of the length. Their gate
+* charge lands on vgp when det_en rises, and the small area holds that kick on
+* the core and follower currents near 10 % for about 0.1 us.
+xp_det_a iref_det_a gdet vdd vdd sg13_lv_pmos w=10.2u l=1u ng=2 ; 10 uA
+xp_det_b iref_det_b gdet vdd vdd sg13_lv_pmos w=10.2u l=1u ng=2 ; 10 uA
+
+* DETECTOR GATE SWITCH
+xp_inv den_b det_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xn_inv den_b det_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xn_pass gdet det_en vgp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp_pass gdet den_b vgp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp_off gdet det_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; gate to vdd, off current below 10 nA
+.ends beta_ref

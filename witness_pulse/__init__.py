@@ -1,0 +1,3 @@
+from .readers import InputError
+
+__all__ = ["InputError"]
