@@ -38,3 +38,9 @@ test: unit signoff
 
 clean:
 	rm -rf build spec
+
+# gain and noise curves at tt for the README, from the schematic
+plots: build
+	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	$(PYTHON) doc/plots/curves.py build/signoff doc/plots/curves_tt.png

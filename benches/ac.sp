@@ -22,6 +22,7 @@ let iref_ua = v(xdut.xref.vr) / 5.9e3 * 1e6
 print iref_ua
 ac lin 39 3.1g 5g
 let gain_db = db(2 * v(out))
+wrdata gain.txt gain_db
 meas ac gain_4g_db find gain_db at=4g
 meas ac gain_max_db max gain_db
 meas ac gain_min_db min gain_db

@@ -1,0 +1,103 @@
+Plan review
+===========
+
+The plan was reviewed before any circuit was designed, by reviewers who read
+only the specification, the locked rows and the plan and worked each case by
+hand. A second reading of the plan and the specification added cases 6 to 8.
+Every case below held for the plan. The table gives the fix that went into
+the design and the figure or test that now covers it. Bench figures are
+printed by ``signoff run signoff/witness-pulse.toml`` at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Follower gate biased near 0.85 V leaves its 2.5 mA sink at the edge of
+       saturation at ss_cold, so the sink enters triode on every negative peak
+       and P1dB falls to about -25 to -30 dBm.
+     - high
+     - The NMOS follower gate is AC-coupled through Cc and biased at vdd
+       through rhigh. The output sits 0.42 to 0.69 V above vss and the sink
+       keeps at least 0.15 V over its saturation voltage.
+     - ``compression.ip1db_dbm`` (row p1db) with ``out_dc_v`` and
+       ``sink_headroom_v`` printed beside it at every corner.
+   * - 2
+     - Drain headroom worked at the typical bias. The constant-gm reference
+       raises the current hot and wcs rppd raises RL, so I*RL leaves the
+       drain no room for its 0.2 V swing at ss_hot.
+     - medium
+     - M1 sized for 5 mA near gm/Id 11 with RL of 80 ohm, so I*RL is 0.40 V
+       at tt and 0.38 V at ss_hot. The cascode gate sits 0.29 V above the
+       mirror gate, set by the same reference current through rppd.
+     - ``compression.irl_v`` and ``drain_dc_v`` at every corner.
+       Crossings (ff at 85 C and 1.08 V, ss with bcs passives) are listed in
+       signoff/pending until they are run.
+   * - 3
+     - A test-mode deck that runs .ac with att_en high sees the attenuator
+       beside the 50 ohm source, and one that uses the mode controller takes
+       its operating point before any clock edge, so the AC gain is wrong.
+     - medium
+     - One deck per sample. The .ac runs in normal mode with 50 ohm at rf_in,
+       then a parameter moves the enables to test mode and opens rf_in, and
+       the tone transients run on the same sample. The enables come from
+       bench sources.
+     - ``testmode.error_db`` (rows test_error and test_error_mismatch).
+   * - 4
+     - Attenuator switches missing from the budgets. S2 near 1.4 ohm costs
+       1.3 dB of gain through its off capacitance, and rppd spread alone
+       moves the 4 GHz gain by more than the error budget.
+     - high
+     - S1 and S2 widths in the ratio Rsh:Rse (42 and 125 um), S2 near
+       5 ohm, nominal switch resistance inside the 50 ohm. The tester reads
+       the DC resistance of test_in and corrects the estimate by a fixed
+       slope of 0.0565 dB per percent. The open-circuit ratio stays at 0.250
+       to 0.252 over the four corners.
+     - ``testmode.error_db`` at every corner and in the 20-seed run; unit
+       tests ``test_resistance_correction_sign`` and
+       ``test_mode_offset_is_added``.
+   * - 5
+     - Attenuator loss set to the nominal gain without the gain's own
+       convention, so det_out saw half of det_ref's amplitude and the reading
+       fell to 1 to 2 mV, below the solver's noise.
+     - medium
+     - Loss in the gain's convention (2/A of 18 dB for A = 0.25). det_ref is
+       read at V1/4, V1/2, V1 and 2 V1 and interpolated between the
+       bracketing pair. The detector reads at least 5 mV at V1 and the tone
+       transients run at reltol 1e-5 with a 10 ps step limit.
+     - ``testmode.error_db``; unit tests with detector laws of 1 and 2 and
+       gains 6 dB either side of nominal (``test_detector_law_recovers_gain``).
+   * - 6
+     - No step chose La and Cb by minimising F_p. With F_p budgeted near
+       2 dB against 5 dB, a match far from the minimum passes every row.
+     - medium
+     - The noise model (L-match, drain noise, induced gate noise and its
+       correlation, coil loss and the off attenuator on rf_in) came into the
+       first circuit. A bounded search over La and Cb sized the match, and
+       the model bench prints the design's distance from the minimum at
+       every corner (0.01 dB or less).
+     - ``model.fp_error_db`` (row model_fp) with ``fp_gap_db``,
+       ``la_best_nh`` and ``cb_best_pf``; unit tests in ``test_match.py``.
+   * - 7
+     - The test sequence never ran with the analog circuit, and the settling
+       count had no basis. At 50 MHz a short count lets the tester read
+       offsets before the detectors settle.
+     - medium
+     - The pulse bench raises test_req from lna_en low at 50 MHz through the
+       mode controller. The detectors settle in about 0.55 us after det_en
+       and 0.1 us after att_en at tt, so the controller waits 64 cycles and
+       then 16 more after att_en.
+     - ``pulse.det_unsettled_uv`` (project row test_ready_settled, at most
+       50 uV).
+   * - 8
+     - The error row was defined with a sign, so an estimate that reads low
+       always passed.
+     - medium
+     - error_db is the absolute difference, taken per sample before any
+       worst case.
+     - ``testmode.error_db``; unit test ``test_error_is_absolute``.
