@@ -31,9 +31,9 @@ xp_det_a iref_det_a gdet vdd vdd sg13_lv_pmos w=10.2u l=1u ng=2 ; 10 uA
 xp_det_b iref_det_b gdet vdd vdd sg13_lv_pmos w=10.2u l=1u ng=2 ; 10 uA
 
 * DETECTOR GATE SWITCH
-xp_inv den_b det_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xn_inv den_b det_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xn_pass gdet det_en vgp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xp_pass gdet den_b vgp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xp_inv den_b det_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       ; minimum inverter
+xn_inv den_b det_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; minimum inverter
+xn_pass gdet det_en vgp vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; small gate, little charge on vgp
+xp_pass gdet den_b vgp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        ; completes the transmission gate near vgp
 xp_off gdet det_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; gate to vdd, off current below 10 nA
 .ends beta_ref

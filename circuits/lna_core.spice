@@ -22,8 +22,8 @@ xmsd iref_sf iref_sf vss vss sg13_lv_nmos w=3u l=0.5u ng=1     ; sink mirror dio
 xcs iref_sf vss cap_cmim w=10u l=10u                           ; sink gate AC ground
 
 * ENABLE
-xmi_p enb core_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmi_n enb core_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi_p enb core_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; minimum inverter, drives two small gates
+xmi_n enb core_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; minimum inverter
 xmoff_b iref_core enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; parks the core bias at vss when off
 xmoff_s iref_sf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; parks the sink bias at vss when off
 .ends lna_core
