@@ -1,12 +1,21 @@
 .include coil.spice
 
-.subckt witness_pulse rf_in out test_in det_ref det_out core_en det_en att_en vdd vss
+* COILS AND DC BLOCK
+.param la=3.0n                                       ; La from the F_p minimum
+.param lpk=2n                                        ; shunt peaking lifts the top of the band
+.param cdc_w=45u cdc_l=45u                           ; 3 pF DC block, absorbed into the series reactance
+
+.subckt witness_pulse rf_in out test_in det_ref det_out core_en det_en att_en vdd vss input_network=1
 
 * INPUT NETWORK
-xcdc rf_in a cap_cmim w=45u l=45u                    ; 3 pF DC block, absorbed into the series reactance
-xla a g coil l=3.0n                                  ; La from the F_p minimum
+* The noise model sets input_network=0 to leave Cdc and La out, and then
+* drives g itself.
+.if (input_network)
+xcdc rf_in a cap_cmim w={cdc_w} l={cdc_l}
+xla a g coil l={la}
+.endif
 xcore g pk out iref_core iref_sf core_en vdd vss lna_core
-xlpk pk vdd coil l=2n                                ; shunt peaking lifts the top of the band
+xlpk pk vdd coil l={lpk}
 
 * BIAS
 xref iref_core iref_sf iref_det_a iref_det_b det_en vdd vss beta_ref

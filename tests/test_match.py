@@ -6,8 +6,6 @@ import pytest
 
 from witness_pulse.constants import BOLTZMANN, T0
 from witness_pulse.match import Core, Network, best_match, gain, noise_factor, pulse_weighted
-from witness_pulse.model import spice_number
-from witness_pulse.readers import InputError
 
 FREQ = np.linspace(3.1e9, 5e9, 39)
 
@@ -99,13 +97,3 @@ def test_lower_pulse_peak_moves_the_optimum_coil_up():
     high, _ = best_match(CORE, NET, f_peak=4.5e9)
     assert low.la > high.la
 
-
-# NETLIST NUMBERS
-@pytest.mark.parametrize("text, value", [("3n", 3e-9), ("45u", 45e-6), ("2.5p", 2.5e-12), ("19k", 19e3), ("0.1", 0.1)])
-def test_spice_numbers(text, value):
-    assert spice_number(text) == pytest.approx(value)
-
-
-def test_garbled_spice_number_fails():
-    with pytest.raises(InputError):
-        spice_number("3nH")

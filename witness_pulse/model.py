@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -12,60 +11,56 @@ from .spice import need, run_deck
 ROOT = Path(__file__).resolve().parent.parent
 RG_NOMINAL = 19e3  # gate bias rhigh; its noise is under 0.02 dB of F_p
 
-# Loads of the top level that the core sees, repeated here because the
-# extraction deck opens the input network that the top level closes.
+# The top level with its input network left out. g is no port of
+# witness_pulse, so the gate drive connects to xwp.g, the name that ngspice
+# gives the net when it flattens the instance. Without a net g there the drive
+# is left on a node of its own, and the Cin check below stops the run.
 CORE_VIEW = """* core seen from its gate
 .include "{header}"
 .include "{netlist}"
-.include "{root}/circuits/coil.spice"
+.include "{root}/circuits/witness_pulse.spice"
+.csparam la=la
 
 vsup sup 0 {{vdd}}
 rsup sup vdd 0.2
 ven en_src 0 {{vdd}}
 ren en_src core_en 1k
-xref iref_core iref_sf iref_det_a iref_det_b 0 vdd 0 beta_ref
-xcore g pk out iref_core iref_sf core_en vdd 0 lna_core
-xlpk pk vdd coil l={lpk}
-xdet out det_out iref_det_b vdd 0 env_detector
-cload out 0 150f
-cw_gate g 0 15f
-cw_out out 0 15f
-
-* gate drive and probes
-vgate gate_src 0 dc 0 ac 1
-cgate gate_src g 1n
-vprobe_cm probe_cm 0 dc 0 ac 1
-xprobe_cm probe_cm 0 cap_cmim w={cm_w} l={cm_l}
-vprobe_dc probe_dc 0 dc 0 ac 1
-xprobe_dc probe_dc 0 cap_cmim w={cdc_w} l={cdc_l}
-
-* rf_in with the test path off
-vrf rf 0 dc 0 ac 1
-xatt test_in rf att_off vdd 0 attenuator
 ratt att_off 0 1k
 rtest test_in 0 50
-xdet_ref test_in det_ref iref_det_a vdd 0 env_detector
-cw_rf rf 0 20f
-cw_test test_in 0 20f
+xwp rf out test_in det_ref det_out core_en 0 att_off vdd 0 witness_pulse input_network=0
+cload out 0 150f
+
+* gate drive and rf_in with the test path off
+vgate gate_src 0 dc 0 ac 1
+cgate gate_src xwp.g 1n
+vrf rf 0 dc 0 ac 1
+
+* DC block and La alone
+vprobe_dc probe_dc 0 dc 0 ac 1
+xprobe_dc probe_dc 0 cap_cmim w={{cdc_w}} l={{cdc_l}}
+vprobe_la probe_la 0 dc 0 ac 1
+xprobe_la probe_la 0 coil l={{la}}
 
 .control
 op
 ac lin 1 4g 4g
 let w = 2 * pi * 4e9
-let y_gate = -i(vgate) / v(g)
+let y_gate = -i(vgate) / v(xwp.g)
 let cin = imag(y_gate) / w
 let gin = real(y_gate)
-let gain_gate = mag(v(out) / v(g))
-let cm = -imag(i(vprobe_cm)) / w
+let gain_gate = mag(v(out) / v(xwp.g))
 let cdc = -imag(i(vprobe_dc)) / w
+let z_la = -1 / i(vprobe_la)
+let coil_q = imag(z_la) / real(z_la)
 let y_rf = -i(vrf)
 let g_rf = real(y_rf)
 let c_rf = imag(y_rf) / w
+echo "la = $&la"
 echo "cin = $&cin"
 echo "gin = $&gin"
 echo "gain_gate = $&gain_gate"
-echo "cm = $&cm"
 echo "cdc = $&cdc"
+echo "coil_q = $&coil_q"
 echo "g_rf = $&g_rf"
 echo "c_rf = $&c_rf"
 noise v(out) vgate lin 1 4g 4g
@@ -76,36 +71,40 @@ echo "en = $&en"
 .end
 """
 
+# Cm is read from the schematic of lna_core, because an extracted core is flat
+# and renumbered and no probe can find its MIM there. LVS holds the drawn MIM
+# to the schematic size within 1 %.
+GATE_MIM = """* gate MIM of the lna_core schematic
+.include "{header}"
+.include "{root}/circuits/lna_core.spice"
 
-def design_values():
-    """Sizes that the model needs from the netlists: gate MIM, DC block, coils."""
-    core = (ROOT / "circuits/lna_core.spice").read_text()
-    top = (ROOT / "circuits/witness_pulse.spice").read_text()
-    cm = re.search(r"^xcm g vss cap_cmim w=(\S+) l=(\S+)", core, re.M)
-    cdc = re.search(r"^xcdc rf_in a cap_cmim w=(\S+) l=(\S+)", top, re.M)
-    la = re.search(r"^xla a g coil l=(\S+)", top, re.M)
-    lpk = re.search(r"^xlpk pk vdd coil l=(\S+)", top, re.M)
-    if not (cm and cdc and la and lpk):
-        raise InputError("gate MIM, DC block or coils not found in the netlists")
-    return {"cm_w": cm[1], "cm_l": cm[2], "cdc_w": cdc[1], "cdc_l": cdc[2], "la": spice_number(la[1]), "lpk": lpk[1]}
+vsup vdd 0 {{vdd}}
+xcore g pk out iref_core iref_sf 0 vdd 0 lna_core
+
+.control
+op
+let cm = @c.xcore.xcm.c1[capacitance]
+echo "cm = $&cm"
+.endc
+.end
+"""
+
+CORE_FIGURES = ["la", "cin", "gin", "gain_gate", "cdc", "coil_q", "g_rf", "c_rf", "en"]
 
 
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
-    if not match:
-        raise InputError(f"{text} is not a SPICE number")
-    return float(match[1]) * scale.get(match[2], 1.0)
+def core_and_network(values, cm, temp_c):
+    la, cin, gin, gain_gate, cdc, coil_q, g_rf, c_rf, en = need(values, CORE_FIGURES, "core_view")
+    if not cin > cm > 0:
+        raise InputError(f"Cin at xwp.g ({cin:.4g} F) does not exceed Cm ({cm:.4g} F)")
+    core = Core(cgs=cin - cm, gin=gin - 1 / RG_NOMINAL, en2=en ** 2, rg=RG_NOMINAL, gain_gate=gain_gate, temp_k=temp_c + 273.15)
+    net = Network(la=la, cb=cin, cdc=cdc, g_rf=g_rf, c_rf=c_rf, coil_q=coil_q)
+    return core, net
 
 
 def extract_core(header, netlist, folder, temp_c):
-    sizes = design_values()
-    deck = CORE_VIEW.format(header=header, netlist=netlist, root=ROOT, **sizes)
-    values = run_deck(deck, folder, "core_view")
-    cin, gin, gain_gate, cm, cdc, g_rf, c_rf, en = need(values, ["cin", "gin", "gain_gate", "cm", "cdc", "g_rf", "c_rf", "en"], "core_view")
-    core = Core(cgs=cin - cm, gin=gin - 1 / RG_NOMINAL, en2=en ** 2, rg=RG_NOMINAL, gain_gate=gain_gate, temp_k=temp_c + 273.15)
-    net = Network(la=sizes["la"], cb=cin, cdc=cdc, g_rf=g_rf, c_rf=c_rf)
-    return core, net
+    (cm,) = need(run_deck(GATE_MIM.format(header=header, root=ROOT), folder, "gate_mim"), ["cm"], "gate_mim")
+    values = run_deck(CORE_VIEW.format(header=header, netlist=netlist, root=ROOT), folder, "core_view")
+    return core_and_network(values, cm, temp_c)
 
 
 def transistor_fp(header, netlist, folder):
