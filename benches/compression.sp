@@ -24,10 +24,7 @@ let iref_ua = v(xdut.xref.vr) / 5.9e3 * 1e6
 let out_dc_v = v(out)
 let drain_dc_v = v(xdut.xcore.d2)
 let irl_v = v(xdut.pk) - v(xdut.xcore.d2)
-let sink_vds_v = v(out)
-let sink_vdsat_v = @n.xdut.xcore.xms.nsg13_lv_nmos[vdss]
-let sink_headroom_v = sink_vds_v - sink_vdsat_v
-print iref_ua out_dc_v drain_dc_v irl_v sink_headroom_v
+print iref_ua out_dc_v drain_dc_v irl_v
 
 * POWER STEPS
 * Each step settles 4 ns and keeps the last 2 ns (eight periods) for the fit.

@@ -3,7 +3,7 @@
 * INPUT DEVICE AND CASCODE
 xm1 d1 g vss vss sg13_lv_nmos w=160u l=0.13u ng=100            ; 5 mA, Cgs near 0.3 pF so the L-match can step the gate up
 xm2 d2 iref_core d1 vss sg13_lv_nmos w=160u l=0.13u ng=32      ; same density as M1, low Vdsat at 5 mA
-xrl d2 pk vss rppd w=20u l=6u b=0                              ; 80 ohm: I*RL 0.4 V at tt, gm*RL about 3.5
+xrl d2 pk vss rppd w=20u l=5.7u b=0                            ; 78 ohm: I*RL 0.38 V at tt leaves M2 60 mV at ff, 85 C, 1.08 V
 
 * GATE AND CASCODE BIAS
 xmb nb nb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1             ; one finger of M1, mirrors 60 uA to about 5 mA
