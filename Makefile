@@ -1,12 +1,14 @@
 PYTHON := build/venv/bin/python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/witness-pulse.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise compression power startup stability testmode pulse model
 
-.PHONY: all build venv rtl results unit signoff test clean
+.PHONY: all build venv rtl gds merged results unit signoff test clean plots crossings
 
 all: results
 
-build: venv rtl
+build: venv rtl gds merged
 
 venv: build/venv/.installed
 
@@ -22,6 +24,20 @@ build/mode_ctrl_cosim.vvp: rtl/mode_ctrl.sv benches/mode_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/mode_ctrl_cosim.sv rtl/mode_ctrl.sv
 
+gds: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/lna_core.py $@
+
+# Magic's extraction with the parallel fingers merged, which the amplifier's
+# benches simulate; signoff holds it to the schematic and to Magic's capacitance.
+merged: build/merged/lna_core.spice
+
+build/merged/lna_core.spice: build/gds/lna_core.gds circuits/lna_core.spice layout/merge_fingers.py
+	signoff extract signoff/lna_core.toml lna_core
+	python3 layout/merge_fingers.py build/extracted/lna_core.spice $@
+
 # typical-corner table, one bench at a time
 results: build
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done | tee build/results_tt.txt
@@ -29,8 +45,9 @@ results: build
 unit: build
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even when one fails, so the log shows them all.
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 	@echo "Open items (signoff/pending):"
@@ -39,8 +56,16 @@ test: unit signoff
 clean:
 	rm -rf build spec
 
-# gain and noise curves at tt for the README, from the schematic
+# gain and noise curves at tt and the drawn core for the README
 plots: build
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 	$(PYTHON) doc/plots/curves.py build/signoff doc/plots/curves_tt.png
+	$(KLAYOUT_PYTHON) doc/plots/layout.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
+
+# short benches at the crossings, outside CI; the table is written even when a row fails
+crossings: build
+	signoff run sweeps/crossings.toml; status=$$?; \
+	$(PYTHON) sweeps/crossings_table.py || exit 1; \
+	[ $$status -eq 0 ] || echo "crossings: signoff run exited $$status, see doc/crossings.rst" >&2; \
+	exit $$status

@@ -26,10 +26,11 @@ xdet_ref test_in det_ref iref_det_a vdd vss env_detector
 xdet_out out det_out iref_det_b vdd vss env_detector
 
 * ESTIMATED WIRE LOADS
-* Plain capacitors: these are estimates of routing, not devices, and go
-* once the core is drawn and extracted.
+* Routing between blocks, which is not drawn. The gate strap and the core's own
+* output wiring are in the extracted core, so g has no estimate here, while out
+* keeps one for its run to the detector and the next stage.
 cw_rf rf_in vss 20f
-cw_gate g vss 15f
 cw_out out vss 15f
 cw_test test_in vss 20f
+
 .ends witness_pulse

@@ -23,6 +23,7 @@ class Core:
     temp_k: float = 300.15
     delta_over_gamma: float = LONG_CHANNEL_DELTA_OVER_GAMMA
     correlation: float = LONG_CHANNEL_CORRELATION
+    wiring: float = 0.0     # part of cgs that is drawn wiring and makes no induced gate noise (F)
 
 
 @dataclasses.dataclass
@@ -67,13 +68,14 @@ def noise_factor(freq, core, net):
     zsa = net.rs / lift + series_impedance(freq, net)
 
     # drain noise, with the part of the gate noise correlated to it
+    channel = core.cgs - core.wiring
     gamma_ratio = np.sqrt(core.delta_over_gamma / 5)
     kappa = core.correlation * gamma_ratio
-    yb = gate_admittance(freq, core, net, net.cb - kappa * core.cgs)
+    yb = gate_admittance(freq, core, net, net.cb - kappa * channel)
     drain = core.en2 * np.abs(1 + zsa * yb) ** 2
 
     # uncorrelated gate noise, with delta = (delta/gamma) gamma and 4kT gamma / gm = en2
-    induced = core.delta_over_gamma * core.en2 * (omega * core.cgs) ** 2 / 5 * (1 - core.correlation ** 2)
+    induced = core.delta_over_gamma * core.en2 * (omega * channel) ** 2 / 5 * (1 - core.correlation ** 2)
     gate = (induced + kt / core.rg) * np.abs(zsa) ** 2
 
     coil = kt * coil_resistance(net) * np.ones_like(freq)

@@ -89,14 +89,47 @@ echo "cm = $&cm"
 .end
 """
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def gate_wiring(netlist):
+    """Capacitors on net g inside lna_core: the drawn gate strap, or nothing on a schematic."""
+    total, inside, found = 0.0, False, False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt" and len(fields) > 1 and fields[1].lower() == "lna_core":
+            inside = found = True
+        elif word == ".ends":
+            inside = False
+        elif inside and word.startswith("c") and "g" in (name.lower() for name in fields[1:3]):
+            if len(fields) < 4:
+                raise InputError(f"{netlist}: capacitor without a value: {line}")
+            total += spice_value(fields[3], netlist)
+    if not found:
+        raise InputError(f"{netlist} holds no lna_core")
+    return total
+
+
+def spice_value(text, netlist):
+    number = text.lower()
+    scale = SCALE.get(number[-1], 1.0) if number[-1:].isalpha() else 1.0
+    try:
+        return float(number[:-1] if scale != 1.0 else number) * scale
+    except ValueError:
+        raise InputError(f"{netlist}: {text} is not a capacitance") from None
+
+
 CORE_FIGURES = ["la", "cin", "gin", "gain_gate", "cdc", "coil_q", "g_rf", "c_rf", "en"]
 
 
-def core_and_network(values, cm, temp_c):
+def core_and_network(values, cm, temp_c, wiring=0.0):
     la, cin, gin, gain_gate, cdc, coil_q, g_rf, c_rf, en = need(values, CORE_FIGURES, "core_view")
-    if not cin > cm > 0:
-        raise InputError(f"Cin at xwp.g ({cin:.4g} F) does not exceed Cm ({cm:.4g} F)")
-    core = Core(cgs=cin - cm, gin=gin - 1 / RG_NOMINAL, en2=en ** 2, rg=RG_NOMINAL, gain_gate=gain_gate, temp_k=temp_c + 273.15)
+    if not (cin > cm + wiring and cm > 0):
+        raise InputError(f"Cin at xwp.g ({cin:.4g} F) does not exceed Cm ({cm:.4g} F) and the gate wiring ({wiring:.4g} F)")
+    core = Core(cgs=cin - cm, gin=gin - 1 / RG_NOMINAL, en2=en ** 2, rg=RG_NOMINAL, gain_gate=gain_gate, temp_k=temp_c + 273.15, wiring=wiring)
     net = Network(la=la, cb=cin, cdc=cdc, g_rf=g_rf, c_rf=c_rf, coil_q=coil_q)
     return core, net
 
@@ -104,7 +137,7 @@ def core_and_network(values, cm, temp_c):
 def extract_core(header, netlist, folder, temp_c):
     (cm,) = need(run_deck(GATE_MIM.format(header=header, root=ROOT), folder, "gate_mim"), ["cm"], "gate_mim")
     values = run_deck(CORE_VIEW.format(header=header, netlist=netlist, root=ROOT), folder, "core_view")
-    return core_and_network(values, cm, temp_c)
+    return core_and_network(values, cm, temp_c, gate_wiring(netlist))
 
 
 def transistor_fp(header, netlist, folder):
@@ -132,5 +165,6 @@ def model_figures(header, netlist, folder, temp_c):
         "cb_design_pf": net.cb * 1e12,
         "cb_best_pf": best.cb * 1e12,
         "cgs_pf": core.cgs * 1e12,
+        "gate_wiring_ff": core.wiring * 1e15,
         "gain_model_4g_db": 20 * math.log10(float(gain(np.array([4e9]), core, net)[0])),
     }
