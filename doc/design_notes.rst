@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while the blocks were designed, each with its cause and the fix.
-Figures are from the schematic at the corner named.
+Failures met while the blocks were designed and drawn, each with its cause and
+the fix. Figures are from the schematic at the corner named, unless a note says
+that they come from the extracted core.
 
 Amplifier core
 --------------
@@ -19,6 +20,28 @@ Amplifier core
 - **Follower lost 3.7 dB.** A 0.5 pF Cc against the follower input and a
   0.26 um sink with high output conductance. Cc is now 0.94 pF and the sink
   is 0.5 um long, for a loss near 2.9 dB.
+- **M1 at 4.0 mA with equal fingers.** Mb as one 1.6 um finger of M1 at 50 uA
+  gave about 4.0 mA and cost 1.2 dB of gain at tt, because Mb runs with its vds
+  equal to its vgs (0.64 V) while M1 sees 0.29 V. The earlier 1:100 ratio had
+  reached 5 mA only through the unequal finger widths. The core reference is
+  now 60 uA, which gives 4.86 mA at tt and lifts the cascode gate 0.34 V above
+  the mirror gate. M1 now runs 114, 90, 91 and 118 mV above its saturation
+  voltage at tt, ss_hot, ss_cold and ff_cold, against 53 mV at tt and 36 mV at
+  ss_cold before.
+- **M2 at 43 mV above saturation at ff, 85 C, 1.08 V with bcs passives.** M1
+  draws 5.8 mA there, so the drain sits at 0.62 V while M1 and M2 each need
+  0.245 V of saturation voltage, and 0.13 V is left for both margins. A shorter
+  Rc cannot shift the margin to M2, because a lower cascode gate gives the core
+  mirror more room and the current rises. RL at 78 ohm (l = 5.7 um) raises the
+  drain by 20 mV and gives M2 62 mV, for 0.13 dB of gain and 0.1 dB of
+  flatness at tt.
+- **Core mirror out of saturation at 1.08 V.** xp_core in the reference drives
+  the cascode gate, which sits at 0.95 to 1.0 V, so at 1.08 V it runs 17 to
+  101 mV below its saturation voltage (46.8 uA instead of about 55 uA at
+  ss_hot). The core current then falls at ss_hot (3.75 mA) where constant gm
+  would raise it. Every row holds there, so the bias stays as it is. A cascode
+  gate that does not hang from the PMOS mirror would remove the dependence,
+  and it needs a redraw of the core.
 
 Reference
 ---------
@@ -72,6 +95,65 @@ Attenuator and test mode
   rf_in took about 0.1 us to die away. It now waits 16 cycles after att_en
   and 64 cycles after det_en, counted at 50 MHz.
 
+Drawn core
+----------
+
+- **Far gate bars missed their contacts.** The contacts sat 0.17 to 0.33 um
+  past the active edge while the Metal1 bar sat at 0.22 to 0.48 um, which gave
+  133 each of Cnt.h, M1.c and M1.c1. Both bars now take their offsets from one
+  place, measured from the active edge.
+- **LU.b at eight places.** The cascode and the sink were more than 20 um from
+  a substrate tie. Ties were added under the cascode, beside the sink on its
+  source buses, and as a ptap1 row under the whole vss strap.
+- **pk shorted to vdd.** The vdd strap was placed from the follower's height
+  and overlapped the top head of RL. The strap now sits 0.5 um above the pk
+  bar, and the follower stack is built down from it.
+- **pSD.b, EXTB.c and Cnt.b near the mirror.** A tie ran into the EXTBlock of
+  Rc, and two abutting ptap1 cells came too close once the mirror row was
+  wider. The tie now ends at the mirror row, and the two ties are 0.4 um apart
+  and joined on Metal1.
+- **M2.d and V3.c1.** The via stacks on the resistor heads had 0.12 um2 of
+  Metal2, and the Via3 of the iref_core stub ran past its Metal3. The stacks
+  now grow 0.35 um away from the body and the via is aligned.
+- **Source and drain strips coupled.** With Via1 and Metal2 along every whole
+  finger, d1 to d2 was 44.6 fF and out to vdd 44.8 fF. The strips now take
+  Via1 and Metal2 only at the end toward their own bus, which gives 18.0 and
+  18.2 fF. Dropping the gate bar on the drain side of M2, the follower and the
+  sink took sfg from 27.6 to 23.1 fF and raised the extracted gain at tt by
+  0.09 dB.
+- **Gate landings of 1.5 ohm.** The first Metal1 to Metal3 landings of g had
+  six vias each. They now span the gap between the source buses with 42 vias
+  per level.
+- **Extracted benches ten times slower.** Magic gives a device per gate
+  finger, 234 in all against 10 in the schematic. The pulse bench took 175 s
+  at ss_cold against 17 s on the schematic, and one test-mode run had not
+  ended after 19 minutes. The benches of the amplifier now simulate Magic's
+  extraction with the parallel fingers merged (``layout/merge_fingers.py``),
+  which signoff holds to the schematic and to Magic's capacitance in the
+  core's own configuration. Pulse then takes 20 s and one test-mode run 125 s
+  at ss_cold.
+- **Merged core with 1.6 dB too much gain.** The first merge folded the
+  fingers into ng, and the gain at tt read 18.54 dB against 16.92 dB for the
+  fingers. The kit's model divides the outer fringe capacitance by ng, so M1
+  as one device of 100 fingers had 69 fF of drain capacitance against 102 fF
+  for its 100 fingers. The merge now keeps the finger as drawn and sets m to
+  the finger count, which gives exactly the fingers' figures.
+- **Model error of 0.47 dB at ss_hot after extraction.** The model took the
+  whole gate capacitance less Cm as the channel's Cgs, so the 45 fF of the
+  drawn gate strap made induced gate noise. The model now reads the wiring
+  capacitance on g from the extracted netlist and leaves it out of the
+  induced noise, while it still bounds Cb from below. The error is 0.32 dB at
+  tt and 0.37 dB at ss_hot.
+- **Gate resistance.** Neither the extraction nor the schematic carries M1's
+  distributed gate resistance. Silicided gate poly of 7 ohm per square over
+  fingers of 12.3 squares, contacted at both ends, gives 7.2 ohm a finger,
+  and with the contacts about 17 ohm, so 0.17 ohm for the 100 fingers. The
+  Metal1 bars, the vias of the landings and the Metal3 strap add about
+  0.6 ohm, for about 0.8 ohm in all (1.2 ohm with the high-end metal and via
+  resistance). A series resistor of 0.8 ohm at M1's gate raised F_p by
+  0.043 dB at tt and 0.045 dB at ss_hot on the schematic, and 1.2 ohm by
+  0.065 and 0.067 dB.
+
 Benches and tools
 -----------------
 
@@ -92,3 +174,24 @@ Benches and tools
   ``>`` redirect, and vectors made by ``let`` stay in the plot of the last
   analysis. Loops now compare with ``le`` and ``gt``, and the test-mode bench
   moves between modes with ``alterparam``.
+- **Compression bench voided on an extracted core.** It read the sink's vdss
+  by device probe, which fails once signoff renumbers the extracted devices.
+  It now reads net voltages only, and the headroom bench of the schematic
+  configuration prints the cascode margins and the sink headroom.
+- **Dead reference read as settled.** The start-up bench measured settling
+  against the run's own final value, so a reference left near 6 nA by a
+  missing kick device (ss_cold) settled on its dead value and failed only
+  because the trace still drifted (18.2 us). A final current below half its
+  25 uA design value now counts as the whole run after the ramp (20 us).
+- **Pulse bench of 218 s a corner.** The transient ran with a 10 ps step
+  limit over 5.2 us. With a 1 ns limit, truncation-error control still takes
+  steps under 5 ps across the pulse window (9,400 points in its 45 ns at
+  ss_cold on the schematic), the gain moved by 0.01 dB, and the run takes 17 s.
+- **Noise model lost its circuit after a netlist change.** The model found La,
+  Lpk, Cdc and Cm by matching netlist lines and kept its own copy of the top
+  level's loads. Upper-case instance names stopped every model run, and with
+  the gate wire load removed the model still held Cb at 0.419 pF while the
+  circuit had 0.404 pF. La, Lpk and the DC block are now ``.param`` values of
+  the top level that the model reads through ngspice, the core view simulates
+  the top level itself with its input network left out, and Cm is read from
+  the schematic of lna_core by device probe (LVS holds the drawn MIM to it).

@@ -25,19 +25,20 @@ printed by ``signoff run signoff/witness-pulse.toml`` at every corner.
      - The NMOS follower gate is AC-coupled through Cc and biased at vdd
        through rhigh. The output sits 0.42 to 0.69 V above vss and the sink
        keeps at least 0.15 V over its saturation voltage.
-     - ``compression.ip1db_dbm`` (row p1db) with ``out_dc_v`` and
-       ``sink_headroom_v`` printed beside it at every corner.
+     - ``compression.ip1db_dbm`` (row p1db) with ``out_dc_v`` printed beside
+       it at every corner, and ``headroom.sink_headroom_v`` (row
+       sink_headroom of the schematic configuration).
    * - 2
      - Drain headroom worked at the typical bias. The constant-gm reference
        raises the current hot and wcs rppd raises RL, so I*RL leaves the
        drain no room for its 0.2 V swing at ss_hot.
      - medium
-     - M1 sized for 5 mA near gm/Id 11 with RL of 80 ohm, so I*RL is 0.40 V
-       at tt and 0.38 V at ss_hot. The cascode gate sits 0.29 V above the
+     - M1 sized for 5 mA near gm/Id 11 with RL of 78 ohm, so I*RL is 0.38 V
+       at tt and 0.34 V at ss_hot. The cascode gate sits 0.34 V above the
        mirror gate, set by the same reference current through rppd.
-     - ``compression.irl_v`` and ``drain_dc_v`` at every corner.
-       Crossings (ff at 85 C and 1.08 V, ss with bcs passives) are listed in
-       signoff/pending until they are run.
+     - ``compression.irl_v`` and ``drain_dc_v`` at every corner, and the
+       crossings (ff at 85 C and 1.08 V, ss with bcs passives) in
+       ``doc/crossings.rst``.
    * - 3
      - A test-mode deck that runs .ac with att_en high sees the attenuator
        beside the 50 ohm source, and one that uses the mode controller takes
@@ -101,3 +102,83 @@ printed by ``signoff run signoff/witness-pulse.toml`` at every corner.
      - error_db is the absolute difference, taken per sample before any
        worst case.
      - ``testmode.error_db``; unit test ``test_error_is_absolute``.
+
+Review of the drawn core
+------------------------
+
+The plan for the drawn core and the last delivery was reviewed after the
+first delivery landed, on the plan and on the circuit and benches as they then
+stood. Cases 9 to 12 were worked by hand. Cases 13 and 14 came from runs of
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Benches that probe device parameters break on the extracted core.
+       signoff renumbers the extracted devices, so the compression bench's
+       probe of the sink's vdss voids the run and fails the p1db row at
+       every corner.
+     - high
+     - Benches of the amplifier read net voltages and source currents only.
+       The saturation margins and the sink headroom come from the headroom
+       bench in the schematic configuration, because a capacitance-only
+       extraction leaves the DC point where it was.
+     - ``compression.ip1db_dbm`` on the extracted core at every corner;
+       ``headroom.margin_v`` and ``headroom.sink_headroom_v`` (rows
+       cascode_margin and sink_headroom of
+       ``signoff/witness-pulse-schematic.toml``).
+   * - 10
+     - CI time after extraction. A device per gate finger would make the
+       pulse bench and the 24 test-mode runs five or more times slower, past
+       45 minutes in all.
+     - high
+     - The extracted decks were timed at ss_cold before the layout key
+       landed (pulse 175 s, one test-mode run over 19 minutes). The benches
+       now simulate Magic's extraction with the parallel fingers merged, held
+       to the schematic and to Magic's capacitance by the core's own
+       configuration, and the pulse bench runs with a 1 ns step limit.
+     - CI wall time and the per-bench times in the README.
+   * - 11
+     - CI never runs the drawn core's configuration, so a core drawn with the
+       wrong mirror ratio would be simulated as extracted with CI green.
+     - high
+     - ``make test`` runs ``signoff run`` on every configuration under
+       signoff/, and ``make build`` draws, extracts and merges the core.
+     - ``signoff/lna_core.toml`` in the CI log; the planted layout fault
+       (mirror drawn with two fingers) fails LVS.
+   * - 12
+     - The noise model keeps its own copy of the top level and reads sizes
+       by matching netlist lines, so it describes another circuit once the
+       wire loads change, and an upper-case netlist stops it.
+     - medium
+     - La, Lpk and the DC block are ``.param`` values of the top level, read
+       through ngspice. The core view simulates the top level itself with
+       its input network left out. Cm is read from the core's schematic,
+       which LVS holds the drawing to.
+     - ``model.fp_error_db`` (row model_fp) on the extracted core; unit tests
+       in ``test_model.py``.
+   * - 13
+     - M1 at the edge of saturation. With the cascode gate 0.29 V above the
+       mirror gate, M1 ran 53 mV above its saturation voltage at tt and
+       36 mV at ss_cold.
+     - medium
+     - Equal fingers for M1 and Mb and a 60 uA core reference, which lifts
+       the cascode gate 0.34 V above the mirror gate. RL of 78 ohm keeps M2
+       above 50 mV at the ff, 85 C, 1.08 V crossing.
+     - Row cascode_margin at the four corners; the crossings table in
+       ``doc/crossings.rst``.
+   * - 14
+     - A dead reference can read as settled, because settling was measured
+       against the run's own final value.
+     - medium
+     - A final reference current below half its design value gives a
+       settling time of the whole run after the ramp.
+     - ``startup.settle_us`` (row startup); checked with the kick device
+       removed at ss_cold (20 us).
