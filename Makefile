@@ -65,7 +65,8 @@ plots: build
 
 # short benches at the crossings, outside CI; the table is written even when a row fails
 crossings: build
-	signoff run sweeps/crossings.toml; status=$$?; \
+	status=0; for config in sweeps/crossings.toml sweeps/crossings-margins.toml; do \
+	    signoff run $$config || status=1; done; \
 	$(PYTHON) sweeps/crossings_table.py || exit 1; \
-	[ $$status -eq 0 ] || echo "crossings: signoff run exited $$status, see doc/crossings.rst" >&2; \
+	[ $$status -eq 0 ] || echo "crossings: a signoff run failed, see doc/crossings.rst" >&2; \
 	exit $$status
