@@ -35,7 +35,7 @@ build/gds/lna_core.gds: layout/lna_core.py
 merged: build/merged/lna_core.spice
 
 build/merged/lna_core.spice: build/gds/lna_core.gds circuits/lna_core.spice layout/merge_fingers.py
-	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/lna_core.toml lna_core -D merged=
 	python3 layout/merge_fingers.py build/extracted/lna_core.spice $@
 
 # typical-corner table, one bench at a time

@@ -15,39 +15,47 @@ witness-pulse is a 3.1 to 5 GHz impulse-radio UWB low-noise amplifier on IHP SG1
 
 La (3.0 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by minimising F_p in the noise model (`witness_pulse/match.py`), which counts drain noise, induced gate noise and its correlation, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
 
-## Results at typical
+The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 is 100 fingers of 1.6 um with the mirror device as one more finger between dummies, and the sink diode sits likewise in the sink's array. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
 
-All figures come from the schematic (no block is drawn yet), at tt (1.2 V, 27 C), from `signoff run signoff/witness-pulse.toml` on this revision; `signoff sim signoff/witness-pulse.toml BENCH --corner tt` reproduces each one.
+![Drawn core, 99 by 57 um](doc/plots/lna_core_layout.png)
 
-| Figure | Bench | tt | Worst corner | Limit |
-|---|---|---|---|---|
-| F_p, 3.1 to 5 GHz | noise | 1.94 dB | 2.52 dB (ss_hot) | at most 5.0 dB (stretch 4.0) |
-| Gain at 4 GHz into 150 fF | ac | 18.07 dB | 17.06 dB (ss_hot) | at least 12 dB |
-| Flatness, 3.1 to 5 GHz | ac | 1.83 dB | 2.02 dB (ff_cold) | at most 3 dB |
-| Input P1dB at 4 GHz | compression | -19.0 dBm | -20.1 dBm (ss_cold) | at least -25 dBm |
-| Test-mode gain error | testmode | 0.09 dB | 0.18 dB (ss_hot) | at most 1.5 dB |
-| Test-mode error, 20 mismatch seeds | testmode | 0.12 dB worst | | at most 1.5 dB |
-| Reference settling after a 10 us ramp | startup | 0 us | 0 us | at most 2 us |
-| Supply power, test circuit off | power | 10.10 mW | | at most 12 mW |
-| Whole circuit with controller, pulse gain at 4 GHz | pulse | 18.05 dB | 17.03 dB (ss_hot) | at least 12 dB |
-| Edwards-Sinsky mu, 10 MHz to 30 GHz | stability | 1.22 | 1.19 (ss_cold) | at least 1 |
-| Model F_p against transistor F_p | model | 0.28 dB | 0.35 dB (ss_hot) | at most 0.5 dB |
-| Detectors unsettled at test_ready | pulse | 0.6 uV | | at most 50 uV |
+## Results
 
-The settling figure is 0 because the reference is within 1 % of its final current before the supply ramp ends. The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`).
+The figures come from `signoff run` on this revision, in a fresh clone with `.ci/run`. Rows marked extracted simulate Magic's extraction of the drawn core (wiring capacitance, no resistance) with its parallel fingers merged, together with the schematics of the other blocks. `signoff sim signoff/witness-pulse.toml BENCH --corner tt` reproduces each one.
+
+@RESULTS@
+
+The settling figure is 0 because the reference is within 1 % of its final current before the supply ramp ends. The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
 
 ![Gain and spot noise figure at tt](doc/plots/curves_tt.png)
 
+The short benches were also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every row and margin is met there, and the table is in `doc/crossings.rst`.
+
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
+
+## Run times
+
+@TIMES@
 
 ## Using it
 
 ```
-make          # typical-corner table, one bench after another
-make test     # unit tests, then signoff run on signoff/witness-pulse.toml (what CI runs)
+make            # typical-corner table, one bench after another
+make build      # venv, controller for d_cosim, drawn core (GDS), its merged extraction
+make test       # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
+make crossings  # short benches at the crossings, outside CI; writes doc/crossings.rst
+make plots      # curves at tt and the picture of the drawn core
 ```
 
-`make test` needs the `signoff` command, which the project relies on for its sign-off. It runs every bench at the corners of `signoff/witness-pulse.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The machine also needs ngspice 45 with the kit's OSDI models, Icarus Verilog with the libvvp that ngspice's d_cosim loads, and Python 3.10 or newer. `.ci/run` checks for them and installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) into `build/venv`.
+`make test` needs the `signoff` command, which the project relies on for its sign-off. It runs every bench at the corners of each configuration and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The three configurations are:
+
+| Configuration | Kind | What it holds |
+|---|---|---|
+| signoff/witness-pulse.toml | models | every row of the specification on the whole amplifier, with the extracted core |
+| signoff/lna_core.toml | analog | DRC, LVS and extraction of the drawn core, its gate-to-output gain, and the planted layout fault |
+| signoff/witness-pulse-schematic.toml | models | saturation margins of M1 and M2 and the sink headroom, read by device probes on the schematic |
+
+The machine also needs ngspice 45 with the kit's OSDI models, Icarus Verilog with the libvvp that ngspice's d_cosim loads, KLayout's Python module (in `$PYTHON_EXE`), Magic and netgen for signoff's extraction and LVS, and Python 3.11 or newer. `.ci/run` checks for them and installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) into `build/venv`.
 
 ## Test mode
 
@@ -66,14 +74,18 @@ In test mode rf_in must be left unterminated, as at wafer sort before the antenn
 | slope | 0.0565 dB/% | fall of the 4 GHz gain per percent of source resistance, tt |
 | mode offset | -0.345 dB | small-signal test-mode estimate less the AC gain at tt, the load of the switched-off attenuator on rf_in |
 
+@TESTMODE@
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block and the top level witness_pulse |
+| layout/ | the KLayout script of the drawn core and the finger merge of its extraction |
 | rtl/ | mode_ctrl.sv |
 | benches/ | ngspice decks, one per row, and the d_cosim shell of the controller |
 | witness_pulse/ | Python: F_p, compression point, stability factor, tester procedure, noise model |
-| tests/ | unit tests, with project-written inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | plan review, design notes, plots |
+| tests/ | unit tests, with project-written inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | configurations, the locked limits and the pending list |
+| sweeps/ | the crossings' configurations and the generator of their table |
+| doc/ | plan review, design notes, crossings table, plots |
