@@ -1,5 +1,5 @@
 * lna_core gate-to-output gain at 4 GHz into the load of the top level
-.include ../circuits/coil.spice
+.include ../circuits/witness_pulse.spice
 .include ../circuits/beta_ref.spice
 .include ../circuits/env_detector.spice
 
@@ -13,7 +13,7 @@ rdet det_en 0 1k
 * BIAS AND LOADS
 * The detector on out stays biased off, as in normal mode.
 xref iref_core iref_sf iref_det_a iref_det_b det_en vdd 0 beta_ref
-xlpk pk vdd coil l=2n
+xlpk pk vdd coil l={lpk}
 xdet out det_out iref_det_b vdd 0 env_detector
 cload out 0 150f
 

@@ -144,6 +144,18 @@ Drawn core
   capacitance on g from the extracted netlist and leaves it out of the
   induced noise, while it still bounds Cb from below. The error is 0.32 dB at
   tt and 0.37 dB at ss_hot.
+- **Match after extraction.** The gate strap and the per-finger fringe
+  capacitance raised Cb from 0.42 to 0.47 pF at tt, and the input resonance
+  moved down. The model bench put the drawn match 0.022, 0.032, 0.025 and
+  0.025 dB above the F_p minimum at tt, ss_hot, ss_cold and ff_cold (extracted
+  core, clean-clone CI run), below the 0.05 dB at which La and Cm would be
+  re-centred, so both stay as they were.
+- **det_out below 5 mV at V1.** The attenuator was sized for the 18 dB
+  schematic gain, and the extracted gain at tt is 16.9 dB, so det_out reads
+  4.5 mV at V1 against 5.5 mV on det_ref and falls between the V1/2 and V1
+  readings. The estimate still holds (0.01 dB at tt, 0.09 dB at ff_cold and
+  0.06 dB worst of 20 seeds on the extracted core), so the attenuator and the
+  tester constants were kept from the schematic.
 - **Gate resistance.** Neither the extraction nor the schematic carries M1's
   distributed gate resistance. Silicided gate poly of 7 ohm per square over
   fingers of 12.3 squares, contacted at both ends, gives 7.2 ohm a finger,

@@ -23,7 +23,27 @@ The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is dra
 
 The figures come from `signoff run` on this revision, in a fresh clone with `.ci/run`. Rows marked extracted simulate Magic's extraction of the drawn core (wiring capacitance, no resistance) with its parallel fingers merged, together with the schematics of the other blocks. `signoff sim signoff/witness-pulse.toml BENCH --corner tt` reproduces each one.
 
-@RESULTS@
+| Figure | Bench | Netlist | tt | Worst corner | Limit |
+|---|---|---|---|---|---|
+| F_p, 3.1 to 5 GHz | noise | extracted | 2.04 dB | 2.77 dB (ss_hot) | at most 5.0 dB (stretch 4.0) |
+| Gain at 4 GHz into 150 fF | ac | extracted | 16.92 dB | 15.41 dB (ss_hot) | at least 12 dB |
+| Flatness, 3.1 to 5 GHz | ac | extracted | 1.48 dB | 1.74 dB (ff_cold) | at most 3 dB |
+| Input P1dB at 4 GHz | compression | extracted | -17.6 dBm | -18.6 dBm (ss_cold) | at least -25 dBm |
+| Test-mode gain error | testmode | extracted | 0.01 dB | 0.09 dB (ff_cold) | at most 1.5 dB |
+| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.06 dB worst | | at most 1.5 dB |
+| Reference settling after a 10 us ramp | startup | extracted | 0 us | 0 us | at most 2 us |
+| Supply power, test circuit off | power | extracted | 9.72 mW | | at most 12 mW |
+| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.92 dB | 15.38 dB (ss_hot) | at least 12 dB |
+| Edwards-Sinsky mu, 10 MHz to 30 GHz | stability | extracted | 1.18 | 1.15 (ss_cold) | at least 1 |
+| Model F_p against transistor F_p | model | extracted | 0.32 dB | 0.37 dB (ss_hot) | at most 0.5 dB |
+| Detectors unsettled at test_ready | pulse | extracted | 0.5 uV | 0.5 uV (ff_cold) | at most 50 uV |
+| Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 9.36 dB | 7.64 dB (ss_hot) | at least 4.2 dB |
+| Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 115 mV | 91 mV (ss_hot) | at least 50 mV |
+| Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.21 V (ss_hot) | at least 0.15 V |
+
+signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model bench puts the drawn match 0.02 to 0.03 dB above the F_p minimum at every corner, so La and Cm were not moved after extraction.
+
+The core is drawn with 299 fF of wiring capacitance in all (45 fF on g). Against the schematic with its former wire-load estimates, extraction cost about 1 dB of gain at 4 GHz and moved the input resonance down, which flattened the band. M1's distributed gate resistance is not extracted. It is about 0.8 ohm and costs about 0.04 dB of F_p (design notes).
 
 The settling figure is 0 because the reference is within 1 % of its final current before the supply ramp ends. The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
 
@@ -35,7 +55,17 @@ What is not built yet, and every row not met, is listed in `signoff/pending`, wh
 
 ## Run times
 
-@TIMES@
+The last `.ci/run` on a fresh clone took 7 min 38 s on 8 cores, with the unit tests, the drawn core's configuration (12 s, DRC, LVS and the planted fault included) and the schematic configuration (1 s) before the amplifier's (7 min). Each run of a bench at one corner took:
+
+| Bench | Runs | Longest run |
+|---|---|---|
+| testmode | 24 (4 corners and 20 seeds at tt) | 134 s |
+| compression | 4 | 33 s |
+| pulse | 4 | 17 s |
+| startup | 4 | 3 s |
+| noise, ac, stability, power, model, core_gain, headroom | 4 each (power 1) | 1 s |
+
+The benches simulate the drawn core with Magic's parallel fingers merged into one device each (`make merged`). With a device per finger, one test-mode run had not ended after 19 minutes and the pulse bench took 175 s at ss_cold. The merged netlist gives exactly the figures of the per-finger one, and `signoff/lna_core.toml` holds it to the schematic and to Magic's capacitance.
 
 ## Using it
 
@@ -74,7 +104,7 @@ In test mode rf_in must be left unterminated, as at wafer sort before the antenn
 | slope | 0.0565 dB/% | fall of the 4 GHz gain per percent of source resistance, tt |
 | mode offset | -0.345 dB | small-signal test-mode estimate less the AC gain at tt, the load of the switched-off attenuator on rf_in |
 
-@TESTMODE@
+The constants were taken from the schematic at tt before the core was drawn, and the tester keeps them. On the extracted core the error stays at 0.01 dB at tt and 0.09 dB at worst. The extracted gain is about 1 dB below the 18 dB the attenuator was sized for, so det_out reads 4.5 mV at V1 at tt, against 5.5 mV on det_ref.
 
 ## Layout of the repository
 
