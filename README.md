@@ -55,7 +55,7 @@ What is not built yet, and every row not met, is listed in `signoff/pending`, wh
 
 ## Run times
 
-The last `.ci/run` on a fresh clone took 7 min 38 s on 8 cores, with the unit tests, the drawn core's configuration (12 s, DRC, LVS and the planted fault included) and the schematic configuration (1 s) before the amplifier's (7 min). Each run of a bench at one corner took:
+The last `.ci/run` on a fresh clone took 7 min 26 s on 8 cores, with the unit tests, the drawn core's configuration (12 s, DRC, LVS and the planted fault included) and the schematic configuration (1 s) before the amplifier's (7 min). Each run of a bench at one corner took:
 
 | Bench | Runs | Longest run |
 |---|---|---|
