@@ -47,7 +47,8 @@ cload out 0 150f
 
 .control
 * The step limit is 1 ns, not 10 ps. Truncation-error control still takes steps
-* under 5 ps across the pulse window, and the run is twelve times shorter.
+* of about 5 ps on average across the pulse window, and the run is twelve times
+* shorter.
 tran 10p 5.2u 0 1n
 let iref_ua = v(xdut.xref.vr) / 5.9e3 * 1e6
 meas tran iref_end find iref_ua at=2.2u

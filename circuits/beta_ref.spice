@@ -21,7 +21,7 @@ xp_pullup su vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1   ; 0.2 to 0.5 uA
 xn_kick vgp su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1     ; off below 10 nA when biased
 
 * OUTPUT MIRRORS
-xp_core iref_core vgp vdd vdd sg13_lv_pmos w=180u l=3u ng=12 ; 60 uA
+xp_core iref_core vgp vdd vdd sg13_lv_pmos w=180u l=3u ng=12 ; 60 uA, M1 near 5 mA through its equal-finger mirror
 xp_sf iref_sf vgp vdd vdd sg13_lv_pmos w=150u l=3u ng=10     ; 50 uA
 
 * The detector mirrors keep the main W/L at a third of the length. Their gate

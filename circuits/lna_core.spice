@@ -1,7 +1,7 @@
 .subckt lna_core g pk out iref_core iref_sf core_en vdd vss
 
 * INPUT DEVICE AND CASCODE
-xm1 d1 g vss vss sg13_lv_nmos w=160u l=0.13u ng=100            ; 5 mA, Cgs near 0.3 pF so the L-match can step the gate up
+xm1 d1 g vss vss sg13_lv_nmos w=160u l=0.13u ng=100            ; 5 mA, Cgs near 0.3 pF so the L-match can step the gate up; fingers of 1.6 um as Mb
 xm2 d2 iref_core d1 vss sg13_lv_nmos w=160u l=0.13u ng=32      ; same density as M1, low Vdsat at 5 mA
 xrl d2 pk vss rppd w=20u l=5.7u b=0                            ; 78 ohm: I*RL 0.38 V at tt leaves M2 60 mV at ff, 85 C, 1.08 V
 

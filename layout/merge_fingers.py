@@ -1,18 +1,3 @@
-"""Merge the parallel gate fingers of Magic's extraction of lna_core.
-
-Magic gives a device per gate finger, which makes the extracted core about ten
-times slower to simulate than its schematic. Fingers with the same nets, model,
-width and length become one device with m equal to their count and the mean of
-their junction areas and perimeters. Every other line, the wiring capacitance
-among them, is copied unchanged.
-
-The fingers are not folded into ng, because the kit's model divides the outer
-fringe capacitance by ng. M1 as one device of 100 fingers had 33 fF less drain
-capacitance than its 100 fingers, while m = 100 gives exactly their sum.
-
-    python layout/merge_fingers.py build/extracted/lna_core.spice build/merged/lna_core.spice
-"""
-
 import re
 import sys
 from collections import OrderedDict
@@ -63,6 +48,10 @@ def orient(nets, parameters):
     return [source, gate, drain, bulk], swapped
 
 
+# Fingers of one device become one line with m set to their count and the mean
+# of their junction areas. They are not folded into ng, because the kit's model
+# divides the outer fringe capacitance by ng: M1 as one device of 100 fingers had
+# 33 fF less drain capacitance than its fingers, while m = 100 gives their sum.
 def merge(lines):
     groups = OrderedDict()
     out = []
