@@ -4,11 +4,24 @@ CONFIG := signoff/witness-pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise compression power startup stability testmode pulse model
 
-.PHONY: all build venv rtl gds merged results unit signoff test clean plots crossings
+.PHONY: all build netlist venv rtl gds merged results unit signoff test clean plots crossings datasheet
 
 all: results
 
-build: venv rtl gds merged
+build: netlist venv rtl gds merged
+
+# The top level's netlist, from its schematic. xschem looks symbols up from the
+# folder it starts in, and a missing symbol costs only a comment line in the
+# netlist and exit status 0, so the recipe checks the result.
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+netlist: build/netlist/witness_pulse.spice
+
+build/netlist/witness_pulse.spice: circuits/witness_pulse_netlist.sch circuits/witness_pulse.sch $(wildcard circuits/*.sym)
+	mkdir -p $(@D) $(HOME)/.xschem
+	cd circuits && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o ../$(@D) -N $(@F) witness_pulse_netlist.sch
+	grep -q '^\.subckt witness_pulse ' $@ && ! grep -q 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
 venv: build/venv/.installed
 
@@ -70,3 +83,7 @@ crossings: build
 	$(PYTHON) sweeps/crossings_table.py || exit 1; \
 	[ $$status -eq 0 ] || echo "crossings: a signoff run failed, see doc/crossings.rst" >&2; \
 	exit $$status
+
+# datasheet and its curves, from the runs that make signoff leaves in build/signoff
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff doc/datasheet.rst

@@ -1,5 +1,5 @@
 * witness-pulse small-signal gain into 150 fF
-.include ../circuits/witness_pulse.spice
+.include ../build/netlist/witness_pulse.spice
 
 * SUPPLY AND ENABLES
 vsup sup 0 {vdd}

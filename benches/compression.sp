@@ -1,5 +1,5 @@
 * witness-pulse input 1 dB compression at 4 GHz
-.include ../circuits/witness_pulse.spice
+.include ../build/netlist/witness_pulse.spice
 .param pav_dbm=-40
 .param vpeak={sqrt(8 * 50 * pwr(10, (pav_dbm - 30) / 10))}
 

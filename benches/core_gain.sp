@@ -1,5 +1,5 @@
 * lna_core gate-to-output gain at 4 GHz into the load of the top level
-.include ../circuits/witness_pulse.spice
+.include ../build/netlist/witness_pulse.spice
 .include ../circuits/beta_ref.spice
 .include ../circuits/env_detector.spice
 

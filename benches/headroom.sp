@@ -1,5 +1,5 @@
 * witness-pulse saturation margins of the cascode and the follower sink
-.include ../circuits/witness_pulse.spice
+.include ../build/netlist/witness_pulse.spice
 
 * SUPPLY AND ENABLES
 vsup sup 0 {vdd}

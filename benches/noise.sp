@@ -1,5 +1,5 @@
 * witness-pulse noise 3.1 to 5 GHz, 50 ohm source at 290 K
-.include ../circuits/witness_pulse.spice
+.include ../build/netlist/witness_pulse.spice
 
 * SUPPLY AND ENABLES
 vsup sup 0 {vdd}

@@ -1,5 +1,5 @@
 * witness-pulse supply power, normal mode, test circuit off
-.include ../circuits/witness_pulse.spice
+.include ../build/netlist/witness_pulse.spice
 
 * SUPPLY AND ENABLES
 vsup sup 0 pwl(0 0 1u {vdd})

@@ -1,5 +1,5 @@
 * witness-pulse whole circuit with its mode controller: power-up, pulse train, test request
-.include ../circuits/witness_pulse.spice
+.include ../build/netlist/witness_pulse.spice
 .param period=1.125n sigma=56.27p amp=20m t_on=2.2u t_off=2.3u
 .func hat(x) {(1 - x * x / (sigma * sigma)) * exp(-x * x / (2 * sigma * sigma))}
 

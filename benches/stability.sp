@@ -1,5 +1,5 @@
 * witness-pulse two-port stability, 10 MHz to 30 GHz
-.include ../circuits/witness_pulse.spice
+.include ../build/netlist/witness_pulse.spice
 
 * SUPPLY AND ENABLES
 vsup sup 0 {vdd}

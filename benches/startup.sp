@@ -1,5 +1,5 @@
 * witness-pulse reference start-up after a 10 us supply ramp
-.include ../circuits/witness_pulse.spice
+.include ../build/netlist/witness_pulse.spice
 
 * SUPPLY AND ENABLES
 vsup sup 0 pwl(0 0 10u {vdd})

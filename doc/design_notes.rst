@@ -77,7 +77,8 @@ Envelope detector
 - **Drain at 0.22 V at ff, 85 C, 1.08 V with bcs passives.** A 0.66 V load
   drop at 13 uA. The drop is now 0.62 V.
 - **Readings 0.5 to 2.8 % low.** Tone transients with a 25 ps step limit.
-  The test-mode bench limits the step to 10 ps.
+  The test-mode bench limited the step to 10 ps, and later runs the tones
+  with the trapezoidal rule at 2 ps (see the test-error model below).
 
 Attenuator and test mode
 ------------------------
@@ -207,3 +208,57 @@ Benches and tools
   the top level that the model reads through ngspice, the core view simulates
   the top level itself with its input network left out, and Cm is read from
   the schematic of lna_core by device probe (LVS holds the drawn MIM to it).
+- **Top-level netlist without its parameter.** xschem writes no parameters
+  on the .subckt line of the sheet it netlists, and it puts that sheet's code
+  blocks after every instance, which lost input_network=1 and moved the .if
+  away from Cdc and La. witness_pulse is now netlisted as a subcircuit of
+  circuits/witness_pulse_netlist.sch, whose header block also holds the global
+  .param lines and the coil model include.
+- **Netlist cut short with exit status 0.** Started from the repository's
+  root, xschem did not find witness_pulse.sym, wrote the header alone and
+  exited 0. A missing block symbol leaves only an "IS MISSING" comment in
+  place of its instance. ``make netlist`` runs xschem in circuits/ and deletes
+  the netlist unless it holds .subckt witness_pulse and no such comment.
+- **Test mode with the antenna attached.** A 50 ohm antenna on rf_in, which
+  the plan estimated by hand to cost 2.6 dB of the estimate, read 3.25 dB low
+  at tt and 3.60 dB low at ss_hot (bench testmode_antenna, extracted core).
+  It shares the attenuator's output with the core's input. The tester
+  procedure holds only with rf_in open, and the datasheet says so. The
+  figure is kept as the stretch row test_error_antenna.
+
+Test-error model
+----------------
+
+- **Block readings 1 % low and bent.** Gear at 10 ps damps the 4 GHz tone,
+  and a 5 mV threshold step bends the rectifier's reading by about 14 %
+  against its slope. The detector deck uses the trapezoidal rule and steps
+  the threshold both ways.
+- **det_out 0.4 % high in a 60 ns whole-circuit run.** The amplifier's
+  start-up transient kicks det_out's gate and decays with about 8 ns. The
+  detector deck drives det_out with a clean tone at the buffer's output
+  resistance and DC level. In the whole circuit such a drive reads within
+  0.02 % of det_ref.
+- **Test-mode bench 0.03 to 0.06 dB above the model.** The bench's gear at
+  10 ps read det_ref 0.95 % low at tt, and the nominal signed error was
+  -0.008 dB at tt against the model's -0.049 dB. The tone transients now use
+  the trapezoidal rule at 2 ps, which gave -0.050 dB at tt on the extracted
+  core, and each test-mode run takes about 200 s instead of 130 s.
+
+Mode controller
+---------------
+
+- **Detailed routing took 87 s on one spacing error.** The pin placer put
+  clk on the right edge on Metal3, next to the via stacks between the rails
+  and the ring, and the router needed 17 passes to clear it. The flow now
+  keeps every pin off the left and right edges (PLACE_PINS_ARGS), and routing
+  takes 10 s.
+- **No reset synchroniser, and none is needed.** rst_n is released
+  asynchronously. In the first cycle after release both synchronisers still
+  hold 0, so every register except their first stages loads its reset value
+  (state IDLE, count 0, outputs 0), and a late release cannot disturb them.
+  The first stages are synchronisers already. The flow also times rst_n
+  against clk with a 4 ns input delay, and recovery and removal are met.
+- **Reset test on the RTL only.** The RTL's default branch sends an unknown
+  state to IDLE in simulation, so a state register without reset would pass
+  the Icarus reset test. Only a gate-level run would show it, and none is
+  made.

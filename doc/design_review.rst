@@ -70,7 +70,8 @@ printed by ``signoff run signoff/witness-pulse.toml`` at every corner.
      - Loss in the gain's convention (2/A of 18 dB for A = 0.25). det_ref is
        read at V1/4, V1/2, V1 and 2 V1 and interpolated between the
        bracketing pair. The detector reads at least 5 mV at V1 and the tone
-       transients run at reltol 1e-5 with a 10 ps step limit.
+       transients run at reltol 1e-5 with the trapezoidal rule and a 2 ps
+       step limit.
      - ``testmode.error_db``; unit tests with detector laws of 1 and 2 and
        gains 6 dB either side of nominal (``test_detector_law_recovers_gain``).
    * - 6
@@ -160,10 +161,13 @@ the schematic.
      - medium
      - La, Lpk and the DC block are ``.param`` values of the top level, read
        through ngspice. The core view simulates the top level itself with
-       its input network left out. Cm is read from the core's schematic,
-       which LVS holds the drawing to.
+       its input network left out, from the netlist that xschem makes of the
+       top-level schematic. Its decks are plain ngspice decks under benches/.
+       Cm is read from the core's schematic, which LVS holds the drawing to.
      - ``model.fp_error_db`` (row model_fp) on the extracted core; unit tests
-       in ``test_model.py``.
+       in ``test_model.py``; the planted circuit fault
+       ``tests/faults/la_unit.patch`` (La typed on its instance, which the
+       model does not read), which must fail the model_fp row.
    * - 13
      - M1 at the edge of saturation. With the cascode gate 0.29 V above the
        mirror gate, M1 ran 53 mV above its saturation voltage at tt and
@@ -180,5 +184,6 @@ the schematic.
      - medium
      - A final reference current below half its design value gives a
        settling time of the whole run after the ramp.
-     - ``startup.settle_us`` (row startup); checked with the kick device
-       removed at ss_cold (20 us).
+     - ``startup.settle_us`` (row startup), and the planted circuit fault
+       ``tests/faults/startup_kick.patch``, which removes the kick device and
+       must fail the startup row in signoff's fault run (20 us at ss_cold).

@@ -1,33 +1,16 @@
 import argparse
-import csv
 import json
 import sys
-import tomllib
 from pathlib import Path
 
+from witness_pulse.runs import limit_text, list_table, load_config, read_values
+
 COMMAND = "make crossings"
-
-
-def read_values(path):
-    values = {}
-    with open(path, newline="") as handle:
-        for line in csv.DictReader(handle):
-            values[line["row"], line["where"]] = (float(line["value"]), line["netlist"])
-    return values
 
 
 def row_statuses(report):
     items = report["checks"].get("spec", {}).get("items", [])
     return {item["name"]: item["status"] for item in items}
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts)
 
 
 def meets(row, value):
@@ -40,24 +23,6 @@ def number(value):
 
 def passives(corner):
     return corner.get("res", "typ")
-
-
-def list_table(header, lines, widths):
-    text = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for cells in [header] + lines:
-        text.append(f"   * - {cells[0]}")
-        text.extend(f"     - {cell}" for cell in cells[1:])
-    return text
-
-
-def load_config(path):
-    """A configuration with its included files, which add up as signoff reads them."""
-    config = tomllib.loads(path.read_text())
-    if "include" in config:
-        included = tomllib.loads(Path(config.pop("include")).read_text())
-        for key, value in included.items():
-            config[key] = value + config.get(key, []) if isinstance(value, list) else value
-    return config
 
 
 def netlist_text(config, name):

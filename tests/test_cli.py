@@ -20,7 +20,7 @@ def test_module_prints_only_figures():
     result = run_module("tester", CASES / "tester_nominal.txt")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["gain_est_db", "gain_est_raw_db", "gain_ac_db", "error_db"]
+    assert [line.split(" = ")[0] for line in lines] == ["gain_est_db", "gain_est_raw_db", "gain_ac_db", "error_db", "signed_error_db"]
     for line in lines:
         assert re.fullmatch(r"\w+ = -?\d+(\.\d+)?(e[+-]\d+)?", line), line
 

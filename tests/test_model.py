@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import pytest
 
+from witness_pulse import model
 from witness_pulse.match import pulse_weighted
-from witness_pulse.model import CORE_FIGURES, core_and_network, gate_wiring
+from witness_pulse.model import CORE_FIGURES, bench_deck, core_and_network, core_from_logs, gate_wiring, instance_geometry
 from witness_pulse.readers import InputError
 from witness_pulse.spice import run_deck
 
@@ -69,6 +72,39 @@ def test_gate_wiring_sums_capacitors_on_g(tmp_path):
     assert gate_wiring(netlist) == pytest.approx(45.5e-15)
 
 
+# A FINISHED RUN
+def model_folder(tmp_path, temp="85", core_view=None):
+    (tmp_path / "header.spice").write_text(f"* corner\n.temp {temp}\n.param vdd=1.08\n")
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    (tmp_path / "gate_mim.log").write_text(f"cm = {CM_TT}\n")
+    values = CORE_VIEW_TT if core_view is None else core_view
+    (tmp_path / "core_view.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+    return tmp_path
+
+
+def test_core_from_logs_reads_the_run(tmp_path):
+    core, net = core_from_logs(model_folder(tmp_path))
+    assert core.temp_k == pytest.approx(358.15)
+    assert core.wiring == pytest.approx(45.5e-15)
+    assert core.cgs == pytest.approx(4.19032e-13 - 9.728e-14)
+    assert net.c_rf == pytest.approx(1.08839e-13)
+
+
+@pytest.mark.parametrize("damage", ["no_header", "no_temp", "no_core_view", "short_core_view"])
+def test_core_from_logs_fails_on_an_unfinished_run(tmp_path, damage):
+    folder = model_folder(tmp_path)
+    if damage == "no_header":
+        (folder / "header.spice").unlink()
+    elif damage == "no_temp":
+        (folder / "header.spice").write_text("* corner\n.param vdd=1.2\n")
+    elif damage == "no_core_view":
+        (folder / "core_view.log").unlink()
+    else:
+        model_folder(tmp_path, core_view={"la": 3e-9, "cin": 4.19e-13})
+    with pytest.raises(InputError):
+        core_from_logs(folder)
+
+
 def test_schematic_has_no_gate_wiring(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt lna_core g pk out iref_core iref_sf core_en vdd vss\nxcm g vss cap_cmim w=8u l=8u\n.ends\n")
@@ -108,3 +144,84 @@ def test_csparam_reads_back(tmp_path):
 def test_undefined_csparam_fails(tmp_path):
     with pytest.raises(InputError, match="ngspice failed"):
         run_deck(CSPARAM_DECK.format(param=""), tmp_path, "csparam")
+
+
+# BENCH DECKS
+OVERRIDE_DECK = """* parameter override
+.include ../circuits/coil.spice
+.param level=2
+r1 a 0 1
+v1 a 0 {level}
+.control
+op
+let level = v(a)
+print level
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("name", ["noise", "core_view", "gate_mim", "testerror_mode", "testerror_attenuator", "testerror_bias", "testerror_detector"])
+def test_bench_deck_takes_the_corner_after_its_title(name):
+    lines = bench_deck(name, "/corner/header.spice", "/corner/cells.spice").splitlines()
+    assert lines[0].startswith("* ")
+    assert lines[1:3] == ['.include "/corner/header.spice"', '.include "/corner/cells.spice"']
+    for line in lines[3:]:
+        if line.lower().startswith(".include"):
+            path = line.split(None, 1)[1].strip('"')
+            assert Path(path).is_absolute() and Path(path).is_relative_to(model.ROOT), line
+
+
+def test_params_override_the_deck(tmp_path, monkeypatch):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "override.sp").write_text(OVERRIDE_DECK)
+    monkeypatch.setattr(model, "BENCHES", benches)
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "coil.spice").write_text("* no coil\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* empty corner\n")
+    deck = bench_deck("override", header, None, {"level": 3.5})
+    assert f'.include "{tmp_path / "circuits" / "coil.spice"}"' in deck
+    assert run_deck(deck, tmp_path, "override")["level"] == pytest.approx(3.5)
+
+
+def test_params_need_a_control_section(tmp_path, monkeypatch):
+    (tmp_path / "plain.sp").write_text("* no control\nr1 a 0 1\n.end\n")
+    monkeypatch.setattr(model, "BENCHES", tmp_path)
+    with pytest.raises(InputError, match="control"):
+        bench_deck("plain", "header.spice", None, {"level": 1.0})
+
+
+# DEVICE SIZES
+SIZES = """.subckt attenuator test_in rf_in att_en vdd vss
+xs1 test_in att_en se vss sg13_lv_nmos w=42u l=0.13u ng=8      ; 15 ohm on, w=1u in a comment
+xrse se rf_in vss rppd w=8u l=5.4u b=0 m=2
+.ends attenuator
+.subckt env_detector in dc ibias vdd vss
+xs1 a b c d sg13_lv_nmos w=1u l=1u
+xdiode ibias ibias vss vss sg13_lv_nmos l=2u
+xload vdd drain vss rppd w=1x l=100u
+.ends env_detector
+"""
+
+
+def test_instance_sizes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SIZES)
+    assert instance_geometry(netlist, "attenuator", "xs1") == pytest.approx((42e-6, 0.13e-6, 1))
+    assert instance_geometry(netlist, "attenuator", "xrse") == pytest.approx((8e-6, 5.4e-6, 2))
+    assert instance_geometry(netlist, "env_detector", "xs1") == pytest.approx((1e-6, 1e-6, 1))
+
+
+@pytest.mark.parametrize("block, instance, reason", [
+    ("attenuator", "xs2", "no xs2 in attenuator"),
+    ("beta_ref", "xs1", "no xs1 in beta_ref"),
+    ("env_detector", "xdiode", "no w and l"),
+    ("env_detector", "xload", "not a size"),
+])
+def test_missing_or_garbled_size_fails(tmp_path, block, instance, reason):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SIZES)
+    with pytest.raises(InputError, match=reason):
+        instance_geometry(netlist, block, instance)

@@ -78,12 +78,13 @@ def test_resistance_correction_sign(r_test, correction):
     assert corrected - raw == pytest.approx(correction, abs=1e-9)
 
 
-@pytest.mark.parametrize("gain_ac_db", [NOMINAL_DB - 0.4, NOMINAL_DB + 0.4])
-def test_error_is_absolute(gain_ac_db, tmp_path, run_cli):
+@pytest.mark.parametrize("gain_ac_db, signed", [(NOMINAL_DB - 0.4, 0.4), (NOMINAL_DB + 0.4, -0.4)])
+def test_error_is_absolute_and_signed_keeps_sign(gain_ac_db, signed, tmp_path, run_cli):
     path = write_sample(tmp_path / "tester.txt", sample(NOMINAL_DB, gain_ac_db=gain_ac_db))
     code, figures, _ = run_cli("tester", path)
     assert code == 0
     assert figures["error_db"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["signed_error_db"] == pytest.approx(signed, abs=1e-6)
 
 
 def test_corrected_estimate_sets_error(tmp_path, run_cli):

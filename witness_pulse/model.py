@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -6,88 +7,20 @@ import numpy as np
 from .match import Core, Network, best_match, gain, pulse_weighted
 from .pulse import noise_figures, read_noise
 from .readers import InputError
-from .spice import need, run_deck
+from .spice import ECHOED, need, run_deck
+from .testerror import detector_drive, error_figures, procedure_constants
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+RELATIVE_INCLUDE = re.compile(r'^\.include\s+"?([^"/\s][^"\s]*)"?\s*$', re.I | re.M)
 RG_NOMINAL = 19e3  # gate bias rhigh; its noise is under 0.02 dB of F_p
 
-# The top level with its input network left out. g is no port of
-# witness_pulse, so the gate drive connects to xwp.g, the name that ngspice
-# gives the net when it flattens the instance. Without a net g there the drive
-# is left on a node of its own, and the Cin check below stops the run.
-CORE_VIEW = """* core seen from its gate
-.include "{header}"
-.include "{netlist}"
-.include "{root}/circuits/witness_pulse.spice"
-.csparam la=la
-
-vsup sup 0 {{vdd}}
-rsup sup vdd 0.2
-ven en_src 0 {{vdd}}
-ren en_src core_en 1k
-ratt att_off 0 1k
-rtest test_in 0 50
-xwp rf out test_in det_ref det_out core_en 0 att_off vdd 0 witness_pulse input_network=0
-cload out 0 150f
-
-* gate drive and rf_in with the test path off
-vgate gate_src 0 dc 0 ac 1
-cgate gate_src xwp.g 1n
-vrf rf 0 dc 0 ac 1
-
-* DC block and La alone
-vprobe_dc probe_dc 0 dc 0 ac 1
-xprobe_dc probe_dc 0 cap_cmim w={{cdc_w}} l={{cdc_l}}
-vprobe_la probe_la 0 dc 0 ac 1
-xprobe_la probe_la 0 coil l={{la}}
-
-.control
-op
-ac lin 1 4g 4g
-let w = 2 * pi * 4e9
-let y_gate = -i(vgate) / v(xwp.g)
-let cin = imag(y_gate) / w
-let gin = real(y_gate)
-let gain_gate = mag(v(out) / v(xwp.g))
-let cdc = -imag(i(vprobe_dc)) / w
-let z_la = -1 / i(vprobe_la)
-let coil_q = imag(z_la) / real(z_la)
-let y_rf = -i(vrf)
-let g_rf = real(y_rf)
-let c_rf = imag(y_rf) / w
-echo "la = $&la"
-echo "cin = $&cin"
-echo "gin = $&gin"
-echo "gain_gate = $&gain_gate"
-echo "cdc = $&cdc"
-echo "coil_q = $&coil_q"
-echo "g_rf = $&g_rf"
-echo "c_rf = $&c_rf"
-noise v(out) vgate lin 1 4g 4g
-setplot noise1
-let en = inoise_spectrum
-echo "en = $&en"
-.endc
-.end
-"""
-
-# Cm is read from the schematic of lna_core, because an extracted core is flat
-# and renumbered and no probe can find its MIM there. LVS holds the drawn MIM
-# to the schematic size within 1 %.
-GATE_MIM = """* gate MIM of the lna_core schematic
-.include "{header}"
-.include "{root}/circuits/lna_core.spice"
-
-vsup vdd 0 {{vdd}}
-xcore g pk out iref_core iref_sf 0 vdd 0 lna_core
-
-.control
-op
-let cm = @c.xcore.xcm.c1[capacitance]
-echo "cm = $&cm"
-.endc
-.end
-"""
+# devices whose mismatch the test-error model takes, by block and instance
+MISMATCH_DEVICES = [
+    ("attenuator", "xs1"), ("attenuator", "xs2"), ("attenuator", "xrse"), ("attenuator", "xrsh"),
+    ("env_detector", "xrectifier"), ("env_detector", "xdiode"), ("env_detector", "xload"), ("env_detector", "xcouple"),
+    ("beta_ref", "xp_det_a"),
+]
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -113,13 +46,37 @@ def gate_wiring(netlist):
     return total
 
 
-def spice_value(text, netlist):
+def spice_value(text, netlist, what="a capacitance"):
     number = text.lower()
     scale = SCALE.get(number[-1], 1.0) if number[-1:].isalpha() else 1.0
     try:
         return float(number[:-1] if scale != 1.0 else number) * scale
     except ValueError:
-        raise InputError(f"{netlist}: {text} is not a capacitance") from None
+        raise InputError(f"{netlist}: {text} is not {what}") from None
+
+
+def instance_geometry(netlist, block, instance):
+    """w, l and m of one device line inside a subcircuit of the netlist."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == block
+        elif word == ".ends":
+            inside = False
+        elif inside and word == instance:
+            sizes = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+            if "w" not in sizes or "l" not in sizes:
+                raise InputError(f"{netlist}: {instance} in {block} has no w and l")
+            w, l = (spice_value(sizes[key], netlist, "a size") for key in ("w", "l"))
+            m = spice_value(sizes.get("m", "1"), netlist, "a multiplier")
+            if not (w > 0 and l > 0 and m >= 1):
+                raise InputError(f"{netlist}: {instance} in {block} has w={w:g}, l={l:g}, m={m:g}")
+            return w, l, m
+    raise InputError(f"{netlist} has no {instance} in {block}")
 
 
 CORE_FIGURES = ["la", "cin", "gin", "gain_gate", "cdc", "coil_q", "g_rf", "c_rf", "en"]
@@ -134,19 +91,79 @@ def core_and_network(values, cm, temp_c, wiring=0.0):
     return core, net
 
 
+# DECKS
+def bench_deck(name, header, netlist=None, params=None):
+    """A deck of benches/ with the corner's models and cells after its title.
+
+    The deck runs in the bench's own folder, so its relative includes are made
+    absolute here and nowhere else. params override its .param values, and go
+    in just before the control section because ngspice takes the last
+    definition.
+    """
+    title, rest = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
+    rest = RELATIVE_INCLUDE.sub(lambda found: f'.include "{(BENCHES / found[1]).resolve()}"', rest)
+    includes = [f'.include "{header}"'] + ([f'.include "{netlist}"'] if netlist else [])
+    if params:
+        overrides = "".join(f".param {key}={value:.10g}\n" for key, value in params.items())
+        head, control, tail = rest.partition("\n.control")
+        if not control:
+            raise InputError(f"benches/{name}.sp has no control section")
+        rest = f"{head}\n{overrides}{control}{tail}"
+    return "\n".join([title, *includes, rest])
+
+
+def run_bench(name, header, netlist, folder, params=None):
+    return run_deck(bench_deck(name, header, netlist, params), folder, name)
+
+
 def extract_core(header, netlist, folder, temp_c):
-    (cm,) = need(run_deck(GATE_MIM.format(header=header, root=ROOT), folder, "gate_mim"), ["cm"], "gate_mim")
-    values = run_deck(CORE_VIEW.format(header=header, netlist=netlist, root=ROOT), folder, "core_view")
+    (cm,) = need(run_bench("gate_mim", header, None, folder), ["cm"], "gate_mim")
+    values = run_bench("core_view", header, netlist, folder)
     return core_and_network(values, cm, temp_c, gate_wiring(netlist))
 
 
+TEMPERATURE = re.compile(r"^\.temp\s+(\S+)\s*$", re.I | re.M)
+
+
+def core_from_logs(folder):
+    """The core and network of a finished model run, from the logs, header and cells in its folder."""
+    folder = Path(folder)
+    header = folder / "header.spice"
+    found = TEMPERATURE.search(header.read_text()) if header.is_file() else None
+    if not found:
+        raise InputError(f"{header} gives no .temp")
+    temp_c = spice_value(found[1], header, "a temperature")
+    logs = {}
+    for name in ("gate_mim", "core_view"):
+        path = folder / f"{name}.log"
+        if not path.is_file():
+            raise InputError(f"{path} is missing: the model bench has not run there")
+        logs[name] = {key: float(value) for key, value in ECHOED.findall(path.read_text())}
+    (cm,) = need(logs["gate_mim"], ["cm"], "gate_mim")
+    return core_and_network(logs["core_view"], cm, temp_c, gate_wiring(folder / "cells.spice"))
+
+
 def transistor_fp(header, netlist, folder):
-    bench = (ROOT / "benches/noise.sp").read_text()
-    bench = bench.replace(".include ../circuits/witness_pulse.spice", f'.include "{ROOT}/circuits/witness_pulse.spice"')
-    title, rest = bench.split("\n", 1)
-    run_deck(f'{title}\n.include "{header}"\n.include "{netlist}"\n{rest}', folder, "noise")
+    run_bench("noise", header, netlist, folder)
     frequency, inoise = read_noise(Path(folder) / "noise.txt")
     return noise_figures(frequency, inoise)["fp_db"]
+
+
+def predicted_test_error(header, netlist, folder, core, net):
+    tester = procedure_constants(sorted(BENCHES.glob("testmode*")))
+    mode = run_bench("testerror_mode", header, netlist, folder)
+    attenuator = run_bench("testerror_attenuator", header, netlist, folder)
+    bias = run_bench("testerror_bias", header, netlist, folder)
+
+    # det_out gets the amplitude and drive that the buffer gives it at V1
+    (level,) = need(mode, ["out_over_test"], "testerror_mode")
+    ref_bias, out_bias = need(bias, ["ref_bias", "out_bias"], "testerror_bias")
+    out_dc, r_buffer = detector_drive(mode)
+    params = {"v1": tester.v1, "level": level, "ref_bias": ref_bias, "out_bias": out_bias, "out_dc": out_dc, "r_buffer": r_buffer}
+    detector = run_bench("testerror_detector", header, netlist, folder, params)
+
+    geometry = {key: instance_geometry(netlist, *key) for key in MISMATCH_DEVICES}
+    return error_figures(tester, mode, attenuator, bias, detector, geometry, core, net)
 
 
 def model_figures(header, netlist, folder, temp_c):
@@ -167,4 +184,5 @@ def model_figures(header, netlist, folder, temp_c):
         "cgs_pf": core.cgs * 1e12,
         "gate_wiring_ff": core.wiring * 1e15,
         "gain_model_4g_db": 20 * math.log10(float(gain(np.array([4e9]), core, net)[0])),
+        **predicted_test_error(header, netlist, folder, core, net),
     }

@@ -94,4 +94,5 @@ def tester_figures(values):
         "gain_est_raw_db": raw,
         "gain_ac_db": values["gain_ac_db"],
         "error_db": abs(corrected - values["gain_ac_db"]),
+        "signed_error_db": corrected - values["gain_ac_db"],
     }

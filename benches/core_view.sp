@@ -1,0 +1,58 @@
+* core seen from its gate
+.include ../build/netlist/witness_pulse.spice
+.csparam la=la
+
+* The top level with its input network left out. g is no port of
+* witness_pulse, so the gate drive connects to xwp.g, the name that ngspice
+* gives the net when it flattens the instance. Without a net g there the drive
+* is left on a node of its own, and the model stops the run on its Cin check.
+
+* SUPPLY AND ENABLES
+vsup sup 0 {vdd}
+rsup sup vdd 0.2
+ven en_src 0 {vdd}
+ren en_src core_en 1k
+ratt att_off 0 1k
+rtest test_in 0 50
+xwp rf out test_in det_ref det_out core_en 0 att_off vdd 0 witness_pulse input_network=0
+cload out 0 150f
+
+* GATE DRIVE AND RF_IN WITH THE TEST PATH OFF
+vgate gate_src 0 dc 0 ac 1
+cgate gate_src xwp.g 1n
+vrf rf 0 dc 0 ac 1
+
+* DC BLOCK AND LA ALONE
+vprobe_dc probe_dc 0 dc 0 ac 1
+xprobe_dc probe_dc 0 cap_cmim w={cdc_w} l={cdc_l}
+vprobe_la probe_la 0 dc 0 ac 1
+xprobe_la probe_la 0 coil l={la}
+
+.control
+op
+ac lin 1 4g 4g
+let w = 2 * pi * 4e9
+let y_gate = -i(vgate) / v(xwp.g)
+let cin = imag(y_gate) / w
+let gin = real(y_gate)
+let gain_gate = mag(v(out) / v(xwp.g))
+let cdc = -imag(i(vprobe_dc)) / w
+let z_la = -1 / i(vprobe_la)
+let coil_q = imag(z_la) / real(z_la)
+let y_rf = -i(vrf)
+let g_rf = real(y_rf)
+let c_rf = imag(y_rf) / w
+echo "la = $&la"
+echo "cin = $&cin"
+echo "gin = $&gin"
+echo "gain_gate = $&gain_gate"
+echo "cdc = $&cdc"
+echo "coil_q = $&coil_q"
+echo "g_rf = $&g_rf"
+echo "c_rf = $&c_rf"
+noise v(out) vgate lin 1 4g 4g
+setplot noise1
+let en = inoise_spectrum
+echo "en = $&en"
+.endc
+.end

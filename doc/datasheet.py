@@ -1,0 +1,477 @@
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from witness_pulse.compression import read_steps, step_amplitudes
+from witness_pulse.pulse import read_noise, spot_factor
+from witness_pulse.readers import InputError
+from witness_pulse.runs import limit_text, list_table, load_config, read_values
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CLOCKS_MHZ = [10, 20, 25, 40, 50]
+PAD_CAPACITANCE_FF = [0, 50, 100, 200]
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+SYNC_CYCLES = 3  # two synchroniser stages and the output register, checked by the logic bench
+
+OVERVIEW = """witness-pulse is a 3.1 to 5 GHz low-noise amplifier for an impulse-radio UWB
+receiver on IHP SG13G2. A cascoded common-source stage behind an L-match, sized
+for the lowest pulse-weighted noise figure F_p from a 50 ohm antenna, drives a
+source follower into a 150 fF load. A beta-multiplier reference biases the
+amplifier at constant gm. For production test, a switched rppd attenuator
+feeds a tester tone into the input, and two matched envelope detectors give the
+tester a gain estimate that cancels the detector law. A synchronous controller
+(mode_ctrl) sequences the test mode.
+
+The views are the top-level schematic (circuits/witness_pulse.sch) and symbol,
+the SPICE subcircuits of its blocks with their symbols, the KLayout script of
+the drawn core with its GDS and extracted netlist (both made by make build),
+the controller's RTL, and the Python noise and test-error model.
+"""
+
+CONTROLLER_PINS = """The enables come from mode_ctrl, whose pins are below. Its outputs are
+registered, and lna_en and test_req pass through two-stage synchronisers.
+
+"""
+
+CONTROLLER_ROWS = [
+    ["clk", "input", "10 to 50 MHz"],
+    ["rst_n", "input", "asynchronous reset, active low; every output is 0 during reset"],
+    ["lna_en", "input", "normal mode request, asynchronous to clk"],
+    ["test_req", "input", "test mode request, asynchronous to clk"],
+    ["core_en", "output", "high while lna_en is high or a test sequence runs"],
+    ["det_en", "output", "detectors and their bias on, from the first cycle of a test sequence to its release"],
+    ["att_en", "output", "attenuator switches closed, after the detectors have settled"],
+    ["test_ready", "output", "the tester may start reading"],
+]
+
+CONDITIONS = [
+    ["Supply vdd", "1.08 to 1.32 V", "corners at 1.08, 1.2 and 1.32 V"],
+    ["Temperature", "-20 to 85 C", "corners at -20, 27 and 85 C"],
+    ["Source", "50 ohm antenna", "noise and gain are referred to a 50 ohm source at 290 K"],
+    ["Load on out", "150 fF", "input of the next stage and its wiring"],
+    ["Controller clock", "10 to 50 MHz", ""],
+    ["Corner tt", "tt, 1.2 V, 27 C", "typical passives"],
+    ["Corner ss_hot", "ss, 1.08 V, 85 C", "wcs passives"],
+    ["Corner ss_cold", "ss, 1.08 V, -20 C", "wcs passives"],
+    ["Corner ff_cold", "ff, 1.32 V, -20 C", "bcs passives"],
+]
+
+PERFORMANCE = """Every row of the specification and the project's own rows, with the least,
+typical (tt) and largest value over the corners that the row names. Netlist
+"extracted core" means that the drawn core was simulated from its extraction
+(capacitance only, parallel fingers merged), together with the schematics of
+the reference, attenuator and detectors and estimated wire loads for the
+wiring between blocks. signoff's own table calls these figures "schematic",
+because the configuration is of kind models. Rows on mismatch give the 20
+seeds at tt.
+
+"""
+
+SPREAD = """The test-error model writes the estimate less the AC gain as the sum of its
+terms (detector mismatch over the detector law, attenuator ratio, the residual
+of the resistance correction, the mode offset and the loading), with each term
+taken from block simulations at the same corner and the kit's mismatch
+coefficients. The table sets its prediction beside the transistor run of the
+nominal sample at each corner. Both are on the extracted core.
+
+"""
+
+TIMING = """A request on test_req raises det_en {sync} cycles after the clock edge that
+samples it, att_en {settle} cycles later and test_ready {attach} cycles after
+that, {ready} cycles in all. Sampling adds up to one more cycle. Release is the
+same {sync} cycles from test_req low to det_en and att_en low. The settling
+count was sized at 50 MHz, the fastest clock, where both detectors were within
+{unsettled:.1f} uV of their settled value when test_ready rose (pulse bench, every
+corner). A slower clock waits longer.
+
+"""
+
+PROCEDURE = """The tester reads the gain of every die untrimmed. The procedure holds with
+rf_in open, as at wafer sort before the antenna is attached, with a 4 GHz tone
+from a 50 ohm source on test_in and nothing but high-impedance probes on the
+detector outputs. Each 10 fF of load on det_ref or det_out adds about 4 ns of
+settling.
+
+1. Power up, release rst_n and run clk at 10 to 50 MHz. Assert test_req and
+   wait for test_ready.
+2. Force 0.1 V on test_in through 50 ohm and read the DC resistance R from
+   test_in to vss ({r_span} ohm over the corners). Return test_in to 0 V DC.
+3. With the tone off, wait 150 ns and read det_ref and det_out, averaged over
+   20 ns, as their offsets.
+4. Apply the tone at {quarter:g}, {half:g}, {v1:g} and {double:g} mV (open circuit). Wait
+   150 ns after each level and read det_ref over 20 ns; at {v1:g} mV read det_out
+   too. Subtract the offsets. The readings fall with the tone, by about
+   {step:.1f} mV at {v1:g} mV on det_ref at tt.
+5. Interpolate the det_out reading on the det_ref readings in log-log between
+   the two levels that bracket it, which gives the tone amplitude V_out that
+   det_ref would need for the same reading.
+6. Report G = 20 log10(2 V_out / (A V1)) + slope x 100 (R - r_nominal) / r_nominal
+   + mode offset, with V1 = {v1:g} mV and the constants below.
+
+A reading outside the det_ref range means a gain more than 6 dB from nominal,
+and the die fails. Nothing is trimmed.
+
+"""
+
+ANTENNA = """With a 50 ohm antenna left on rf_in during the test, the estimate reads
+{tt:+.2f} dB against the AC gain at tt ({span} dB over the corners, bench
+testmode_antenna, extracted core), because the antenna shares the attenuator's
+output with the core's input. Test with rf_in open. The figure is the stretch
+row test_error_antenna, which gates nothing.
+
+"""
+
+INTEGRATION = """* La (3.0 nH, series, DC block to the gate) and Lpk (2 nH, shunt peaking to
+  vdd) are off the drawn core. They were simulated as lumped coils with a Q
+  of 10 at 4 GHz.
+* The DC block is a 3 pF MIM in the top level, absorbed into the series
+  reactance of the match, so the antenna needs no DC path.
+* The match absorbs 20 fF of wiring and the switched-off attenuator on rf_in.
+  Pad and ESD capacitance beyond that shifts the match. The noise model gives
+  its cost in F_p at tt with La and the gate capacitance as drawn; La can be
+  re-centred with the model bench, which prints the best La and Cb.
+* The benches supply vdd through 0.2 ohm from an ideal source. Package and bond
+  inductance and the supply decoupling were not simulated, and must keep vdd
+  quiet at 4 GHz next to the core and its shunt-peaking coil.
+
+"""
+
+NOT_EXTRACTED = """
+Not extracted:
+
+* M1's distributed gate resistance, about 0.8 ohm, which costs about 0.04 dB of
+  F_p (schematic run with a series resistor).
+* Inductance and wiring resistance of the drawn core (the extraction is
+  capacitance only).
+* The reference, attenuator, detectors, DC block and the wiring between blocks,
+  which are schematics with estimated wire loads.
+"""
+
+# what each configuration simulates, for the table's netlist column
+CONFIGS = {
+    "witness-pulse": "signoff/witness-pulse.toml",
+    "lna_core": "signoff/lna_core.toml",
+    "witness-pulse-schematic": "signoff/witness-pulse-schematic.toml",
+}
+NETLIST = {
+    "model": "model",
+    "logic": "RTL (Icarus)",
+    "flow": "routed (OpenROAD)",
+}
+
+
+# RUN RESULTS
+
+def printed(paths, names=None):
+    """Figures printed as name = value in the first of paths that exist, merged in order."""
+    figures, found = {}, []
+    for path in paths if isinstance(paths, (list, tuple)) else [paths]:
+        if path.is_file():
+            found.append(path)
+            for key, value in PRINTED.findall(path.read_text()):
+                figures.setdefault(key, float(value))
+    if not found:
+        raise InputError(f"none of {', '.join(str(path) for path in paths)} exists")
+    missing = [name for name in names or [] if name not in figures]
+    if missing:
+        raise InputError(f"{', '.join(str(path) for path in found)} printed no {', '.join(missing)}")
+    return figures
+
+
+def bench_logs(runs, bench, where):
+    folder = runs / "witness-pulse" / "spec" / bench / where
+    return [folder / "post.log", folder / "command.log", folder / "run.log", folder / f"{bench}.txt"]
+
+
+def read_figures(runs, config):
+    path = runs / config / "report.json"
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    return json.loads(path.read_text()).get("figures", {})
+
+
+# TABLES
+
+def number(value):
+    if value == 0:
+        return "0"
+    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))) - 1)
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def rst_table(header, rows, widths):
+    return "\n".join(list_table(header, rows, widths)) + "\n"
+
+
+def row_lines(runs):
+    lines = []
+    for config, path in CONFIGS.items():
+        values = read_values(runs / config / "spec" / "values.csv")
+        for row in load_config(ROOT / path).get("spec", []):
+            name = row["name"]
+            found = {where: value for (row_name, where), (value, _) in values.items() if row_name == name}
+            if not found:
+                raise InputError(f"row {name} of {path} has no value in the run")
+            bench = row["figure"].split(".")[0]
+            netlist = "schematic" if config == "witness-pulse-schematic" else NETLIST.get(bench, "extracted core")
+            numbers = list(found.values())
+            if row.get("samples"):
+                statistic = row.get("statistic")
+                where = f"{statistic} of {row['samples']} seeds" if statistic else f"{row['samples']} seeds"
+                typical = None
+            else:
+                typical = found.get("tt")
+                where = ", ".join(found) if len(found) < len(CORNERS) else "4 corners"
+            limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
+            lines.append([name, row.get("about", ""), number(min(numbers)), "" if typical is None else number(typical),
+                          number(max(numbers)), row.get("unit", ""), limit, netlist, f"``signoff run {path}``, {where}"])
+    return lines
+
+
+# CURVES
+
+def save(figure, path, source):
+    figure.suptitle(f"Generated by doc/datasheet.py: {source}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    return path
+
+
+def label(axis, x, y):
+    axis.set_xlabel(x)
+    axis.set_ylabel(y)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+
+
+def corner_curves(runs, plots):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.2, 4.8), sharex=True)
+    for corner in CORNERS:
+        gain = np.loadtxt(runs / "witness-pulse/spec/ac" / corner / "gain.txt")
+        frequency, inoise = read_noise(runs / "witness-pulse/spec/noise" / corner / "noise.txt")
+        top.plot(gain[:, 0] / 1e9, gain[:, 1], label=corner)
+        bottom.plot(frequency / 1e9, 10 * np.log10(spot_factor(inoise, 50.0)), label=corner)
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    top.set_ylabel("gain (dB)")
+    bottom.set_ylabel("spot NF (dB)")
+    bottom.set_xlabel("frequency (GHz)")
+    top.legend(fontsize=7, ncol=2)
+    return save(figure, plots / "datasheet_gain_nf.png", "benches ac and noise, extracted core")
+
+
+def compression_curves(runs, plots):
+    figure, axis = plt.subplots(figsize=(5.2, 3.0))
+    for corner in CORNERS:
+        power, paths = read_steps(runs / "witness-pulse/spec/compression" / corner / "steps.txt")
+        gain = 20 * np.log10(np.array(step_amplitudes(paths, 4e9))) - power
+        axis.plot(power, gain - gain[0], marker=".", label=corner)
+    axis.axhline(-1.0, color="0.5", linestyle="--", linewidth=0.8)
+    label(axis, "available input power at 4 GHz (dBm)", "gain change (dB)")
+    return save(figure, plots / "datasheet_compression.png", "bench compression, extracted core")
+
+
+def seed_errors(runs):
+    folder = runs / "witness-pulse/spec/testmode"
+    samples = sorted(folder.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not samples:
+        raise InputError(f"{folder} holds no mismatch samples")
+    return np.array([printed([path / "post.log"], ["signed_error_db"])["signed_error_db"] for path in samples])
+
+
+def spread_curve(errors, mean, sigma, plots):
+    figure, axis = plt.subplots(figsize=(5.2, 3.0))
+    axis.hist(errors, bins=10, density=True, alpha=0.6, label=f"{len(errors)} seeds, extracted core")
+    span = max(4 * sigma, np.max(np.abs(errors - mean)) * 1.2)
+    grid = np.linspace(mean - span, mean + span, 200)
+    axis.plot(grid, np.exp(-0.5 * ((grid - mean) / sigma) ** 2) / (sigma * math.sqrt(2 * math.pi)), label="model")
+    label(axis, "estimate less AC gain at tt (dB)", "density (1/dB)")
+    return save(figure, plots / "datasheet_test_error.png", "benches testmode and model")
+
+
+# TEST MODE
+
+def pin_rows(compression, testmode, constants):
+    out_dc = span((compression[corner]["out_dc_v"] for corner in CORNERS))
+    idle = span((testmode[corner]["ref_off"] for corner in CORNERS))
+    r_test = span((testmode[corner]["r_test"] for corner in CORNERS), 1)
+    return [
+        ["rf_in", "input", "AC-coupled through the 3 pF DC block", "antenna, through La to the core's gate"],
+        ["out", "output", f"DC {out_dc} V over the corners", "source follower into 150 fF"],
+        ["test_in", "input", f"0 V DC, tone up to {constants['v1'] * 2e3:g} mV from 50 ohm",
+         f"tester tone; {r_test} ohm to vss in test mode"],
+        ["det_ref", "output", f"DC, {idle} V with the tone off", "detector on test_in, driven from about 100 kohm"],
+        ["det_out", "output", "DC, as det_ref", "detector on out, driven from about 100 kohm"],
+        ["core_en", "input", "CMOS, 0 or vdd", "amplifier bias on"],
+        ["det_en", "input", "CMOS, 0 or vdd", "detectors on"],
+        ["att_en", "input", "CMOS, 0 or vdd", "attenuator switches closed"],
+        ["vdd", "supply", "1.08 to 1.32 V", ""],
+        ["vss", "supply", "0 V", ""],
+    ]
+
+
+def tester_constants(runs):
+    path = runs / "witness-pulse/spec/testmode/tt/testmode.txt"
+    names = ["v1", "att_ratio", "r_nominal", "slope_db_per_pct", "mode_offset_db"]
+    values = printed([path], names)
+    return {name: values[name] for name in names}
+
+
+def corner_figures(runs, bench, names):
+    return {corner: printed(bench_logs(runs, bench, corner), names) for corner in CORNERS}
+
+
+
+
+def rtl_parameter(name):
+    text = (ROOT / "rtl/mode_ctrl.sv").read_text()
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if not found:
+        raise InputError(f"rtl/mode_ctrl.sv has no parameter {name}")
+    return int(found.group(1))
+
+
+def span(values, digits=2):
+    values = list(values)
+    return f"{min(values):.{digits}f} to {max(values):.{digits}f}"
+
+
+# PAD CAPACITANCE
+
+def pad_cost(runs):
+    """F_p at tt with extra capacitance on rf_in, match as drawn, from the noise model."""
+    from witness_pulse.match import pulse_weighted
+    from witness_pulse.model import core_from_logs
+
+    core, net = core_from_logs(runs / "witness-pulse/spec/model/tt")
+    base = 10 * math.log10(pulse_weighted(core, net))
+    rows = []
+    for extra in PAD_CAPACITANCE_FF:
+        trial = type(net)(**{**net.__dict__, "c_rf": net.c_rf + extra * 1e-15})
+        rows.append((extra, 10 * math.log10(pulse_weighted(core, trial)) - base))
+    return rows
+
+
+# DATASHEET
+
+def compose(runs, plots):
+    rows = row_lines(runs)
+    figures = read_figures(runs, "witness-pulse")
+    constants = tester_constants(runs)
+    testmode = corner_figures(runs, "testmode", ["signed_error_db", "r_test", "ref_off", "ref_3", "out_3", "iref_ua"])
+    antenna = corner_figures(runs, "testmode_antenna", ["signed_error_db"])
+    model = corner_figures(runs, "model", ["test_mean_db", "test_sigma_db", "test_worst20_db", "test_yield_pct"])
+    compression = corner_figures(runs, "compression", ["out_dc_v"])
+    pulse = corner_figures(runs, "pulse", ["det_unsettled_uv"])
+    errors = seed_errors(runs)
+    settle_cycles = rtl_parameter("SETTLE_CYCLES")
+    attach_cycles = rtl_parameter("ATTACH_CYCLES")
+    ready_cycles = SYNC_CYCLES + settle_cycles + attach_cycles
+
+    gain_plot = corner_curves(runs, plots)
+    compression_plot = compression_curves(runs, plots)
+    spread_plot = spread_curve(errors, model["tt"]["test_mean_db"], model["tt"]["test_sigma_db"], plots)
+    pads = pad_cost(runs)
+
+    text = []
+    add = text.append
+    add(".. Generated by doc/datasheet.py (make datasheet) from the signoff runs in\n"
+        "   build/signoff and the noise and test-error model. Edit the generator,\n"
+        "   not this file.\n")
+    add("witness-pulse datasheet\n=======================\n")
+    add(OVERVIEW)
+
+    add("Pins\n----\n")
+    add(rst_table(["Pin", "Direction", "Level", "Function"], pin_rows(compression, testmode, constants), [12, 10, 30, 48]))
+    add(CONTROLLER_PINS)
+    add(rst_table(["Pin", "Direction", "Function"], CONTROLLER_ROWS, [12, 10, 78]))
+
+    add("Operating conditions\n--------------------\n")
+    add(rst_table(["Quantity", "Range", "Note"], CONDITIONS, [25, 25, 50]))
+
+    add("Performance\n-----------\n")
+    add(PERFORMANCE)
+    table = rows
+    add(rst_table(["Row", "Figure", "Min", "Typ", "Max", "Unit", "Limit", "Netlist", "Run"], table,
+                  [10, 26, 6, 6, 6, 5, 10, 9, 22]))
+    ratio = figures.get("test_sigma_ratio")
+    if ratio is None:
+        raise InputError("the run's report holds no test_sigma_ratio")
+    add(f"The model's sigma of the test-mode error at tt is {ratio:.2f} times the sigma of the 20-seed run "
+        "(goal test_sigma_ratio of signoff/witness-pulse.toml).\n")
+
+    add("Curves\n------\n")
+    add(f"Gain and spot noise figure at the four corners (extracted core, runs of the ac and noise benches in "
+        f"``signoff run signoff/witness-pulse.toml``), 3.1 to 5 GHz.\n\n"
+        f".. image:: plots/{gain_plot.name}\n")
+    add(f"Gain change against available input power at 4 GHz (compression bench, extracted core). The dashed line "
+        f"marks 1 dB of compression.\n\n.. image:: plots/{compression_plot.name}\n")
+
+    add("Test-mode error\n---------------\n")
+    add(SPREAD)
+    spread = []
+    for corner in CORNERS:
+        figure = model[corner]
+        spread.append([corner, f"{testmode[corner]['signed_error_db']:+.3f}", f"{figure['test_mean_db']:+.3f}",
+                       f"{figure['test_sigma_db']:.3f}", f"{figure['test_worst20_db']:.3f}", f"{figure['test_yield_pct']:.6g}"])
+    add(rst_table(["Corner", "Transistors (dB)", "Model mean (dB)", "Model sigma (dB)", "Model worst of 20 (dB)",
+                   "Yield within 1.5 dB (%)"], spread, [12, 16, 16, 16, 20, 20]))
+    add(f"The 20 seeds at tt (extracted core, bench testmode) have a mean of {errors.mean():+.3f} dB, a sigma of "
+        f"{errors.std(ddof=1):.3f} dB and a worst error of {np.max(np.abs(errors)):.3f} dB.\n\n"
+        f".. image:: plots/{spread_plot.name}\n")
+
+    add("Test-mode timing\n----------------\n")
+    add(TIMING.format(sync=SYNC_CYCLES, settle=settle_cycles, attach=attach_cycles, ready=ready_cycles,
+                      unsettled=max(pulse[corner]["det_unsettled_uv"] for corner in CORNERS)))
+    timing = [[f"{clock}", f"{SYNC_CYCLES / clock * 1e3:.0f}", f"{(SYNC_CYCLES + settle_cycles) / clock:.2f}",
+               f"{ready_cycles / clock:.2f}"] for clock in CLOCKS_MHZ]
+    add(rst_table(["Clock (MHz)", "det_en after test_req (ns)", "att_en after test_req (us)", "test_ready after test_req (us)"],
+                  timing, [16, 28, 28, 28]))
+
+    add("Tester procedure\n----------------\n")
+    add(PROCEDURE.format(v1=constants["v1"] * 1e3, quarter=constants["v1"] * 250, half=constants["v1"] * 500,
+                         double=constants["v1"] * 2e3, ratio=constants["att_ratio"], r_nominal=constants["r_nominal"],
+                         slope=constants["slope_db_per_pct"], offset=constants["mode_offset_db"],
+                         r_span=span((testmode[corner]["r_test"] for corner in CORNERS), 1),
+                         step=(testmode["tt"]["ref_off"] - testmode["tt"]["ref_3"]) * 1e3))
+    add(rst_table(["Constant", "Value", "Source"], [
+        ["A", f"{constants['att_ratio']:.4f}", "open-circuit ratio of the attenuator at tt"],
+        ["r_nominal", f"{constants['r_nominal']:g} ohm", "DC resistance of test_in in test mode at tt"],
+        ["slope", f"{constants['slope_db_per_pct']:g} dB/%", "fall of the 4 GHz gain per percent of source resistance at tt"],
+        ["mode offset", f"{constants['mode_offset_db']:g} dB", "small-signal estimate less the AC gain at tt"],
+    ], [20, 20, 60]))
+    add(ANTENNA.format(tt=antenna["tt"]["signed_error_db"], span=span((antenna[corner]["signed_error_db"] for corner in CORNERS))))
+
+    add("Integration\n-----------\n")
+    add(INTEGRATION)
+    add(rst_table(["Extra capacitance on rf_in (fF)", "F_p change at tt, match as drawn (dB)"],
+                  [[f"{extra}", f"{cost:+.3f}"] for extra, cost in pads], [50, 50]))
+    add(NOT_EXTRACTED)
+    return "\n".join(text)
+
+
+def main(argv):
+    runs = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff"
+    out = Path(argv[2]) if len(argv) > 2 else ROOT / "doc/datasheet.rst"
+    try:
+        text = compose(runs, out.parent / "plots")
+    except InputError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

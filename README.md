@@ -13,15 +13,21 @@ witness-pulse is a 3.1 to 5 GHz impulse-radio UWB low-noise amplifier on IHP SG1
  mode_ctrl (clk, rst_n, lna_en, test_req) ── core_en, det_en, att_en, test_ready
 ```
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions, every figure over the corners with its curves, the test-mode timing and the tester procedure.
+
 La (3.0 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by minimising F_p in the noise model (`witness_pulse/match.py`), which counts drain noise, induced gate noise and its correlation, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
 
 The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 is 100 fingers of 1.6 um with the mirror device as one more finger between dummies, and the sink diode sits likewise in the sink's array. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
 
 ![Drawn core, 99 by 57 um](doc/plots/lna_core_layout.png)
 
+## Schematic
+
+The top level is drawn in xschem (circuits/witness_pulse.sch), while the blocks under it stay hand-written SPICE, each with a symbol that calls its subcircuit by name. `make netlist`, the first step of `make build`, writes build/netlist/witness_pulse.spice, which every bench includes. The netlist is made through circuits/witness_pulse_netlist.sch, which holds the global parameters la, lpk, cdc_w and cdc_l and the coil model, and netlists witness_pulse as its subcircuit. The netlist carries no copy of the blocks, because signoff supplies them (the core as its merged extraction). Open the schematic from circuits/ (`xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc witness_pulse.sch`), because xschem finds the project's symbols in the folder it starts in.
+
 ## Results
 
-The figures come from `signoff run` on this revision, in a fresh clone with `.ci/run`. Rows marked extracted simulate Magic's extraction of the drawn core (wiring capacitance, no resistance) with its parallel fingers merged, together with the schematics of the other blocks. `signoff sim signoff/witness-pulse.toml BENCH --corner tt` reproduces each one.
+The figures come from `signoff run` on each configuration of this revision, the run from which `make datasheet` made the datasheet. Rows marked extracted simulate Magic's extraction of the drawn core (wiring capacitance, no resistance) with its parallel fingers merged, together with the schematics of the other blocks. `signoff sim signoff/witness-pulse.toml BENCH --corner tt` reproduces each one.
 
 | Figure | Bench | Netlist | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
@@ -29,14 +35,22 @@ The figures come from `signoff run` on this revision, in a fresh clone with `.ci
 | Gain at 4 GHz into 150 fF | ac | extracted | 16.92 dB | 15.41 dB (ss_hot) | at least 12 dB |
 | Flatness, 3.1 to 5 GHz | ac | extracted | 1.48 dB | 1.74 dB (ff_cold) | at most 3 dB |
 | Input P1dB at 4 GHz | compression | extracted | -17.6 dBm | -18.6 dBm (ss_cold) | at least -25 dBm |
-| Test-mode gain error | testmode | extracted | 0.01 dB | 0.09 dB (ff_cold) | at most 1.5 dB |
-| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.06 dB worst | | at most 1.5 dB |
+| Test-mode gain error | testmode | extracted | 0.05 dB | 0.05 dB (tt) | at most 1.5 dB |
+| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.10 dB worst | | at most 1.5 dB |
+| Sigma of the signed test-mode error, 20 seeds | testmode | extracted | 0.024 dB | | at most 0.5 dB |
+| Sigma of the signed test-mode error, predicted | model | model | 0.032 dB | | at most 0.5 dB |
+| Predicted over measured sigma (goal) | model, testmode | model, extracted | 1.31 | | 0.76 to 1.46 |
+| Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.25 dB | 3.60 dB (ss_hot) | stretch, at most 1.5 dB, missed |
 | Reference settling after a 10 us ramp | startup | extracted | 0 us | 0 us | at most 2 us |
 | Supply power, test circuit off | power | extracted | 9.72 mW | | at most 12 mW |
 | Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.92 dB | 15.38 dB (ss_hot) | at least 12 dB |
 | Edwards-Sinsky mu, 10 MHz to 30 GHz | stability | extracted | 1.18 | 1.15 (ss_cold) | at least 1 |
 | Model F_p against transistor F_p | model | extracted | 0.32 dB | 0.37 dB (ss_hot) | at most 0.5 dB |
 | Detectors unsettled at test_ready | pulse | extracted | 0.5 uV | 0.5 uV (ff_cold) | at most 50 uV |
+| Failed checks of the controller's testbench | logic | RTL | 0 | | 0 |
+| Unknown outputs after reset | logic | RTL | 0 | | 0 |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | flow | routed | 0.120 ns | | at least 0 |
+| Routing DRC, antenna and layout DRC violations | flow | routed | 0 | | 0 |
 | Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 9.36 dB | 7.64 dB (ss_hot) | at least 4.2 dB |
 | Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 115 mV | 91 mV (ss_hot) | at least 50 mV |
 | Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.21 V (ss_hot) | at least 0.15 V |
@@ -51,30 +65,43 @@ The settling figure is 0 because the reference is within 1 % of its final curren
 
 The short benches were also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every row and margin is met there, and the table is in `doc/crossings.rst`.
 
-What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
+Four planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, must each turn a passing row into a failing one in signoff's fault run. They are checked in the core's configuration and in the amplifier's:
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| mirror_fingers | the core's mirror drawn with two fingers | LVS of signoff/lna_core.toml |
+| startup_kick | the start-up kick device of beta_ref left out | startup (20 us at ss_cold) |
+| la_unit | La typed on its instance as 3p in place of the parameter la, which the noise model reads | model_fp (0.93 dB at tt) |
+| attach_count | the controller's attach count one cycle long | logic_bench |
+
+Any row not met or part not built would be listed in `signoff/pending`, which CI prints. It lists none.
 
 ## Run times
 
-The last `.ci/run` on a fresh clone took 7 min 26 s on 8 cores, with the unit tests, the drawn core's configuration (12 s, DRC, LVS and the planted fault included) and the schematic configuration (1 s) before the amplifier's (7 min). Each run of a bench at one corner took:
+The run that made the figures above took 16 min 10 s on 8 cores: 9 s for the drawn core's configuration (DRC, LVS and its planted fault included), 1 s for the schematic configuration and 16 min for the amplifier's (925 s of benches and 34 s for its three planted faults). `.ci/run` adds the build and the unit tests. Each run of a bench at one corner took:
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| testmode | 24 (4 corners and 20 seeds at tt) | 134 s |
-| compression | 4 | 33 s |
-| pulse | 4 | 17 s |
-| startup | 4 | 3 s |
-| noise, ac, stability, power, model, core_gain, headroom | 4 each (power 1) | 1 s |
+| testmode | 24 (4 corners and 20 seeds at tt) | 229 s |
+| testmode_antenna | 4 | 235 s |
+| flow | 1 | 64 s |
+| compression | 4 | 29 s |
+| pulse | 4 | 24 s |
+| model | 4 | 15 s |
+| startup | 4 | 5 s |
+| noise, ac, stability, power, logic, core_gain, headroom | 4 each (power, logic 1) | 2 s |
 
-The benches simulate the drawn core with Magic's parallel fingers merged into one device each (`make merged`). With a device per finger, one test-mode run had not ended after 19 minutes and the pulse bench took 175 s at ss_cold. The merged netlist gives exactly the figures of the per-finger one, and `signoff/lna_core.toml` holds it to the schematic and to Magic's capacitance.
+The test-mode runs take most of the time, since the tone transients run with the trapezoidal rule at a 2 ps step (design notes). The benches simulate the drawn core with Magic's parallel fingers merged into one device each (`make merged`). With a device per finger, one test-mode run had not ended after 19 minutes and the pulse bench took 175 s at ss_cold. The merged netlist gives exactly the figures of the per-finger one, and `signoff/lna_core.toml` holds it to the schematic and to Magic's capacitance.
 
 ## Using it
 
 ```
 make            # typical-corner table, one bench after another
-make build      # venv, controller for d_cosim, drawn core (GDS), its merged extraction
+make build      # top-level netlist from the schematic, venv, controller for d_cosim, drawn core (GDS), its merged extraction
 make test       # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 make crossings  # short benches at the crossings, outside CI; writes doc/crossings.rst
 make plots      # curves at tt and the picture of the drawn core
+make datasheet  # doc/datasheet.rst and its curves, from the runs that make test leaves in build/signoff
 ```
 
 `make test` needs the `signoff` command, which the project relies on for its sign-off. It runs every bench at the corners of each configuration and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The three configurations are:
@@ -85,37 +112,33 @@ make plots      # curves at tt and the picture of the drawn core
 | signoff/lna_core.toml | analog | DRC, LVS and extraction of the drawn core, its gate-to-output gain, and the planted layout fault |
 | signoff/witness-pulse-schematic.toml | models | saturation margins of M1 and M2 and the sink headroom, read by device probes on the schematic |
 
-The machine also needs ngspice 45 with the kit's OSDI models, Icarus Verilog with the libvvp that ngspice's d_cosim loads, KLayout's Python module (in `$PYTHON_EXE`), Magic and netgen for signoff's extraction and LVS, and Python 3.11 or newer. `.ci/run` checks for them and installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) into `build/venv`.
+The machine also needs ngspice 45 with the kit's OSDI models, Icarus Verilog with the libvvp that ngspice's d_cosim loads, xschem 3.4 for the top level's netlist, KLayout and its Python module (in `$PYTHON_EXE`), Magic and netgen for signoff's extraction and LVS, OpenROAD, Yosys with read_slang and the OpenROAD flow scripts (under `$FLOW_HOME`, by default /opt/orfs/flow) for the controller's flow, and Python 3.11 or newer. `.ci/run` checks for them and installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) into `build/venv`.
 
 ## Test mode
 
-In test mode rf_in must be left unterminated, as at wafer sort before the antenna is attached. A 50 ohm antenna on rf_in would share the attenuator's output and make the estimate read low (about 2.6 dB by hand estimate; not simulated). The attenuator stands in for the antenna with an open-circuit ratio A of 0.251 and a Thevenin resistance of 49.9 ohm at tt, so both detectors see about the same amplitude for a nominal die. The procedure is in `witness_pulse/tester.py` and the test-mode bench runs it on each sample:
+In test mode rf_in must be left unterminated, as at wafer sort before the antenna is attached. The attenuator stands in for the antenna with an open-circuit ratio A of 0.251 and a Thevenin resistance of 49.9 ohm at tt, so both detectors see about the same amplitude for a nominal die. The tester procedure, with its constants, waits and conditions, is in the datasheet, and `witness_pulse/tester.py` runs it on each sample of the test-mode bench. The constants were taken from the schematic at tt before the core was drawn, and the tester keeps them. The extracted gain is about 1 dB below the 18 dB the attenuator was sized for, so det_out reads 4.5 mV at V1 at tt, against 5.5 mV on det_ref.
 
-1. Assert test_req and wait for test_ready.
-2. Force 0.1 V on test_in through the tester's 50 ohm and read the DC resistance to vss (265.5 ohm at tt). Leave test_in at 0 V DC afterwards.
-3. With the tone off, read det_ref and det_out as offsets.
-4. Apply a 4 GHz tone of 6, 12, 24 and 48 mV (open circuit, from 50 ohm), read det_ref at each and det_out at 24 mV, each less its offset.
-5. Interpolate the det_out reading on the det_ref curve in log-log between the bracketing levels, report 20 log10(2 V_out / (A V1)), add 0.0565 dB per percent of resistance above 265.5 ohm and the mode offset of -0.345 dB.
+A 50 ohm antenna on rf_in shares the attenuator's output with the core's input. In the bench testmode_antenna it made the estimate read 3.25 dB low at tt and up to 3.60 dB low at ss_hot, so the procedure holds only with rf_in open. That figure is a stretch row, printed and gating nothing.
 
-| Constant | Value | Where it comes from |
-|---|---|---|
-| A | 0.2507 | DC ratio of the attenuator at tt |
-| r_nominal | 265.5 ohm | DC resistance of test_in in test mode at tt |
-| slope | 0.0565 dB/% | fall of the 4 GHz gain per percent of source resistance, tt |
-| mode offset | -0.345 dB | small-signal test-mode estimate less the AC gain at tt, the load of the switched-off attenuator on rf_in |
+The model bench predicts the signed test-mode error (estimate less AC gain) as the sum of its terms: detector mismatch over the detector law, the attenuator's ratio against the constant A, the residual of the resistance correction, the change of the mode offset with the corner, and the loading. Each term comes from small decks of the blocks at the same corner (benches/testerror_*.sp), and the sigmas from the kit's mismatch coefficients, stepped device by device. At tt it predicts -0.049 dB with a sigma of 0.032 dB, against -0.050 dB on the nominal sample and a sigma of 0.024 dB over the 20 seeds. The goal test_sigma_ratio holds the ratio of the two sigmas between 0.76 and 1.46, the 95 % range of a 20-sample sigma. The model's mean lies within 0.003 dB of the transistor run at every corner.
 
-The constants were taken from the schematic at tt before the core was drawn, and the tester keeps them. On the extracted core the error stays at 0.01 dB at tt and 0.09 dB at worst. The extracted gain is about 1 dB below the 18 dB the attenuator was sized for, so det_out reads 4.5 mV at V1 at tt, against 5.5 mV on det_ref.
+## Mode controller
+
+`rtl/mode_ctrl.sv` is checked by two Icarus testbenches in benches/logic/, run by the command bench logic. The first drives normal mode, requests from lna_en low and high, requests dropped around every state boundary, new requests during release, reset in mid-sequence, changes 0.1 ns either side of the clock edge and 600 seeded random steps, and compares every output every cycle with a reference model that counts cycles instead of naming states. Near a clock edge it accepts either synchroniser outcome. The second starts every register unknown and counts outputs that are not 0 or 1 after reset.
+
+The command bench flow puts the controller through the kit's stock OpenROAD flow (`flow/run.sh`) at 50 MHz with the slow and fast Liberty corners and a 5 % derate, then times the routed block with OpenSTA at each corner alone. Its violations add the router's DRC count, the antenna check, the kit's KLayout DRC of the GDS and the slew, capacitance and fanout checks. The KLayout DRC runs without the density rules, which hold on the whole die after fill; with them it reports 15 density findings on this 110 by 110 um block. The flow's `make lvs` is not used, because it fails as installed.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block and the top level witness_pulse |
+| circuits/ | one hand-written SPICE subcircuit per block with its xschem symbol, and the top level's schematic |
 | layout/ | the KLayout script of the drawn core and the finger merge of its extraction |
 | rtl/ | mode_ctrl.sv |
-| benches/ | ngspice decks, one per row, and the d_cosim shell of the controller |
-| witness_pulse/ | Python: F_p, compression point, stability factor, tester procedure, noise model |
+| benches/ | ngspice decks, one per row, the d_cosim shell of the controller, and the controller's Icarus testbenches (benches/logic/) |
+| flow/ | the controller's OpenROAD flow settings, constraints and script |
+| witness_pulse/ | Python: F_p, compression point, stability factor, tester procedure, noise and test-error model |
 | tests/ | unit tests, with project-written inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
 | sweeps/ | the crossings' configurations and the generator of their table |
-| doc/ | plan review, design notes, crossings table, plots |
+| doc/ | datasheet and its generator, plan review, design notes, crossings table, plots |
