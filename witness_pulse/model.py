@@ -25,24 +25,34 @@ MISMATCH_DEVICES = [
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def gate_wiring(netlist):
-    """Capacitors on net g inside lna_core: the drawn gate strap, or nothing on a schematic."""
-    total, inside, found = 0.0, False, False
+def subckt_lines(netlist, block):
+    """Field lists of the lines inside one subcircuit of the netlist, comments dropped."""
+    inside, found, lines = False, False, []
     for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
+        fields = line.split(";")[0].split()
         if not fields:
             continue
         word = fields[0].lower()
-        if word == ".subckt" and len(fields) > 1 and fields[1].lower() == "lna_core":
-            inside = found = True
+        if word == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == block
+            found = found or inside
         elif word == ".ends":
             inside = False
-        elif inside and word.startswith("c") and "g" in (name.lower() for name in fields[1:3]):
-            if len(fields) < 4:
-                raise InputError(f"{netlist}: capacitor without a value: {line}")
-            total += spice_value(fields[3], netlist)
+        elif inside:
+            lines.append(fields)
     if not found:
-        raise InputError(f"{netlist} holds no lna_core")
+        raise InputError(f"{netlist} holds no {block}")
+    return lines
+
+
+def gate_wiring(netlist):
+    """Capacitors on net g inside lna_core: the drawn gate strap, or nothing on a schematic."""
+    total = 0.0
+    for fields in subckt_lines(netlist, "lna_core"):
+        if fields[0].lower().startswith("c") and "g" in (name.lower() for name in fields[1:3]):
+            if len(fields) < 4:
+                raise InputError(f"{netlist}: capacitor without a value: {' '.join(fields)}")
+            total += spice_value(fields[3], netlist)
     return total
 
 
@@ -57,25 +67,21 @@ def spice_value(text, netlist, what="a capacitance"):
 
 def instance_geometry(netlist, block, instance):
     """w, l and m of one device line inside a subcircuit of the netlist."""
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split(";")[0].split()
-        if not fields:
+    try:
+        lines = subckt_lines(netlist, block)
+    except InputError:
+        raise InputError(f"{netlist} has no {instance} in {block}, nor any {block}") from None
+    for fields in lines:
+        if fields[0].lower() != instance:
             continue
-        word = fields[0].lower()
-        if word == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == block
-        elif word == ".ends":
-            inside = False
-        elif inside and word == instance:
-            sizes = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
-            if "w" not in sizes or "l" not in sizes:
-                raise InputError(f"{netlist}: {instance} in {block} has no w and l")
-            w, l = (spice_value(sizes[key], netlist, "a size") for key in ("w", "l"))
-            m = spice_value(sizes.get("m", "1"), netlist, "a multiplier")
-            if not (w > 0 and l > 0 and m >= 1):
-                raise InputError(f"{netlist}: {instance} in {block} has w={w:g}, l={l:g}, m={m:g}")
-            return w, l, m
+        sizes = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        if "w" not in sizes or "l" not in sizes:
+            raise InputError(f"{netlist}: {instance} in {block} has no w and l")
+        w, l = (spice_value(sizes[key], netlist, "a size") for key in ("w", "l"))
+        m = spice_value(sizes.get("m", "1"), netlist, "a multiplier")
+        if not (w > 0 and l > 0 and m >= 1):
+            raise InputError(f"{netlist}: {instance} in {block} has w={w:g}, l={l:g}, m={m:g}")
+        return w, l, m
     raise InputError(f"{netlist} has no {instance} in {block}")
 
 

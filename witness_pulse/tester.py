@@ -37,16 +37,22 @@ def detector_readings(levels, offset):
     return changes
 
 
-def interpolate_amplitude(amplitudes, readings, reading):
+def bracket(readings, reading):
+    """Index of the det_ref step whose two readings enclose the det_out reading."""
     for index in range(len(readings) - 1):
-        low, high = readings[index], readings[index + 1]
-        if low <= reading <= high:
-            slope = math.log(amplitudes[index + 1] / amplitudes[index]) / math.log(high / low)
-            return amplitudes[index] * math.exp(slope * math.log(reading / low))
+        if readings[index] <= reading <= readings[index + 1]:
+            return index
     raise InputError(
         f"det_out reading {reading:.6g} V lies outside the det_ref range {readings[0]:.6g} to {readings[-1]:.6g} V, "
         "so the gain is more than 6 dB off nominal"
     )
+
+
+def interpolate_amplitude(amplitudes, readings, reading):
+    index = bracket(readings, reading)
+    low, high = readings[index], readings[index + 1]
+    slope = math.log(amplitudes[index + 1] / amplitudes[index]) / math.log(high / low)
+    return amplitudes[index] * math.exp(slope * math.log(reading / low))
 
 
 def estimate_gain(v1, att_ratio, r_nominal, slope_db_per_pct, mode_offset_db, r_test, ref_off, out_off, ref, out_3):

@@ -9,7 +9,7 @@ from scipy import integrate, stats
 from .match import gain
 from .readers import InputError
 from .spice import need
-from .tester import LEVELS, interpolate_amplitude
+from .tester import LEVELS, bracket, interpolate_amplitude
 
 TESTER_KEYS = ("v1", "att_ratio", "r_nominal", "slope_db_per_pct", "mode_offset_db")
 TESTER_ECHO = re.compile(r'^\s*echo\s+"(\w+) = (\S+)"\s*>>?\s*testmode\.txt', re.M)
@@ -184,11 +184,8 @@ def interpolation_db(readings, reading, level, v1):
 
 
 def segment_law(readings, reading):
-    for index in range(len(readings) - 1):
-        low, high = readings[index], readings[index + 1]
-        if low <= reading <= high:
-            return math.log(high / low) / math.log(LEVELS[index + 1] / LEVELS[index])
-    raise InputError(f"det_out reading {reading:.6g} V lies outside the det_ref readings {readings[0]:.6g} to {readings[-1]:.6g} V")
+    index = bracket(readings, reading)
+    return math.log(readings[index + 1] / readings[index]) / math.log(LEVELS[index + 1] / LEVELS[index])
 
 
 # SPREAD STATISTICS
