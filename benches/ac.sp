@@ -18,7 +18,7 @@ cload out 0 150f
 
 .control
 op
-let iref_ua = v(xdut.xref.vr) / 5.9e3 * 1e6
+let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 print iref_ua
 ac lin 39 3.1g 5g
 let gain_db = db(2 * v(out))

@@ -20,7 +20,7 @@ cload out 0 150f
 
 .control
 op
-let iref_ua = v(xdut.xref.vr) / 5.9e3 * 1e6
+let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 let out_dc_v = v(out)
 let drain_dc_v = v(xdut.xcore.d2)
 let irl_v = v(xdut.pk) - v(xdut.xcore.d2)

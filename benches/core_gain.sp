@@ -25,7 +25,7 @@ xdut g pk out iref_core iref_sf core_en vdd 0 lna_core
 
 .control
 op
-let iref_ua = v(xref.vr) / 5.9e3 * 1e6
+let iref_ua = v(xref.vr) / 5.15e3 * 1e6
 let drain_dc_v = v(xdut.d2)
 let out_dc_v = v(out)
 print iref_ua drain_dc_v out_dc_v

@@ -21,7 +21,7 @@ cload out 0 150f
 
 .control
 op
-let iref_ua = v(xdut.xref.vr) / 5.9e3 * 1e6
+let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 print iref_ua
 noise v(out) vsig lin 41 3.1g 5g
 setplot noise1

@@ -21,7 +21,7 @@ meas tran supply_a avg i(vsup) from=3u to=4u
 meas tran supply_v avg v(sup) from=3u to=4u
 meas tran vr_v avg v(xdut.xref.vr) from=3u to=4u
 let power_mw = -supply_a * supply_v * 1e3
-let iref_ua = vr_v / 5.9e3 * 1e6
+let iref_ua = vr_v / 5.15e3 * 1e6
 print power_mw iref_ua
 .endc
 .end

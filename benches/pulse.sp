@@ -50,7 +50,7 @@ cload out 0 150f
 * of about 5 ps on average across the pulse window, and the run is twelve times
 * shorter.
 tran 10p 5.2u 0 1n
-let iref_ua = v(xdut.xref.vr) / 5.9e3 * 1e6
+let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 meas tran iref_end find iref_ua at=2.2u
 
 * FOURIER COMPONENT AT 4 GHZ

@@ -21,7 +21,7 @@ cload out 0 150f
 
 .control
 op
-let iref_ua = v(xdut.xref.vr) / 5.9e3 * 1e6
+let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 print iref_ua
 sp dec 40 10meg 30g
 let Rbase = 50

@@ -38,7 +38,7 @@ let settle_us = 1e6 * abs(late) * (late gt 0)
 * DEAD REFERENCE
 * A reference that never starts is settled on its own dead value, so a final
 * current below half the 25 uA design value counts as unsettled for the whole run.
-let iref_ua = vr_final / 5.9e3 * 1e6
+let iref_ua = vr_final / 5.15e3 * 1e6
 if iref_ua lt 12.5
   let settle_us = 1e6 * (time[last] - 10u)
 end

@@ -35,7 +35,7 @@ echo "r_nominal = 265.5" >> testmode.txt
 echo "slope_db_per_pct = 0.0565" >> testmode.txt
 echo "mode_offset_db = -0.345" >> testmode.txt
 op
-let iref_ua = v(xdut.xref.vr) / 5.9e3 * 1e6
+let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 print iref_ua
 ac lin 3 3.9g 4.1g
 let gain = db(2 * v(out))

@@ -1,12 +1,13 @@
 .subckt beta_ref iref_core iref_sf iref_det_a iref_det_b det_en vdd vss
 
 * BETA MULTIPLIER
-* The NMOS pair has the length and about the current density of the amplifier's
-* input device, so that device's gm times an rppd load tracks this reference.
-* A longer pair matches better but tracks 10 to 15 % worse over temperature.
-xn_diode vgn vgn vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; 25 uA at about 12 uA/um
-xn_degen ncas vgn vr vss sg13_lv_nmos w=64u l=0.13u ng=64  ; K = 32 raises v(vr) to 0.15 V and cuts the offset gain
-xr_beta vr vss vss rppd w=1u l=22.6u b=0                   ; 5.9 kohm sets 25 uA at tt
+* The NMOS pair has the length of the amplifier's input device, so that
+* device's gm times an rppd load tracks this reference. A longer pair matches
+* better but tracks 10 to 15 % worse over temperature, so the pair is made
+* wide instead and runs in weak inversion.
+xn_diode vgn vgn vss vss sg13_lv_nmos w=8u l=0.13u ng=8    ; eight fingers: its offset sets the reference spread
+xn_degen ncas vgn vr vss sg13_lv_nmos w=512u l=0.13u ng=512 ; K = 64 raises v(vr) to 0.13 V in weak inversion
+xr_beta vr vss vss rppd w=1u l=19.7u b=0                   ; 5.15 kohm sets 25 uA at tt
 
 * Short-channel M2 would follow vdd through DIBL, so its drain is cascoded.
 * The cascode gate sits one I*R (about 85 mV) above vgn.
@@ -16,12 +17,12 @@ xp_mirror vcas vgp vdd vdd sg13_lv_pmos w=75u l=3u ng=5    ; 5 fingers of 5 uA, 
 xp_diode vgp vgp vdd vdd sg13_lv_pmos w=75u l=3u ng=5      ; matches xp_mirror
 
 * START-UP
-xn_sense su vgn vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; sinks about 12 uA once biased, 25 times the pull-up
+xn_sense su vgn vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; sinks about 3 uA once biased, six times the pull-up
 xp_pullup su vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1   ; 0.2 to 0.5 uA
 xn_kick vgp su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1     ; off below 10 nA when biased
 
 * OUTPUT MIRRORS
-xp_core iref_core vgp vdd vdd sg13_lv_pmos w=180u l=3u ng=12 ; 60 uA, M1 near 5 mA through its equal-finger mirror
+xp_core iref_core vgp vdd vdd sg13_lv_pmos w=975u l=3u ng=65 ; 325 uA into six fingers of Mb, M1 near 5 mA
 xp_sf iref_sf vgp vdd vdd sg13_lv_pmos w=150u l=3u ng=10     ; 50 uA
 
 * The detector mirrors keep the main W/L at a third of the length. Their gate

@@ -35,13 +35,76 @@ Amplifier core
   mirror more room and the current rises. RL at 78 ohm (l = 5.7 um) raises the
   drain by 20 mV and gives M2 62 mV, for 0.13 dB of gain and 0.1 dB of
   flatness at tt.
-- **Core mirror out of saturation at 1.08 V.** xp_core in the reference drives
-  the cascode gate, which sits at 0.95 to 1.0 V, so at 1.08 V it runs 17 to
-  101 mV below its saturation voltage (46.8 uA instead of about 55 uA at
-  ss_hot). The core current then falls at ss_hot (3.75 mA) where constant gm
-  would raise it. Every row holds there, so the bias stays as it is. A cascode
-  gate that does not hang from the PMOS mirror would remove the dependence,
-  and it needs a redraw of the core.
+- **Core mirror out of saturation at 1.08 V.** xp_core in the reference drove
+  the cascode gate through Rc, which sat at 0.95 to 1.0 V, so at 1.08 V the
+  mirror ran 17 to 77 mV below its saturation voltage (46.8 uA instead of
+  about 55 uA at ss_hot). The core current fell at ss_hot (3.76 mA) where
+  constant gm would raise it. The cascode gate now hangs from vdd through
+  xrcas, pulled down by xmcs, a two-finger copy of M1's mirror, and the core
+  mirror feeds Mb alone. Its margin is now 0.21 V at ss_hot, and the core
+  current rises hot as intended (4.15 mA at ss_hot, 6.28 mA at ff, 85 C,
+  1.08 V). The headroom bench holds every conducting PMOS output mirror of
+  the reference at 50 mV or more (row mirror_margin).
+- **M2 at 6 mV above saturation at ff, 85 C, 1.08 V with the full current.**
+  With the mirror out of the way M1 drew 6.74 mA there, and M1 at L = 0.13 um
+  gains about 6 % of current for each 0.1 V of its drain, so every millivolt
+  given to d1 came back as I*RL. The stack was re-budgeted (below) and paid
+  for with RL (78 to 69 ohm), a wider M2 and the tt current held at 4.9 mA.
+- **Gain sigma of 0.50 dB at tt.** Two parts set it in about equal shares:
+  the one-finger Mb against M1 (6 mV of offset, about 6 % of core current)
+  and the reference pair (7 % of reference current). Mb is now six fingers of
+  M1 and the pair eight and 512 fingers (K = 64), which raises v(vr) and
+  quarters the diode's offset. The 20-seed run at tt on the schematic now
+  gives 0.21 dB (16.67 to 17.50 dB), and 0.14 dB at ss_hot. A four-finger
+  Mb gave about 0.24 dB and eight about 0.20 dB; six keeps the core mirror's
+  current, 330 uA, within the power row.
+
+Drain stack at 1.08 V
+---------------------
+
+The stack from vdd to vss is Lpk's resistance, RL, M2 and M1. The cascode
+gate sits vx below vdd, so M1 keeps vdd - vx - Vgs2 and M2 keeps the rest,
+less I*RL. Figures are from the headroom bench and a probe deck on the
+schematic, with the core current restored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff, 85 C, 1.08 V, bcs
+   * - M1 current
+     - 4.15 mA
+     - 6.28 mA
+   * - I*RL (pk to d2)
+     - 0.31 V
+     - 0.39 V
+   * - Drain d2
+     - 0.74 V
+     - 0.65 V
+   * - Cascode source d1
+     - 0.32 V
+     - 0.35 V
+   * - Saturation voltage of M1 and M2
+     - 0.22 and 0.18 V
+     - 0.25 and 0.21 V
+   * - Margin of M1 and M2
+     - 0.10 and 0.25 V
+     - 0.10 and 0.10 V
+
+- With RL at 78 ohm and M2 at M1's width, the crossing left 0.09 V for both
+  margins together (0.03 and 0.06 V). M2 at twice M1's width takes 35 mV off
+  its saturation voltage and 55 mV off its Vgs, and RL at 69 ohm takes
+  0.05 V off I*RL, which gave 0.2 V for both.
+- The drain swings about 0.2 V peak at the 1 dB point, so the cascode leaves
+  its margin at large signal first. The input P1dB at tt moved from -17.6 to
+  -16.1 dBm on the schematic.
+- The cost is gain. RL at 69 ohm cost about 0.5 dB, and the 4 GHz gain at
+  ss_hot is 15.6 dB on the schematic against 16.4 dB before, while the
+  restored ss_hot current won back part of it.
+- Over 20 seeds at the crossing the smaller margin spans 67 to 109 mV (row
+  cascode_margin_seeds). The cascode sink has two fingers so that its own
+  offset moves vx less.
 
 Reference
 ---------
