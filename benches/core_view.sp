@@ -22,6 +22,13 @@ vgate gate_src 0 dc 0 ac 1
 cgate gate_src xwp.g 1n
 vrf rf 0 dc 0 ac 1
 
+* M1'S DRAIN HOLD
+* The hold is 1 aF until the last AC run, where 1 uF holds M1's drain for the
+* gate admittance without its Miller part. Net names inside the core survive
+* extraction. Without a net d1 the hold changes nothing, and the model stops
+* the run on its Miller check.
+chold xwp.xcore.d1 0 1e-18
+
 * DC BLOCK AND LA ALONE
 vprobe_dc probe_dc 0 dc 0 ac 1
 xprobe_dc probe_dc 0 cap_cmim w={cdc_w} l={cdc_l}
@@ -30,6 +37,10 @@ xprobe_la probe_la 0 coil l={la}
 
 .control
 op
+let m1_vg = v(xwp.g)
+let m1_vd = v(xwp.xcore.d1)
+echo "m1_vg = $&m1_vg"
+echo "m1_vd = $&m1_vd"
 ac lin 1 4g 4g
 let w = 2 * pi * 4e9
 let y_gate = -i(vgate) / v(xwp.g)
@@ -54,5 +65,14 @@ noise v(out) vgate lin 1 4g 4g
 setplot noise1
 let en = inoise_spectrum
 echo "en = $&en"
+
+* GATE WITH M1'S DRAIN HELD
+alter chold 1u
+ac lin 1 4g 4g
+let y_held = -i(vgate) / v(xwp.g)
+let cin_held = imag(y_held) / (2 * pi * 4e9)
+let gin_held = real(y_held)
+echo "cin_held = $&cin_held"
+echo "gin_held = $&gin_held"
 .endc
 .end

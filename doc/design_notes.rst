@@ -244,6 +244,73 @@ Test-error model
   the trapezoidal rule at 2 ps, which gave -0.050 dB at tt on the extracted
   core, and each test-mode run takes about 200 s instead of 130 s.
 
+Noise model
+-----------
+
+Figures in this section are for the extracted core. The model errors, gaps
+and M1's values come from the model bench run alone at each corner with
+``signoff sim signoff/witness-pulse.toml model``, and the figures of the
+first device cut and of the extracted M1 from trial runs of the model at tt.
+M1's values are taken at 4 GHz, with gamma and delta against gm.
+
+- **Model 0.25 to 0.37 dB above the transistors.** The model took the
+  long-channel delta/gamma = 2 and c = 0.395, treated the whole drain-side
+  noise at the gate (load, cascode and follower included) as M1's channel
+  noise, and put induced gate noise on 328 fF at tt, which counted the
+  overlap and Miller capacitance as channel. That is 30 times the gate noise
+  M1 makes. The model bench now copies M1 from the lna_core schematic, biases
+  it at the gate and drain voltages of the amplifier's operating point and
+  runs it as a two-port (``benches/m1_noise.sp``). The model takes M1's drain
+  noise, gate noise and their complex correlation at 20 points from 3.1 to
+  5 GHz, interpolated linearly, and the intrinsic Cgs alone. At tt M1 has a
+  gamma of 0.84, a delta of 2.45 (delta/gamma 2.92), c = 0.380 - 0.011j and
+  an intrinsic Cgs of 61.8 fF, against 69.3 fF intrinsic and 138 fF of
+  overlap on its whole gate. It makes 0.57 of the 0.71 nV/rtHz at the gate,
+  and the rest stays uncorrelated. The error is now 0.046, 0.057, 0.046 and
+  0.051 dB at tt, ss_hot, ss_cold and ff_cold.
+- **Error rising with frequency in the first device cut.** With M1's drain
+  noise referred through the whole gate admittance, the model read 0.15 dB
+  above the transistors at tt, from 0.06 dB low at 3.1 GHz to 0.49 dB high at
+  5 GHz. By the noise bench's per-device contributions, the model gave M1
+  twice its share of the noise factor at 5 GHz. The Miller part (124 fF and
+  0.88 mS at tt) is M1's own drain voltage fed back, and M1's drain noise
+  drives that voltage as well, so the part drops out of M1's term. The core view now measures the
+  gate admittance once more with M1's drain held by 1 uF, and M1's term uses
+  it. Taking out the Miller capacitance without its loss still left 0.08 dB.
+- **Schematic and extracted M1 differ in the kit's charge model.** Magic's
+  extraction writes pre_layout=0 on every device, which shortens the kit's
+  charge length and overlap. The extracted M1 at tt has an intrinsic Cgs of
+  40.3 fF and 3.5e-25 A^2/Hz of gate noise at 4 GHz, against 61.8 fF and
+  4.6e-25 A^2/Hz for the schematic copy. The model F_p moved by 0.002 dB
+  between the two, so the copy keeps the schematic's device.
+- **Match 0.08 dB above the new minimum at tt.** With M1's own gate noise the
+  F_p minimum moved to a larger La and a smaller Cb, and the drawn match
+  (La of 3.0 nH) sits above it as follows:
+
+  ========  ========  ============  ============  =============
+  Corner    Gap (dB)  Best La (nH)  Best Cb (pF)  Drawn Cb (pF)
+  ========  ========  ============  ============  =============
+  tt        0.077     3.88          0.393         0.471
+  ss_hot    0.194     4.39          0.345         0.445
+  ss_cold   0.137     4.24          0.356         0.458
+  ff_cold   0.039     3.64          0.420         0.485
+  ========  ========  ============  ============  =============
+
+  A noise bench at tt on a copy of the extracted netlist with la = 3.88 nH
+  and the gate MIM at 3.5 by 3.5 um gave an F_p of 1.980 dB against 2.040 dB
+  as drawn, so the transistors confirm most of the gap. La and Cm stay as
+  drawn until the core's new bias is settled. The best Cb at tt asks for
+  about 19 fF of Cm in place of 97 fF, and at ss_hot it lies 7 fF above its
+  bound, Cb = Cgs.
+- **Plot names after reset.** After ``reset`` ngspice numbered the next plots
+  from ac2, op2 and noise2, so names fixed in the deck pointed at the wrong
+  analysis. The two-port deck writes each noise run with ``setplot previous``
+  and ``wrdata`` right after the analysis.
+- **Element on a net that does not exist.** An element on a hierarchical net
+  such as xwp.xcore.d1 that the netlist lacks makes a new floating node. The
+  run gave singular-matrix warnings and a different operating point, and no
+  error. The model stops when holding M1's drain takes less than 1 % off Cin.
+
 Mode controller
 ---------------
 

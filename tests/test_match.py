@@ -5,21 +5,36 @@ import numpy as np
 import pytest
 
 from witness_pulse.constants import BOLTZMANN, T0
-from witness_pulse.match import Core, Network, best_match, gain, noise_factor, pulse_weighted
+from witness_pulse.device import TwoPort, device_from_two_port
+from witness_pulse.match import BAND, Core, Device, Network, best_match, gain, noise_factor, pulse_weighted
+from witness_pulse.readers import InputError
 
 FREQ = np.linspace(3.1e9, 5e9, 39)
+GRID = np.linspace(*BAND, 20)
 
-# Values near the amplifier's at tt: Cgs 0.33 pF, drain noise 0.76 nV/rtHz at the gate.
-CORE = Core(cgs=0.33e-12, gin=0.7e-3, en2=(0.76e-9) ** 2, rg=19e3, gain_gate=2.1)
+
+def flat_device(en2, delta_over_gamma=0.0, correlation=0.0, cgs=62e-15, gm=0.043):
+    ones = np.ones_like(GRID)
+    return Device(GRID, en2 * ones, delta_over_gamma * ones, correlation * ones.astype(complex), cgs, gm * ones)
+
+
+# Values near the amplifier's at tt: Cgs 0.33 pF, drain noise 0.76 nV/rtHz at the gate, 0.57 nV/rtHz of it M1's.
+M1 = flat_device((0.57e-9) ** 2, 2.9, 0.38)
+CORE = Core(cgs=0.33e-12, gin=0.7e-3, en2=(0.76e-9) ** 2, rg=19e3, device=M1, miller=0.12e-12, miller_g=0.6e-3, gain_gate=2.1)
 NET = Network(la=3e-9, cb=0.42e-12, cdc=3e-12)
 
 
 def quiet_core():
-    return Core(cgs=0.3e-12, gin=0.0, en2=0.0, rg=1e30, delta_over_gamma=0.0)
+    return Core(cgs=0.3e-12, gin=0.0, en2=0.0, rg=1e30, device=flat_device(0.0))
 
 
 def lossless(net):
     return dataclasses.replace(net, coil_q=1e12)
+
+
+def source_impedance(net):
+    omega = 2 * np.pi * FREQ
+    return net.rs + 1j * omega * net.la + 1 / (1j * omega * net.cdc)
 
 
 # NOISE FACTOR
@@ -36,23 +51,68 @@ def test_coil_loss_adds_its_own_share():
     assert np.allclose(factor, expected, rtol=1e-9)
 
 
-def test_drain_noise_alone_follows_the_gate_transfer():
-    core = dataclasses.replace(quiet_core(), en2=1e-18, correlation=0.0)
+def test_drain_noise_of_the_rest_sees_the_whole_gate():
+    core = dataclasses.replace(quiet_core(), en2=1e-18, miller=0.1e-12)
     net = lossless(NET)
-    omega = 2 * np.pi * FREQ
-    zsa = net.rs + 1j * omega * net.la + 1 / (1j * omega * net.cdc)
-    expected = 1 + 1e-18 * np.abs(1 + zsa * 1j * omega * net.cb) ** 2 / (4 * BOLTZMANN * T0 * net.rs)
+    expected = 1 + 1e-18 * np.abs(1 + source_impedance(net) * 2j * np.pi * FREQ * net.cb) ** 2 / (4 * BOLTZMANN * T0 * net.rs)
     assert np.allclose(noise_factor(FREQ, core, net), expected, rtol=1e-9)
 
 
-def test_correlation_lowers_the_factor():
-    plain = dataclasses.replace(CORE, correlation=0.0)
-    assert pulse_weighted(CORE, NET) < pulse_weighted(plain, NET)
+def test_m1_drain_noise_sees_the_gate_without_miller():
+    # M1's own drain voltage drives the Miller part, so it drops out of M1's term
+    core = dataclasses.replace(quiet_core(), en2=1e-18, device=flat_device(1e-18), miller=0.1e-12)
+    net = lossless(NET)
+    held = 2j * np.pi * FREQ * (net.cb - 0.1e-12)
+    expected = 1 + 1e-18 * np.abs(1 + source_impedance(net) * held) ** 2 / (4 * BOLTZMANN * T0 * net.rs)
+    assert np.allclose(noise_factor(FREQ, core, net), expected, rtol=1e-9)
+
+
+def test_two_port_noise_reaches_the_source_as_circuit_theory_says():
+    # Equivalent input noise of a two-port, e_n (1 + Zs Y) - Zs i_gate with
+    # e_n = i_drain / y21, for a complex correlation and a turned y21.
+    s11, s22 = 5e-25 * np.ones_like(GRID), 6e-22 * np.ones_like(GRID)
+    s12 = (0.1 + 0.35j) * np.sqrt(s11 * s22)
+    y21 = 0.043 * np.exp(-0.2j) * np.ones_like(GRID)
+    two_port = TwoPort(GRID, 1j * 2 * np.pi * GRID * 0.2e-12, y21, s11, s22, s12)
+    device = device_from_two_port(two_port, 62e-15)
+    core = Core(cgs=0.3e-12, gin=0.0, en2=s22[0] / abs(y21[0]) ** 2, rg=1e30, device=device)
+    net = lossless(NET)
+
+    omega = 2 * np.pi * GRID
+    zs = net.rs + 1j * omega * net.la + 1 / (1j * omega * net.cdc)
+    a = (1 + zs * 1j * omega * net.cb) / y21[0]
+    power = np.abs(a) ** 2 * s22[0] + np.abs(zs) ** 2 * s11[0] - 2 * np.real(a * np.conj(zs) * np.conj(s12[0]))
+    expected = 1 + power / (4 * BOLTZMANN * T0 * net.rs)
+    assert np.allclose(noise_factor(GRID, core, net), expected, rtol=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_full_correlation_moves_the_gate_capacitance(sign):
+    # With |c| = 1 the gate noise is all correlated and acts as a shift of
+    # kappa cgs = sqrt(delta/gamma / 5) cgs off the gate capacitance.
+    en2, ratio, cgs = 1e-18, 2.9, 62e-15
+    correlated = dataclasses.replace(quiet_core(), en2=en2, device=flat_device(en2, ratio, sign, cgs))
+    plain = dataclasses.replace(quiet_core(), en2=en2, device=flat_device(en2))
+    net = lossless(NET)
+    shifted = dataclasses.replace(net, cb=net.cb - sign * math.sqrt(ratio / 5) * cgs)
+    assert np.allclose(noise_factor(FREQ, correlated, net), noise_factor(FREQ, plain, shifted), rtol=1e-9)
 
 
 def test_gate_noise_raises_the_factor():
-    without = dataclasses.replace(CORE, delta_over_gamma=0.0)
+    without = dataclasses.replace(CORE, device=flat_device((0.57e-9) ** 2, 0.0, 0.0))
     assert pulse_weighted(CORE, NET) > pulse_weighted(without, NET)
+
+
+def test_rest_is_the_core_noise_less_m1_at_4ghz():
+    frequency_dependent = dataclasses.replace(M1, en2=np.linspace(3e-19, 3.5e-19, GRID.size))
+    core = dataclasses.replace(CORE, device=frequency_dependent)
+    assert core.rest_en2() == pytest.approx((0.76e-9) ** 2 - np.interp(4e9, GRID, frequency_dependent.en2))
+
+
+def test_device_outside_its_sweep_fails():
+    narrow = dataclasses.replace(M1, freq=np.linspace(3.5e9, 5e9, 20))
+    with pytest.raises(InputError, match="span"):
+        noise_factor(FREQ, dataclasses.replace(CORE, device=narrow), NET)
 
 
 def test_shunt_on_rf_in_adds_noise():
@@ -86,7 +146,7 @@ def test_best_match_keeps_its_bounds_and_beats_its_neighbours():
 
 
 def test_best_match_sits_on_cgs_when_the_gate_should_be_small():
-    # a large intrinsic Cgs leaves no room for a gate MIM at the optimum
+    # a large Cgs leaves no room for a gate MIM at the optimum
     core = dataclasses.replace(CORE, cgs=0.6e-12)
     best, _ = best_match(core, NET)
     assert best.cb == pytest.approx(core.cgs, rel=1e-6)
@@ -96,4 +156,3 @@ def test_lower_pulse_peak_moves_the_optimum_coil_up():
     low, _ = best_match(CORE, NET, f_peak=3.5e9)
     high, _ = best_match(CORE, NET, f_peak=4.5e9)
     assert low.la > high.la
-

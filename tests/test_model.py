@@ -1,17 +1,20 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from m1_case import PROBES_TT, tt_device, tt_two_port, write_two_port
 from witness_pulse import model
 from witness_pulse.match import pulse_weighted
 from witness_pulse.model import CORE_FIGURES, bench_deck, core_and_network, core_from_logs, gate_wiring, instance_geometry
 from witness_pulse.readers import InputError
 from witness_pulse.spice import run_deck
 
-# Figures as the core view echoes them at tt
+# Figures as the core view echoes them at tt, extracted core
 CORE_VIEW_TT = {
-    "la": 3e-9, "cin": 4.19032e-13, "gin": 6.289e-4, "gain_gate": 3.13687, "cdc": 3.04465e-12,
-    "coil_q": 10.0, "g_rf": 3.98449e-4, "c_rf": 1.08839e-13, "en": 7.00185e-10,
+    "la": 3e-9, "cin": 4.71018e-13, "gin": 9.42239e-4, "gain_gate": 2.93465, "cdc": 3.04465e-12,
+    "coil_q": 10.0, "g_rf": 3.98449e-4, "c_rf": 1.08839e-13, "en": 7.07506e-10,
+    "cin_held": 3.47285e-13, "gin_held": 6.03257e-05, "m1_vg": 0.660857, "m1_vd": 0.332277,
 }
 CM_TT = 9.728e-14
 
@@ -30,25 +33,48 @@ echo "la = $&la"
 
 # CORE AND NETWORK
 def test_values_reach_core_and_network():
-    core, net = core_and_network(CORE_VIEW_TT, CM_TT, 27.0)
-    assert core.cgs == pytest.approx(4.19032e-13 - 9.728e-14)
-    assert core.en2 == pytest.approx(7.00185e-10 ** 2)
+    core, net = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device())
+    assert core.cgs == pytest.approx(4.71018e-13 - 9.728e-14)
+    assert core.en2 == pytest.approx(7.07506e-10 ** 2)
+    assert core.miller == pytest.approx(4.71018e-13 - 3.47285e-13)
+    assert core.miller_g == pytest.approx(9.42239e-4 - 6.03257e-05)
     assert core.temp_k == pytest.approx(300.15)
-    assert (net.la, net.cb, net.cdc, net.coil_q) == (3e-9, 4.19032e-13, 3.04465e-12, 10.0)
+    assert (net.la, net.cb, net.cdc, net.coil_q) == (3e-9, 4.71018e-13, 3.04465e-12, 10.0)
+
+
+def test_rest_is_what_m1_leaves_of_the_core_noise():
+    core, _ = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device())
+    two_port = tt_two_port()
+    own = np.interp(4e9, two_port.freq, two_port.s22 / np.abs(two_port.y21) ** 2)
+    assert core.rest_en2() == pytest.approx(7.07506e-10 ** 2 - own)
+    assert 0.3 < core.rest_en2() / core.en2 < 0.4
 
 
 @pytest.mark.parametrize("name", CORE_FIGURES)
 def test_missing_figure_fails(name):
     values = {key: value for key, value in CORE_VIEW_TT.items() if key != name}
     with pytest.raises(InputError, match=name):
-        core_and_network(values, CM_TT, 27.0)
+        core_and_network(values, CM_TT, 27.0, tt_device())
 
 
 def test_gate_not_reached_fails():
     # a top level without a net g leaves the gate drive on a dangling node
     values = dict(CORE_VIEW_TT, cin=0.0)
     with pytest.raises(InputError, match="xwp.g"):
-        core_and_network(values, CM_TT, 27.0)
+        core_and_network(values, CM_TT, 27.0, tt_device())
+
+
+def test_hold_on_no_drain_fails():
+    # a hold on a node that is not M1's drain leaves Cin as it was
+    values = dict(CORE_VIEW_TT, cin_held=CORE_VIEW_TT["cin"], gin_held=CORE_VIEW_TT["gin"])
+    with pytest.raises(InputError, match="d1"):
+        core_and_network(values, CM_TT, 27.0, tt_device())
+
+
+def test_m1_noisier_than_the_core_fails():
+    values = dict(CORE_VIEW_TT, en=0.5e-9)
+    with pytest.raises(InputError, match="exceeds"):
+        core_and_network(values, CM_TT, 27.0, tt_device())
 
 
 # GATE WIRING
@@ -73,12 +99,17 @@ def test_gate_wiring_sums_capacitors_on_g(tmp_path):
 
 
 # A FINISHED RUN
+def echo_log(path, values):
+    path.write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+
+
 def model_folder(tmp_path, temp="85", core_view=None):
     (tmp_path / "header.spice").write_text(f"* corner\n.temp {temp}\n.param vdd=1.08\n")
     (tmp_path / "cells.spice").write_text(EXTRACTED)
     (tmp_path / "gate_mim.log").write_text(f"cm = {CM_TT}\n")
-    values = CORE_VIEW_TT if core_view is None else core_view
-    (tmp_path / "core_view.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+    echo_log(tmp_path / "core_view.log", CORE_VIEW_TT if core_view is None else core_view)
+    echo_log(tmp_path / "m1_noise.log", PROBES_TT)
+    write_two_port(tmp_path, tt_two_port())
     return tmp_path
 
 
@@ -86,11 +117,14 @@ def test_core_from_logs_reads_the_run(tmp_path):
     core, net = core_from_logs(model_folder(tmp_path))
     assert core.temp_k == pytest.approx(358.15)
     assert core.wiring == pytest.approx(45.5e-15)
-    assert core.cgs == pytest.approx(4.19032e-13 - 9.728e-14)
+    assert core.cgs == pytest.approx(4.71018e-13 - 9.728e-14)
+    assert core.device.cgs == pytest.approx(61.8e-15)
+    assert np.allclose(core.device.en2, tt_device().en2, rtol=1e-8)
+    assert np.allclose(core.device.correlation, tt_device().correlation, rtol=0, atol=1e-6)
     assert net.c_rf == pytest.approx(1.08839e-13)
 
 
-@pytest.mark.parametrize("damage", ["no_header", "no_temp", "no_core_view", "short_core_view"])
+@pytest.mark.parametrize("damage", ["no_header", "no_temp", "no_core_view", "short_core_view", "no_m1_noise", "no_two_port", "copy_unsized"])
 def test_core_from_logs_fails_on_an_unfinished_run(tmp_path, damage):
     folder = model_folder(tmp_path)
     if damage == "no_header":
@@ -99,6 +133,12 @@ def test_core_from_logs_fails_on_an_unfinished_run(tmp_path, damage):
         (folder / "header.spice").write_text("* corner\n.param vdd=1.2\n")
     elif damage == "no_core_view":
         (folder / "core_view.log").unlink()
+    elif damage == "no_m1_noise":
+        (folder / "m1_noise.log").unlink()
+    elif damage == "no_two_port":
+        (folder / "two_port_quad.txt").unlink()
+    elif damage == "copy_unsized":
+        echo_log(folder / "m1_noise.log", dict(PROBES_TT, copy_w=1e-6))
     else:
         model_folder(tmp_path, core_view={"la": 3e-9, "cin": 4.19e-13})
     with pytest.raises(InputError):
@@ -124,15 +164,16 @@ def test_garbled_netlist_fails(tmp_path, text, reason):
 
 
 def test_wiring_makes_no_induced_noise():
-    core, net = core_and_network(CORE_VIEW_TT, CM_TT, 27.0)
-    wired, _ = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, wiring=45e-15)
+    # induced gate noise sits on M1's intrinsic capacitance alone
+    core, net = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device())
+    wired, _ = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), wiring=45e-15)
     assert wired.cgs == core.cgs
-    assert pulse_weighted(wired, net) < pulse_weighted(core, net)
+    assert pulse_weighted(wired, net) == pytest.approx(pulse_weighted(core, net), rel=1e-12)
 
 
 def test_wiring_beyond_gate_capacitance_fails():
     with pytest.raises(InputError, match="gate wiring"):
-        core_and_network(CORE_VIEW_TT, CM_TT, 27.0, wiring=CORE_VIEW_TT["cin"])
+        core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), wiring=CORE_VIEW_TT["cin"])
 
 
 # PARAMETERS THROUGH NGSPICE
@@ -161,7 +202,7 @@ print level
 """
 
 
-@pytest.mark.parametrize("name", ["noise", "core_view", "gate_mim", "testerror_mode", "testerror_attenuator", "testerror_bias", "testerror_detector"])
+@pytest.mark.parametrize("name", ["noise", "core_view", "gate_mim", "m1_noise", "testerror_mode", "testerror_attenuator", "testerror_bias", "testerror_detector"])
 def test_bench_deck_takes_the_corner_after_its_title(name):
     lines = bench_deck(name, "/corner/header.spice", "/corner/cells.spice").splitlines()
     assert lines[0].startswith("* ")

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
+from m1_case import tt_device
 from witness_pulse import model, testerror
 from witness_pulse.readers import InputError
 from witness_pulse.tester import LEVELS, interpolate_amplitude
@@ -24,6 +25,7 @@ TERMS = ("detector", "ratio", "resistance", "mode", "loading")
 CORE_VIEW_TT = {
     "la": 3e-9, "cin": 4.71018e-13, "gin": 9.42236e-4, "gain_gate": 2.93465, "cdc": 3.04465e-12,
     "coil_q": 10.0, "g_rf": 3.98449e-4, "c_rf": 1.08839e-13, "en": 7.07505e-10,
+    "cin_held": 3.47285e-13, "gin_held": 6.03257e-05,
 }
 CM_TT = 9.728e-14
 TESTER_TT = Procedure(v1=0.024, att_ratio=0.2507, r_nominal=265.5, slope_db_per_pct=0.0565, mode_offset_db=-0.345)
@@ -39,7 +41,7 @@ def geometry():
 
 
 def core_net():
-    return model.core_and_network(CORE_VIEW_TT, CM_TT, 27.0)
+    return model.core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device())
 
 
 def figures_of(blocks, tester=TESTER_TT):

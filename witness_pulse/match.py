@@ -5,25 +5,59 @@ from scipy import optimize
 
 from .constants import BOLTZMANN, T0
 from .pulse import pulse_weighted_factor
+from .readers import InputError
 
-LONG_CHANNEL_DELTA_OVER_GAMMA = 2.0
-LONG_CHANNEL_CORRELATION = 0.395
 BAND = (3.1e9, 5e9)
+SPOT = 4e9  # Hz, frequency of the core view
+
+
+@dataclasses.dataclass
+class Device:
+    """M1 alone from a two-port run at its operating point, one value per frequency.
+
+    en2 is its drain noise referred to its gate, and the gate noise is
+    delta_over_gamma en2 (omega cgs)^2 / 5 with the intrinsic cgs, as in the
+    long-channel form but with the device's own ratio and correlation.
+    """
+
+    freq: np.ndarray
+    en2: np.ndarray               # V^2/Hz
+    delta_over_gamma: np.ndarray
+    correlation: np.ndarray       # complex, 0.395 for a long channel
+    cgs: float                    # intrinsic gate-source capacitance, no overlap (F)
+    gm: np.ndarray                # magnitude of y21 (S)
+
+    def at(self, freq):
+        """en2, delta_over_gamma and correlation interpolated at freq, which must lie inside the device's sweep."""
+        freq = np.asarray(freq, dtype=float)
+        if freq.min() < self.freq[0] * (1 - 1e-9) or freq.max() > self.freq[-1] * (1 + 1e-9):
+            raise InputError(f"M1 values span {self.freq[0]:g} to {self.freq[-1]:g} Hz, asked for {freq.min():g} to {freq.max():g} Hz")
+
+        def line(values):
+            return np.interp(freq, self.freq, values.real) + 1j * np.interp(freq, self.freq, values.imag)
+
+        return line(self.en2).real, line(self.delta_over_gamma).real, line(self.correlation)
 
 
 @dataclasses.dataclass
 class Core:
-    """The amplifier seen from its gate, with values taken from a transistor run at one corner."""
+    """The amplifier seen from its gate, with values taken from transistor runs at one corner."""
 
     cgs: float             # gate capacitance of the core without its gate MIM (F)
-    gin: float             # real part of the gate admittance at 4 GHz (S), noiseless feedback loss
-    en2: float             # drain-side noise referred to the gate with the gate shorted (V^2/Hz)
+    gin: float             # real part of the gate admittance at 4 GHz less 1/rg (S), noiseless feedback loss
+    en2: float             # all drain-side noise referred to the gate with the gate shorted, at 4 GHz (V^2/Hz)
     rg: float              # gate bias resistor (ohm)
+    device: Device         # M1 alone
+    miller: float = 0.0    # part of cgs that M1's drain voltage feeds back (F)
+    miller_g: float = 0.0  # part of gin that M1's drain voltage feeds back, at 4 GHz (S)
     gain_gate: float = 1.0  # output over gate voltage at 4 GHz
     temp_k: float = 300.15
-    delta_over_gamma: float = LONG_CHANNEL_DELTA_OVER_GAMMA
-    correlation: float = LONG_CHANNEL_CORRELATION
-    wiring: float = 0.0     # part of cgs that is drawn wiring and makes no induced gate noise (F)
+    wiring: float = 0.0     # part of cgs that is drawn wiring on the gate (F)
+
+    def rest_en2(self):
+        """Drain-side noise at the gate other than M1's own (load, cascode, follower), at 4 GHz."""
+        own, _, _ = self.device.at([SPOT])
+        return self.en2 - own[0]
 
 
 @dataclasses.dataclass
@@ -52,9 +86,10 @@ def rf_admittance(freq, net):
     return net.g_rf * (freq / 4e9) ** 2 + 1j * 2 * np.pi * freq * net.c_rf
 
 
-def gate_admittance(freq, core, net, cap):
+def gate_admittance(freq, core, net, cap, gin=None):
     omega = 2 * np.pi * freq
-    return 1j * omega * cap + core.gin * (freq / 4e9) ** 2 + 1 / core.rg
+    loss = core.gin if gin is None else gin
+    return 1j * omega * cap + loss * (freq / SPOT) ** 2 + 1 / core.rg
 
 
 def noise_factor(freq, core, net):
@@ -67,21 +102,27 @@ def noise_factor(freq, core, net):
     lift = 1 + net.rs * y_rf
     zsa = net.rs / lift + series_impedance(freq, net)
 
-    # drain noise, with the part of the gate noise correlated to it
-    channel = core.cgs - core.wiring
-    gamma_ratio = np.sqrt(core.delta_over_gamma / 5)
-    kappa = core.correlation * gamma_ratio
-    yb = gate_admittance(freq, core, net, net.cb - kappa * channel)
-    drain = core.en2 * np.abs(1 + zsa * yb) ** 2
+    # M1's drain noise, with the part of its gate noise correlated to it
+    # The Miller part of the gate admittance is M1's own drain voltage fed
+    # back, which M1's drain noise drives as well, so this term sees the gate
+    # with M1's drain held.
+    en2, delta_over_gamma, correlation = core.device.at(freq)
+    channel = core.device.cgs
+    kappa = correlation * np.sqrt(delta_over_gamma / 5)
+    held = gate_admittance(freq, core, net, net.cb - core.miller - kappa * channel, core.gin - core.miller_g)
+    drain = en2 * np.abs(1 + zsa * held) ** 2
 
-    # uncorrelated gate noise, with delta = (delta/gamma) gamma and 4kT gamma / gm = en2
-    induced = core.delta_over_gamma * core.en2 * (omega * channel) ** 2 / 5 * (1 - core.correlation ** 2)
+    # load, cascode and follower, uncorrelated and without induced gate noise
+    rest = core.rest_en2() * np.abs(1 + zsa * gate_admittance(freq, core, net, net.cb)) ** 2
+
+    # uncorrelated gate noise on the intrinsic channel capacitance
+    induced = delta_over_gamma * en2 * (omega * channel) ** 2 / 5 * (1 - np.abs(correlation) ** 2)
     gate = (induced + kt / core.rg) * np.abs(zsa) ** 2
 
     coil = kt * coil_resistance(net) * np.ones_like(freq)
     shunt = kt * y_rf.real * net.rs ** 2
     source = 4 * BOLTZMANN * T0 * net.rs
-    return (source + shunt + np.abs(lift) ** 2 * (coil + gate + drain)) / source
+    return (source + shunt + np.abs(lift) ** 2 * (coil + gate + drain + rest)) / source
 
 
 def gain(freq, core, net):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .device import device_figures, m1_device, read_two_port
 from .match import Core, Network, best_match, gain, pulse_weighted
 from .pulse import noise_figures, read_noise
 from .readers import InputError
@@ -85,14 +86,26 @@ def instance_geometry(netlist, block, instance):
     raise InputError(f"{netlist} has no {instance} in {block}")
 
 
-CORE_FIGURES = ["la", "cin", "gin", "gain_gate", "cdc", "coil_q", "g_rf", "c_rf", "en"]
+CORE_FIGURES = ["la", "cin", "gin", "gain_gate", "cdc", "coil_q", "g_rf", "c_rf", "en", "cin_held", "gin_held"]
+
+# Holding M1's drain must take off at least this share of Cin. A drain node
+# that does not exist in the netlist leaves Cin as it was.
+MIN_MILLER_SHARE = 0.01
 
 
-def core_and_network(values, cm, temp_c, wiring=0.0):
-    la, cin, gin, gain_gate, cdc, coil_q, g_rf, c_rf, en = need(values, CORE_FIGURES, "core_view")
+def core_and_network(values, cm, temp_c, device, wiring=0.0):
+    la, cin, gin, gain_gate, cdc, coil_q, g_rf, c_rf, en, cin_held, gin_held = need(values, CORE_FIGURES, "core_view")
     if not (cin > cm + wiring and cm > 0):
         raise InputError(f"Cin at xwp.g ({cin:.4g} F) does not exceed Cm ({cm:.4g} F) and the gate wiring ({wiring:.4g} F)")
-    core = Core(cgs=cin - cm, gin=gin - 1 / RG_NOMINAL, en2=en ** 2, rg=RG_NOMINAL, gain_gate=gain_gate, temp_k=temp_c + 273.15, wiring=wiring)
+    if not (cm + wiring < cin_held < cin * (1 - MIN_MILLER_SHARE)):
+        raise InputError(f"Cin with M1's drain held ({cin_held:.4g} F) is not between Cm and wiring ({cm + wiring:.4g} F) and Cin ({cin:.4g} F): "
+                         "core_view holds xwp.xcore.d1, which must be M1's drain")
+    core = Core(
+        cgs=cin - cm, gin=gin - 1 / RG_NOMINAL, en2=en ** 2, rg=RG_NOMINAL, device=device,
+        miller=cin - cin_held, miller_g=gin - gin_held, gain_gate=gain_gate, temp_k=temp_c + 273.15, wiring=wiring,
+    )
+    if not core.rest_en2() > 0:
+        raise InputError(f"M1's own drain noise at the gate exceeds the core's ({en:.4g} V/rtHz at 4 GHz)")
     net = Network(la=la, cb=cin, cdc=cdc, g_rf=g_rf, c_rf=c_rf, coil_q=coil_q)
     return core, net
 
@@ -122,10 +135,20 @@ def run_bench(name, header, netlist, folder, params=None):
     return run_deck(bench_deck(name, header, netlist, params), folder, name)
 
 
+def m1_from_run(folder, echoed):
+    return m1_device(read_two_port(folder, echoed), echoed)
+
+
 def extract_core(header, netlist, folder, temp_c):
+    """Core and network at one corner, with M1 copied from the schematic at the amplifier's operating point."""
     (cm,) = need(run_bench("gate_mim", header, None, folder), ["cm"], "gate_mim")
     values = run_bench("core_view", header, netlist, folder)
-    return core_and_network(values, cm, temp_c, gate_wiring(netlist))
+    vg, vd = need(values, ["m1_vg", "m1_vd"], "core_view")
+    if not (0 < vg and 0 < vd):
+        raise InputError(f"M1 in the amplifier sits at vg {vg:g} V and vd {vd:g} V")
+    echoed = run_bench("m1_noise", header, None, folder, {"gate_dc": vg, "drain_dc": vd})
+    device = m1_from_run(folder, echoed)
+    return core_and_network(values, cm, temp_c, device, gate_wiring(netlist))
 
 
 TEMPERATURE = re.compile(r"^\.temp\s+(\S+)\s*$", re.I | re.M)
@@ -140,13 +163,14 @@ def core_from_logs(folder):
         raise InputError(f"{header} gives no .temp")
     temp_c = spice_value(found[1], header, "a temperature")
     logs = {}
-    for name in ("gate_mim", "core_view"):
+    for name in ("gate_mim", "core_view", "m1_noise"):
         path = folder / f"{name}.log"
         if not path.is_file():
             raise InputError(f"{path} is missing: the model bench has not run there")
         logs[name] = {key: float(value) for key, value in ECHOED.findall(path.read_text())}
     (cm,) = need(logs["gate_mim"], ["cm"], "gate_mim")
-    return core_and_network(logs["core_view"], cm, temp_c, gate_wiring(folder / "cells.spice"))
+    device = m1_from_run(folder, logs["m1_noise"])
+    return core_and_network(logs["core_view"], cm, temp_c, device, gate_wiring(folder / "cells.spice"))
 
 
 def transistor_fp(header, netlist, folder):
@@ -189,6 +213,9 @@ def model_figures(header, netlist, folder, temp_c):
         "cb_best_pf": best.cb * 1e12,
         "cgs_pf": core.cgs * 1e12,
         "gate_wiring_ff": core.wiring * 1e15,
+        "miller_ff": core.miller * 1e15,
+        "rest_en_nv": math.sqrt(core.rest_en2()) * 1e9,
+        **device_figures(core.device, core.temp_k),
         "gain_model_4g_db": 20 * math.log10(float(gain(np.array([4e9]), core, net)[0])),
         **predicted_test_error(header, netlist, folder, core, net),
     }
