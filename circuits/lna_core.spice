@@ -9,7 +9,7 @@ xrl d2 pk vss rppd w=20u l=5u b=0                              ; 69 ohm: I*RL 0.
 xmb iref_core iref_core vss vss sg13_lv_nmos w=9.6u l=0.13u ng=6  ; six fingers of M1 spread through its array, 330 uA to about 5 mA
 xcb iref_core vss cap_cmim w=20u l=20u                         ; 0.6 pF shunts mirror noise off the gate
 xrg g iref_core vss rhigh w=0.5u l=7u b=0                      ; 19 kohm, far above the source seen at the gate
-xcm g vss cap_cmim w=8u l=8u                                   ; 0.1 pF, brings Cb to the F_p minimum
+xcm g vss cap_cmim w=4u l=4u                                   ; 27 fF, brings Cb to the F_p minimum with the drawn gate strap
 
 * CASCODE GATE
 * The gate hangs from vdd rather than from a PMOS mirror, which had no room at
