@@ -2,16 +2,22 @@
 
 * INPUT DEVICE AND CASCODE
 xm1 d1 g vss vss sg13_lv_nmos w=160u l=0.13u ng=100            ; 5 mA, Cgs near 0.3 pF so the L-match can step the gate up; fingers of 1.6 um as Mb
-xm2 d2 iref_core d1 vss sg13_lv_nmos w=160u l=0.13u ng=32      ; same density as M1, low Vdsat at 5 mA
-xrl d2 pk vss rppd w=20u l=5.7u b=0                            ; 78 ohm: I*RL 0.38 V at tt leaves M2 60 mV at ff, 85 C, 1.08 V
+xm2 d2 casg d1 vss sg13_lv_nmos w=320u l=0.13u ng=64      ; twice M1's width: lower Vdsat and Vgs leave the drain stack room at 1.08 V
+xrl d2 pk vss rppd w=20u l=5u b=0                              ; 69 ohm: I*RL 0.45 V at ff, 85 C, 1.08 V leaves M1 and M2 near 0.1 V each
 
-* GATE AND CASCODE BIAS
-xmb nb nb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1             ; one finger of M1, mirrors 60 uA to about 5 mA
-xrc iref_core nb vss rppd w=0.5u l=11u b=0                     ; 5.7 kohm lifts the cascode gate 0.34 V above the mirror
-xcb nb vss cap_cmim w=20u l=20u                                ; 0.6 pF shunts mirror noise off the gate
-xrg g nb vss rhigh w=0.5u l=7u b=0                             ; 19 kohm, far above the source seen at the gate
-xcm g vss cap_cmim w=8u l=8u                                   ; 0.1 pF, brings Cb to the F_p minimum
-xcasc iref_core vss cap_cmim w=20u l=20u                       ; cascode gate AC ground
+* GATE BIAS
+xmb iref_core iref_core vss vss sg13_lv_nmos w=9.6u l=0.13u ng=6  ; six fingers of M1 spread through its array, 330 uA to about 5 mA
+xcb iref_core vss cap_cmim w=20u l=20u                         ; 0.6 pF shunts mirror noise off the gate
+xrg g iref_core vss rhigh w=0.5u l=7u b=0                      ; 19 kohm, far above the source seen at the gate
+xcm g vss cap_cmim w=4u l=4u                                   ; 27 fF, brings Cb to the F_p minimum with the drawn gate strap
+
+* CASCODE GATE
+* The gate hangs from vdd rather than from a PMOS mirror, which had no room at
+* 1.08 V. M2's margin then does not move with the supply, and M1 gains what the
+* supply adds.
+xmcs casg iref_core vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2   ; two fingers of M1: about 120 uA that follows the core current
+xrcas vdd casg vss rppd w=1u l=4.6u b=0                        ; 1.2 kohm: cascode gate about 0.17 V under vdd, so I*RL and the gate drop track
+xcasc casg vss cap_cmim w=20u l=20u                            ; cascode gate AC ground
 
 * OUTPUT FOLLOWER
 xcc d2 sfg cap_cmim w=25u l=25u                                ; 0.94 pF, ten times the follower input

@@ -8,17 +8,21 @@ sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# Floorplan: the signal runs left to right, from g on the left edge through M1 and M2 to Cc and
-# the follower stack, with out on the right edge. RL sits on M2's drain bus under the vdd strap,
-# where pk leaves the cell. The bias resistors, their caps and the enable switches fill the band
-# above the vss strap, out of the RF path.
+# Floorplan: M1 sits on the vss strap with the cascode and RL stacked above it, so the 5 mA runs
+# straight down from pk to vss. g enters on the left edge. The cascode cap and the mirror cap sit
+# under the coupling cap in the middle column. The sink sits on the vss strap under the follower on
+# the right, and out leaves on the right edge.
+#
+# Resistances in the comments are hand estimates from Magic's typical values: Metal1 0.11 ohm/sq,
+# Metal2 to Metal5 0.088 ohm/sq, TopMetal1 0.018 ohm/sq, 17 ohm a diffusion contact, 15 ohm a poly
+# contact, 9 ohm a Via1 to Via4 and 2.2 ohm a TopVia1.
 
 # DEVICE SIZES
 INPUT_FINGERS = 100           # xm1
-INPUT_ROWS = 4
-FINGER = 1.6                  # xm1, xmb and their dummies
+INPUT_ROWS = 5
+FINGER = 1.6                  # xm1, xmb, xmcs and the dummies of xmcs
 LENGTH = 0.13
-CASCODE_FINGERS = 32          # xm2
+CASCODE_FINGERS = 64          # xm2
 CASCODE_FINGER = 5.0
 FOLLOWER_FINGERS = 32         # xmsf
 FOLLOWER_FINGER = 5.0
@@ -26,26 +30,35 @@ SINK_FINGERS = 60             # xms
 SINK_ROWS = 3
 SINK_FINGER = 3.0             # xms, xmsd and their dummies
 SINK_LENGTH = 0.5
-MIRROR_FINGERS = 1            # xmb
+MIRROR = ((0, (4,)), (2, (10,)), (4, (16,)))  # xmb: rows and first fingers of its pairs
+CASG_SINK = 2                 # xmcs
 DIODE_FINGERS = 1             # xmsd
 INVERTER_P = 1.0
 INVERTER_N = 0.5
 PARK = 2.0                    # xmoff_b, xmoff_s
-RL = (20.0, 5.7)              # rppd w, l
-RC = (0.5, 11.0)              # rppd
+RL = (20.0, 5.0)              # rppd w, l
+RCAS = (1.0, 4.6)             # rppd
 RG = (0.5, 7.0)               # rhigh
 RSF = (0.5, 15.0)             # rhigh
 CB = CASC = 20.0              # cmim sides
-CM = 8.0
+CM = 4.0
 CC = 25.0
 CS = 10.0
 
 # WIRING
-BUS = 1.0                     # source and drain buses of the arrays
+GAP = 0.55                    # active edge to bus, with the gate bar in between
+INPUT_GAP = 0.8               # room for wide gate bars on M1
+INPUT_REACH = (1.11, 0.29)    # M1's strips: three Via1 on the source side, one on the drain side
+BUS = 1.2                     # buses between array rows, Metal2 to Metal4
+D1_BUS = 1.6                  # between M1's top row and the cascode
+CASCODE_GAP = 1.05            # room for a wide cascode gate bar
 STRAP = 4.0                   # vdd and vss
-SPINE = 1.0                   # vertical source and drain collectors
+COLLECTOR = 2.0               # vertical source, drain and supply collectors, Metal2 to Metal4
+SOURCE_COLLECTOR = 4.0        # M1's source collector, Metal2 to Metal5
+D1_COLLECTOR = 3.0            # M1's drain collector
 GATE_SPINE = 0.6
-INPUT_GATE_SPINE = 1.2
+INPUT_GATE_SPINE = 2.0
+CASCODE_GATE_SPINE = 1.2
 GRID = 0.005
 
 LAYERS = {
@@ -84,23 +97,41 @@ def grid_of(span, size, space):
     return max(1, math.floor((span + space) / (size + space) + 1e-6))
 
 
+# Via fields with room for two cuts each way are collected and cut on one lattice at the end, so
+# fields that overlap, such as a bus running into its collector, share their cuts.
+fields = {name: db.Region() for name, *_ in CUTS.values()}
+
+
 def via(lower, x1, y1, x2, y2):
     """Fill a box with the cuts from one metal to the next, centred, at the kit's array spacing."""
     name, size, space, wide, margin = CUTS[lower]
     x1, x2 = sorted((x1, x2))
     y1, y2 = sorted((y1, y2))
+    if min(x2 - x1, y2 - y1) - 2 * margin - size >= size + wide:
+        fields[name].insert(db.Box(*(round(snap(value) * 1000) for value in (x1, y1, x2, y2))))
+        return
     columns = grid_of(x2 - x1 - 2 * margin, size, space)
     rows = grid_of(y2 - y1 - 2 * margin, size, space)
-    if columns > 3 and rows > 3:
-        space = wide
-        columns = grid_of(x2 - x1 - 2 * margin, size, space)
-        rows = grid_of(y2 - y1 - 2 * margin, size, space)
     left = snap(x1 + (x2 - x1 - columns * size - (columns - 1) * space) / 2)
     bottom = snap(y1 + (y2 - y1 - rows * size - (rows - 1) * space) / 2)
     for column in range(columns):
         for row in range(rows):
             x, y = left + column * (size + space), bottom + row * (size + space)
             rect(name, x, y, x + size, y + size)
+
+
+def cut_fields():
+    """Cut every collected via field on a lattice at the large-array pitch."""
+    for name, size, space, wide, margin in CUTS.values():
+        inner = fields[name].merged().sized(-round(margin * 1000))
+        pitch, side = round((size + wide) * 1000), round(size * 1000)
+        candidates = db.Region()
+        for polygon in inner.each():
+            box = polygon.bbox()
+            for x in range(math.ceil(box.left / pitch) * pitch, box.right - side + 1, pitch):
+                for y in range(math.ceil(box.bottom / pitch) * pitch, box.top - side + 1, pitch):
+                    candidates.insert(db.Box(x, y, x + side, y + side))
+        top.shapes(layer[name]).insert(candidates.inside(inner))
 
 
 def stack(lower, upper, x1, y1, x2, y2):
@@ -154,47 +185,77 @@ class Row:
     """One nmos PCell with Metal2 strips and contacted gate bars.
 
     Even strips run to the near bus, odd ones to the far bus, unless strips says otherwise. A
-    flipped row has its near side on top. Each strip takes Via1 only over the end toward its own
-    bus, so the source and drain strips on Metal2 never run side by side and couple.
+    flipped row has its near side on top. A strip takes Via1 over the half of the finger toward its
+    own bus, so the source and drain strips on Metal2 never run side by side.
+
+    Each index in diodes starts a pair of fingers that is a diode of its own inside the row: the
+    pair's shared drain strip turns up on Metal1 into a gate bar of its own on the far side, its
+    gates get no contact on the near side, and the poly bars leave it out.
     """
 
     def __init__(self, x, y, finger, length, fingers, flip=False, strips=None, bars=("near", "far"),
-                 bar_left=None, bar_right=None, ties=()):
+                 bar_left=None, bar_right=None, ties=(), gaps=(GAP, GAP), diodes=(), reach=None):
         self.x, self.y, self.finger, self.length, self.fingers, self.flip = x, y, finger, length, fingers, flip
+        self.gaps = dict(zip(("near", "far"), gaps))
         self.pitch = length + 0.38
         self.width = fingers * self.pitch + 0.30
+        self.diodes = diodes
         Placed("nmos", mos(finger, length, fingers), x, y + finger if flip else y, mirror=flip)
 
         # strips
-        strips = strips or ["near" if k % 2 == 0 else "far" for k in range(fingers + 1)]
-        reach = min(1.0, (finger - 0.2) / 2)
+        strips = list(strips or ["near" if k % 2 == 0 else "far" for k in range(fingers + 1)])
+        for j in diodes:
+            strips[j + 1] = "diode"
+        near_reach, far_reach = reach or ((finger - 0.2) / 2,) * 2
         for k, side in enumerate(strips):
+            if side is None:
+                continue
             left, right = self.strip(k)
+            if side == "diode":
+                rect("m1", left, self.at(finger - far_reach), right, self.at(finger + self.gaps["far"] - 0.07))
+                continue
+            low, high = (0, near_reach) if side == "near" else (finger - far_reach, finger)
+            rect("m1", left, self.at(low), right, self.at(high))
+            via("m1", left - 0.04, self.at(low), right + 0.04, self.at(high))
             if side == "near":
-                rect("m1", left, self.at(0), right, self.at(reach))
-                via("m1", left - 0.04, self.at(0), right + 0.04, self.at(reach))
-                rect("m2", left, self.at(-0.55), right, self.at(reach))
-            elif side == "far":
-                rect("m1", left, self.at(finger - reach), right, self.at(finger))
-                via("m1", left - 0.04, self.at(finger - reach), right + 0.04, self.at(finger))
-                rect("m2", left, self.at(finger - reach), right, self.at(finger + 0.55))
+                rect("m2", left, self.at(-self.gaps["near"]), right, self.at(high))
+            else:
+                rect("m2", left, self.at(low), right, self.at(finger + self.gaps["far"]))
 
         # gate bars
         self.centres = [x + 0.34 + j * self.pitch + length / 2 for j in range(fingers)]
-        poly_left = min(x + 0.34, self.centres[0] - 0.15)
-        poly_right = max(x + 0.34 + (fingers - 1) * self.pitch + length, self.centres[-1] + 0.15)
+        paired = {i for j in diodes for i in (j, j + 1)}
+        runs, run = [], []
+        for j in range(fingers):
+            if j in paired:
+                runs, run = runs + [run] if run else runs, []
+            else:
+                run.append(j)
+        runs += [run] if run else []
         left = self.centres[0] - 0.15 if bar_left is None else bar_left
         right = self.centres[-1] + 0.15 if bar_right is None else bar_right
         for side in bars:
+            spans = [(self.centres[r[0]] - 0.15, self.centres[r[-1]] + 0.15) for r in runs]
+            if side == "far":
+                spans += [(self.centres[j] - 0.15, self.centres[j + 1] + 0.15) for j in diodes]
             low, high = self.beyond(side, 0.1, 0.5)
-            rect("poly", poly_left, low, poly_right, high)
+            for span in spans:
+                rect("poly", span[0], low, span[1], high)
             low, high = self.beyond(side, 0.27, 0.43)
-            for centre in self.centres:
-                rect("cont", centre - 0.08, low, centre + 0.08, high)
+            for j, centre in enumerate(self.centres):
+                if side == "far" or j not in paired:
+                    rect("cont", centre - 0.08, low, centre + 0.08, high)
             low, high = self.bar(side)
-            rect("m1", left, low, right, high)
+            if side == "near" or not diodes:
+                rect("m1", left, low, right, high)
+                continue
+            for r in runs:
+                rect("m1", left if r[0] == 0 else self.centres[r[0]] - 0.15, low,
+                     right if r[-1] == fingers - 1 else self.centres[r[-1]] + 0.15, high)
+            for j in diodes:
+                rect("m1", self.centres[j] - 0.15, low, self.centres[j + 1] + 0.15, high)
         for side, k in ties:
-            centre = sum(self.bar(side)) / 2
+            centre = sum(self.beyond(side, 0.22, 0.48)) / 2
             left, right = self.strip(k)
             rect("via1", left + 0.01, centre - 0.095, right - 0.01, centre + 0.095)
 
@@ -204,9 +265,9 @@ class Row:
     def strip(self, k):
         return self.x + k * self.pitch + 0.045, self.x + k * self.pitch + 0.255
 
-    def bus(self, side):
-        inner = -0.55 if side == "near" else self.finger + 0.55
-        outer = inner - BUS if side == "near" else inner + BUS
+    def bus(self, side, width=BUS):
+        inner = -self.gaps["near"] if side == "near" else self.finger + self.gaps["far"]
+        outer = inner - width if side == "near" else inner + width
         return tuple(sorted((snap(self.at(inner)), snap(self.at(outer)))))
 
     def beyond(self, side, inner, outer):
@@ -216,22 +277,27 @@ class Row:
         return tuple(sorted((snap(self.at(self.finger + inner)), snap(self.at(self.finger + outer)))))
 
     def bar(self, side):
-        return self.beyond(side, 0.22, 0.48)
+        return self.beyond(side, 0.22, self.gaps[side] - 0.07)
 
 
-def array(x, y, finger, length, per_row, rows, spine, bars=("near", "far")):
-    """Rows that share their buses, with their gate bars joined by a Metal1 spine on the left."""
-    pitch = finger + 1.1 + BUS
-    built = []
-    for r in range(rows):
-        built.append(Row(x, y + r * pitch, finger, length, per_row, r % 2 == 1, bars=bars, bar_left=x - 0.4 - spine))
-    ends = [edge for row in built for side in bars for edge in row.bar(side)]
-    rect("m1", x - 0.4 - spine, min(ends), x - 0.4, max(ends))
-    return built
+def array(x, y, finger, length, per_row, rows, bars=("near",), bar_left=None, gap=GAP, diodes=(), reach=None):
+    """Rows that share their buses, every other one flipped, with the source bus at the bottom.
+
+    diodes maps a row to the diode pairs drawn in it, each as extra fingers.
+    """
+    pitch = finger + 2 * gap + BUS
+    return [Row(x, y + r * pitch, finger, length, per_row + 2 * len(dict(diodes).get(r, ())), r % 2 == 1,
+                bars=bars, bar_left=bar_left, gaps=(gap, gap), diodes=dict(diodes).get(r, ()), reach=reach)
+            for r in range(rows)]
 
 
 def buses(rows, side):
     return sorted({row.bus(side) for row in rows})
+
+
+def bus(x1, x2, span, upper="m4"):
+    """A bus on Metal2 up to Metal4."""
+    stack("m2", upper, x1, span[0], x2, span[1])
 
 
 def tap(x1, y1, x2, y2):
@@ -243,6 +309,10 @@ def tap(x1, y1, x2, y2):
 def resistor(kind, size, x, y, rotation=0):
     """A straight rppd or rhigh, with its body starting at (x, y)."""
     return Placed(kind, {"w": microns(size[0]), "l": microns(size[1]), "b": "0"}, x, y, rotation)
+
+
+def heads(placed):
+    return sorted(placed.boxes("m1"), key=lambda box: box.bottom)
 
 
 def mim(side, x, y):
@@ -257,224 +327,290 @@ def plate_pad(x1, y1, x2, y2, lower="m3"):
     via("m5", x1, y1, x2, y2)
 
 
-def head(box, outward):
-    """Metal1 to Metal3 on a resistor head, grown away from the body to meet the Metal2 area rule."""
-    low, high = (box.bottom, box.top + 0.35) if outward > 0 else (box.bottom - 0.35, box.top)
-    stack("m1", "m3", box.left, low, box.right, high)
+def matched_row(x, y, finger, length, fingers, diode=True):
+    """A device between two dummies, near side down.
 
-
-def matched_row(centre, y, finger, length, fingers):
-    """A diode-connected device between two dummies, flipped so that its near side is on top.
-
-    The diode's sources and every strip and gate of the dummies go up to the near bus. The
-    diode's drains go down to the far bus and tie to its gate bar there.
+    The device's sources and every strip and gate of the dummies go down to the near bus. The
+    device's drains go up to the far bus, and a diode's tie to its gate bar there. Returns the
+    three rows.
     """
     pitch = length + 0.38
-    x = centre - (fingers * pitch + 0.3) / 2 - (pitch + 0.6)
     dummy = (["near", "near"], ("near",), [("near", 0), ("near", 1)])
     diode = (["near" if k % 2 == 0 else "far" for k in range(fingers + 1)], ("far",),
-             [("far", k) for k in range(1, fingers + 1, 2)])
+             [("far", k) for k in range(1, fingers + 1, 2)] if diode else [])
     placed = []
     for count, (strips, bars, ties) in ((1, dummy), (fingers, diode), (1, dummy)):
-        placed.append(Row(x, y, finger, length, count, True, strips, bars, x, x + count * pitch + 0.3, ties))
+        placed.append(Row(x, y, finger, length, count, False, strips, bars, x, x + count * pitch + 0.3, ties))
         x += placed[-1].width + 0.3
     return placed
 
 
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds"
+row_y = STRAP + GAP           # bottom rows sit on the vss strap, whose top is their source bus
 
-# BIAS BAND
-bias_bottom = STRAP + 0.6
-xcb = mim(CB, 1.2, bias_bottom + 0.6)
-rc_x = xcb.box("m5").right + 0.55
-xcasc = mim(CASC, rc_x + 1.65, bias_bottom + 0.6)
-nb_bus = (xcb.box("m5").top + 0.7, xcb.box("m5").top + 0.7 + BUS)
+# INPUT DEVICE
+# M1 source, 4.9 mA: 55 strips of 4 contacts and 2 Via1 (about 10 ohm each, 0.2 ohm), the buses
+# into the left collector and into a Metal4 and Metal5 strap down the middle of the array, 0.1 ohm,
+# and the collectors into the vss strap, 0.05 ohm.
+source_collector = (0.3, 0.3 + SOURCE_COLLECTOR)
+input_gate_spine = (source_collector[1] + 0.3, source_collector[1] + 0.3 + INPUT_GATE_SPINE)
+x1 = input_gate_spine[1] + 0.4
+inputs = array(x1, STRAP + INPUT_GAP, FINGER, LENGTH, INPUT_FINGERS // INPUT_ROWS, INPUT_ROWS, ("near", "far"),
+               input_gate_spine[0], INPUT_GAP, MIRROR, INPUT_REACH)
+input_width = max(row.width for row in inputs)
+input_right = x1 + input_width - 0.045
+input_sources = buses(inputs, "near")[1:]
+input_drains = buses(inputs, "far")[:-1]
+d1 = (inputs[-1].bus("far")[0], inputs[-1].bus("far")[0] + D1_BUS)
 
-# INPUT DEVICE AND MIRROR
-x1 = 1.2 + CM + 3.8           # clear of xcm and the source spine
-mirror_y = nb_bus[1] + 0.55
-per_row = INPUT_FINGERS // INPUT_ROWS
-input_width = per_row * (LENGTH + 0.38) + 0.30
-mirror = matched_row(x1 + input_width / 2, mirror_y, FINGER, LENGTH, MIRROR_FINGERS)
-mb = mirror[1]
-inputs = array(x1, mirror_y + FINGER + 1.1 + BUS, FINGER, LENGTH, per_row, INPUT_ROWS, INPUT_GATE_SPINE)
-input_sources, input_drains = buses(inputs, "near"), buses(inputs, "far")
+for span in input_sources:
+    bus(source_collector[0], input_right, span)
+middle_strap = (x1 + input_width / 2 - 1.5, x1 + input_width / 2 + 1.5)
+stack("m3", "m5", middle_strap[0], 0, middle_strap[1], STRAP)
+stack("m4", "m5", middle_strap[0], STRAP, middle_strap[1], input_sources[-1][1])
+stack("m3", "m5", source_collector[0], 1.2, middle_strap[1], STRAP)
 
-source_spine = (x1 - 0.7 - INPUT_GATE_SPINE - SPINE, x1 - 0.7 - INPUT_GATE_SPINE)
-for y_low, y_high in input_sources:
-    rect("m2", source_spine[0], y_low, x1 + input_width - 0.045, y_high)
-drain_spine = (x1 + input_width + 0.4, x1 + input_width + 0.4 + SPINE)
-for y_low, y_high in input_drains:
-    rect("m2", x1 + 0.045, y_low, drain_spine[1], y_high)
-rect("m2", drain_spine[0], input_drains[0][0], drain_spine[1], input_drains[-1][1])
-rect("m2", mb.strip(0)[0] - 1.0, nb_bus[0], mb.strip(mb.fingers)[1] + 1.0, nb_bus[1])
+# g enters on Metal1 to Metal3 through a window in the source collector, level with the middle rows
+g_entry = (sum(input_drains[1]) / 2 - 1.3, sum(input_drains[1]) / 2 + 1.3)
+stack("m2", "m5", source_collector[0], 0, source_collector[1], g_entry[0] - 0.4)
+stack("m2", "m5", source_collector[0], g_entry[1] + 0.4, source_collector[1], input_sources[-1][1])
+stack("m4", "m5", source_collector[0], g_entry[0] - 0.4, source_collector[1], g_entry[1] + 0.4)
+for low, high in ((STRAP - 0.2, g_entry[0] - 0.4), (g_entry[1] + 0.4, input_sources[-1][1])):
+    column_tap = tap(source_collector[0], low, source_collector[1], high)
+    via("m1", column_tap.left, column_tap.bottom, column_tap.right, column_tap.top)
 
-# substrate ties
-spine_top = input_sources[-1][1] + 1.8
-rect("m2", source_spine[0], 0, source_spine[1], spine_top)
-left_tap = tap(source_spine[0], nb_bus[0] - 1.6, source_spine[1], spine_top)
-via("m1", left_tap.left, left_tap.bottom, left_tap.right, left_tap.top)
-bottom_tap = tap(source_spine[1] + 0.4, nb_bus[0] - 1.6, mirror[-1].x + mirror[-1].width, nb_bus[0] - 0.8)
-rect("m1", left_tap.right - 0.1, bottom_tap.bottom, bottom_tap.left + 0.1, bottom_tap.top)
-top_tap = tap(x1, spine_top - 1.2, x1 + 11.0, spine_top - 0.4)
-rect("m1", left_tap.left, top_tap.bottom, top_tap.left + 0.1, top_tap.top)
+# M1 drain to the cascode, 4.9 mA: 50 strips of 4 contacts and 2 Via1 (about 13 ohm each,
+# 0.25 ohm), the buses and the right collector into d1, 0.1 ohm.
+drain_collector = (input_right + 0.445, input_right + 0.445 + D1_COLLECTOR)
+for span in input_drains:
+    bus(x1 + 0.045, drain_collector[1], span, "m3")
+bus(*drain_collector, (input_drains[0][0], d1[1]))
 
-# GATE STRAP
-gate_spine = (x1 - 0.4 - INPUT_GATE_SPINE, x1 - 0.4)
-for below, above in zip(input_sources, input_sources[1:]):
-    stack("m1", "m3", gate_spine[0], below[1] + 0.3, gate_spine[1], above[0] - 0.3)
-gate_strap = (input_drains[0][0] - 0.2, input_drains[-1][1] + 0.4)
-rect("m3", 0, gate_strap[0], gate_spine[1], gate_strap[1])
+# GATE
+# g, label to the bars: 0.1 ohm of entry, up to 0.2 ohm of spine (Metal1 with Metal2 between the
+# source buses), and per row two 0.5 um bars, 0.4 ohm, and 40 poly contacts, 0.4 ohm.
+bar_spans = sorted(edge for row in inputs for side in ("near", "far") for edge in row.bar(side))
+g_strap = (input_sources[-1][1] + 0.3, d1[1])
+rect("m1", input_gate_spine[0], bar_spans[0], input_gate_spine[1], g_strap[1])
+segments = [(STRAP + 0.3, input_sources[0][0] - 0.3)]
+segments += [(below[1] + 0.3, above[0] - 0.3) for below, above in zip(input_sources, input_sources[1:])]
+for low, high in segments:
+    rect("m2", input_gate_spine[0], low, input_gate_spine[1], high)
+    via("m1", input_gate_spine[0], low, input_gate_spine[1], high)
+stack("m1", "m3", 0, g_entry[0], input_gate_spine[0] + 0.6, g_entry[1])
+rect("m1", 0, g_entry[0], input_gate_spine[1], g_entry[1])
 
-# xcm
-xcm = mim(CM, 1.2, gate_strap[1] + 1.3)
-plate_pad(2.0, gate_strap[1] - 1.7, 3.7, gate_strap[1])
-rect("tm1", 2.0, gate_strap[1] - 1.7, 3.7, gate_strap[1] + 2.5)
-stack("m2", "m5", source_spine[0], spine_top - 1.4, source_spine[1], spine_top)
-rect("m5", xcm.box("m5").right, spine_top - 1.4, source_spine[1], spine_top)
+# xcm on the top of the spine. Its pad has 50 cuts a level and 12 TopVia1, 0.7 ohm, because
+# resistance in series with xcm costs noise figure as a loss at g.
+cm = mim(CM, 0.9, g_strap[1] + 1.0)
+cm_pad = (source_collector[0] + 2.2, g_strap[0], input_gate_spine[1], g_strap[1])
+stack("m1", "m2", input_gate_spine[0], g_strap[0], input_gate_spine[1], g_strap[1])
+plate_pad(*cm_pad, lower="m2")
+rect("tm1", cm_pad[0], cm_pad[1], cm.box("tm1").right, cm.box("tm1").bottom + 1.0)
+rect("m5", source_collector[0], input_sources[-1][1] - 1.0, source_collector[0] + 1.6, cm.box("m5").bottom + 0.1)
 
-# xrg
-xrg = resistor("rhigh", RG, 2.0, nb_bus[0] + 0.61)
-rg_low, rg_high = sorted(xrg.boxes("m1"), key=lambda box: box.bottom)
-head(rg_high, 1)
-head(rg_low, -1)
+# MIRROR
+# xmb's pairs sit in rows 0, 2 and 4 around the array's centre. Their gate and drain, iref_core,
+# leave each row on Metal1 under its drain bus and gather in a Metal1 riser right of the array.
+iref_core_bus = (drain_collector[1] + 2.2, drain_collector[1] + 3.0)
+lines = []
+for r, pairs in MIRROR:
+    row = inputs[r]
+    line = (row.at(FINGER + INPUT_GAP + 0.17), row.at(FINGER + INPUT_GAP + 0.67))
+    for j in pairs:
+        middle_strip = row.strip(j + 1)
+        rect("m1", middle_strip[0] - 0.05, row.bar("far")[1], middle_strip[1] + 0.05, line[1])
+        rect("m1", middle_strip[0] - 0.05, line[0], iref_core_bus[1], line[1])
+    lines.append(line)
+rect("m1", iref_core_bus[0], lines[0][0], iref_core_bus[1], lines[-1][1])
+stack("m1", "m2", iref_core_bus[0], lines[0][0], iref_core_bus[1], d1[0] - 0.3)
 
-# NB
-xrc = resistor("rppd", RC, rc_x, nb_bus[0] - RC[1] - 0.03)
-rc_low, rc_high = sorted(xrc.boxes("m1"), key=lambda box: box.bottom)
-head(rc_high, 1)
-rect("m3", rg_low.left, nb_bus[0], rc_high.right, nb_bus[1])
-via("m2", mb.strip(0)[0] - 1.0, nb_bus[0], mb.strip(mb.fingers)[1] + 1.0, nb_bus[1])
-plate_pad(3.5, nb_bus[0] - 0.1, 5.2, nb_bus[0] + 1.6)
-rect("tm1", 3.5, xcb.box("tm1").top - 1.0, 5.2, nb_bus[0] + 1.6)
+rg = resistor("rhigh", RG, drain_collector[1] + 0.7, inputs[0].bar("near")[0] + 0.41)
+rg_low, rg_high = heads(rg)
+rect("m1", inputs[0].centres[-1], inputs[0].bar("near")[0], rg_low.right, inputs[0].bar("near")[1])
+rect("m1", rg_high.left, rg_high.bottom, iref_core_bus[1], rg_high.top)
 
-# CASCODE AND LOAD
-x2 = drain_spine[1] + 0.3 + GATE_SPINE + 0.4
-cascode_y = input_sources[-1][1] - BUS - 0.55 - CASCODE_FINGER
-cascode = array(x2, cascode_y, CASCODE_FINGER, LENGTH, CASCODE_FINGERS, 1, GATE_SPINE, ("near",))[0]
-cascode_source, cascode_drain = cascode.bus("near"), cascode.bus("far")
-rect("m2", drain_spine[0], cascode_source[0], x2 + cascode.width - 0.045, cascode_source[1])
-rect("m2", x2 + 0.045, cascode_drain[0], x2 + cascode.width + 2.1, cascode_drain[1])
+# CASCODE
+# d1 strips into M2, 4.9 mA: 33 strips of 14 contacts and 6 Via1 (4 ohm each), 0.12 ohm, fed by
+# the d1 bus on Metal2 and Metal3 under the whole cascode, about 0.15 ohm.
+x2 = max(cm.box("m5").right + 0.5, input_gate_spine[1] + 0.4)
+cascode_y = d1[1] + CASCODE_GAP
+casg_riser = x2 + CASCODE_FINGERS * (LENGTH + 0.38) + 0.7
+casg_riser = (casg_riser, casg_riser + CASCODE_GATE_SPINE)
+cascode = Row(x2, cascode_y, CASCODE_FINGER, LENGTH, CASCODE_FINGERS, bars=("near",),
+              bar_right=casg_riser[1], gaps=(CASCODE_GAP, GAP))
+cascode_right = x2 + cascode.width - 0.045
+bus(x1 + 0.045, cascode_right, d1, "m3")
+d2 = cascode.bus("far")
 
-load = resistor("rppd", RL, x2 + cascode.width - RL[0], cascode_drain[0] + 0.73)
-load_bottom, load_top = sorted(load.boxes("m1"), key=lambda box: box.bottom)
-via("m1", x2 + 0.3, load_bottom.bottom, x2 + cascode.width - 0.3, load_bottom.top)
-pk = (load_top.bottom - 0.16, load_top.top + 0.34)
-stack("m1", "m3", load_top.left, load_top.bottom, load_top.right, load_top.top)
-rect("m2", load_top.left, pk[0], load_top.right, pk[1])
-rect("m3", load_top.left, pk[0], load_top.right, pk[1])
-supply_bottom = pk[1] + 0.5
+# LOAD
+# d2 strips into RL, 4.9 mA: 32 strips of 4 ohm, 0.13 ohm, the drain bus on Metal2 and Metal3
+# into 40 Via1 under RL's head, 0.25 ohm, and the head's contact bar, 0.15 ohm.
+load = resistor("rppd", RL, x2 + (cascode.width - RL[0]) / 2, d2[0] + 0.9)
+load_bottom, load_top = heads(load)
+stack("m2", "m3", x2 + 0.045, d2[0], cascode_right, d2[1])
+via("m1", load_bottom.left + 0.3, load_bottom.bottom, load_bottom.right - 0.3, load_bottom.top)
 
-# The cascode sits beside the drain spine, so its ties take vss from the middle input source bus on Metal3.
-cascode_tap = tap(x2, cascode_source[0] - 1.6, x2 + 9.2, cascode_source[0] - 0.8)
-stack("m1", "m3", cascode_tap.left, cascode_tap.bottom, cascode_tap.right, cascode_tap.top)
-middle_source = input_sources[1]
-stack("m2", "m3", x1 + input_width - 3.5, middle_source[0], x1 + input_width - 0.6, middle_source[1])
-rect("m3", x1 + input_width - 3.5, cascode_tap.bottom, cascode_tap.right, middle_source[1])
+# pk, RL's head to the left edge: the head's contact bar, 0.15 ohm, a bar on Metal2 to Metal4,
+# 0.12 ohm, and the exit, 0.2 ohm.
+pk = (load_top.bottom - 0.16, load_top.top + 1.1)
+stack("m1", "m2", load_top.left, load_top.bottom, load_top.right, load_top.top)
+stack("m2", "m4", 0, pk[0], load_top.right, pk[1])
+
+# d2 up to the top plate of xcc: a pad of Metal2 to TopMetal1 along the last 8 um of the drain bus,
+# 0.6 ohm with its 9 TopVia1.
+d2_pad = (cascode_right - 8.0, d2[0] - 0.45, cascode_right, d2[1])
+plate_pad(*d2_pad, lower="m2")
+cc = mim(CC, casg_riser[1] + 3.0, STRAP + 1.2 + CB + 1.8)
+rect("tm1", d2_pad[2] - 1.0, d2_pad[1], cc.box("tm1").left + 1.0, d2_pad[3])
+
+# CASCODE GATE
+# casg, M2's gate to xcasc above RL: a bar of 0.76 um fed from the right end, 2 ohm with its 64
+# poly contacts, the riser on Metal1 to Metal4, 0.3 ohm, and the pad, 0.5 ohm. xrcas hangs from
+# the vdd strap onto the pad, and xmcs, beside the array on the vss strap, reaches the foot of the
+# riser on Metal5.
+casc = mim(CASC, casg_riser[0] - 1.2 - CASC, pk[1] + 1.2)
+casc_pad = (casg_riser[0], casc.box("tm1").bottom + 0.4, casg_riser[1] + 0.5, casc.box("tm1").bottom + 5.4)
+rect("m1", casg_riser[0], cascode.bar("near")[0], casg_riser[1], cascode.bar("near")[1])
+casg_foot = cascode.bar("near")[0] - 2.0
+stack("m1", "m4", casg_riser[0], casg_foot, casg_riser[1], casc_pad[1])
+stack("m1", "m5", *casc_pad)
+via("m5", *casc_pad)
+rect("tm1", *casc_pad)
+rect("tm1", casc.box("tm1").right - 1.0, casc_pad[1], casc_pad[2], casc_pad[3])
+rcas = resistor("rppd", RCAS, casg_riser[0] + 0.2, casc_pad[3] - 0.2)
+rcas_low, rcas_high = heads(rcas)
+
+# bottom plate of xcasc down to that of xcm, across pk
+rect("m5", cm.box("m5").left, cm.box("m5").top - 1.0, cm.box("m5").right, casc.box("m5").bottom + 1.0)
+rect("m5", cm.box("m5").left, casc.box("m5").bottom, casc.box("m5").left + 1.0, casc.box("m5").bottom + 1.0)
+
+# substrate tie beside the cascode, tied to the bottom plate of xcb
+cb = mim(CB, casg_riser[1] + 3.4, STRAP + 1.2)
+cascode_tap = tap(casg_riser[1] + 0.4, cascode_y + 0.3, casg_riser[1] + 1.2, d2[0] - 0.6)
+stack("m1", "m5", cascode_tap.left, cascode_tap.bottom, cascode_tap.right, cascode_tap.top)
+rect("m5", cascode_tap.left, cb.box("m5").top - 0.6, cascode_tap.right, cascode_tap.top)
+rect("m5", cascode_tap.left, cb.box("m5").top - 0.6, cb.box("m5").left + 0.5, cb.box("m5").top)
 
 # IREF_CORE
-iref_core = (rc_low.bottom - 0.3, rc_low.top + 0.3)
-head(rc_low, -1)
-cascode_spine = (x2 - 0.4 - GATE_SPINE, x2 - 0.4)
-rect("m1", cascode_spine[0], iref_core[0], cascode_spine[1], cascode.bar("near")[1])
-stack("m1", "m3", cascode_spine[0], iref_core[0], cascode_spine[1], iref_core[1])
-casc_pad = (xcasc.box("m5").right + 0.6, xcasc.box("m5").right + 2.3)
-plate_pad(casc_pad[0], iref_core[0], casc_pad[1], iref_core[0] + 1.7)
-rect("tm1", xcasc.box("tm1").right - 1.0, iref_core[0], casc_pad[1], iref_core[0] + 1.7)
-rect("m3", rc_low.left, iref_core[0], casc_pad[1], iref_core[1])
+# xmoff_b and xmcs sit on the vss strap right of the mirror riser. iref_core runs on Metal3 over
+# them to the top plate of xcb, and leaves the cell on Metal5 at the bottom edge.
+iref_core_route = (lines[0][1] + 3.7, lines[0][1] + 4.9)
+stack("m2", "m3", iref_core_bus[0], iref_core_route[0], iref_core_bus[1], iref_core_route[1])
+cb_pad = (casg_riser[1] + 0.45, iref_core_route[0] - 0.3, cb.box("m5").left - 0.6, iref_core_route[1] + 0.3)
+rect("m3", iref_core_bus[0], iref_core_route[0], cb_pad[0], iref_core_route[1])
+plate_pad(*cb_pad)
+rect("tm1", cb_pad[0], cb_pad[1], cb.box("tm1").left + 1.0, cb_pad[3])
+iref_core_port = (iref_core_bus[1] + 0.6, iref_core_bus[1] + 1.2)
+stack("m3", "m5", iref_core_port[0], iref_core_route[0], iref_core_port[1], iref_core_route[1])
 
-# COUPLING CAP
-d2_pad = (x2 + cascode.width + 0.4, x2 + cascode.width + 2.1)
-plate_pad(d2_pad[0], cascode_drain[0], d2_pad[1], cascode_drain[0] + 1.7, lower="m2")
-cc = mim(CC, d2_pad[1] + 1.2, supply_bottom - 1.5 - CC)
-rect("tm1", d2_pad[0], cascode_drain[0], cc.box("tm1").left + 1.0, cascode_drain[0] + 1.7)
+park_b = Row(iref_core_port[1] + 1.3, row_y, PARK, LENGTH, 1, strips=["near", "far"], bars=("far",),
+             bar_left=iref_core_port[1] + 0.4)
+left, right = park_b.strip(1)
+stack("m2", "m3", left, park_b.bus("far")[0], right + 0.3, iref_core_route[1])
+enable = (0.3, 0.9)
+bar = park_b.bar("far")
+stack("m1", "m4", iref_core_port[1] + 0.4, bar[0] - 0.17, iref_core_port[1] + 1.0, bar[1] + 0.17)
+rect("m4", iref_core_port[1] + 0.4, enable[0], iref_core_port[1] + 1.0, bar[1] + 0.17)
+
+casg_sink = matched_row(park_b.x + park_b.width + 1.6, row_y, FINGER, LENGTH, CASG_SINK, diode=False)
+sink_bar = casg_sink[1].bar("far")
+rect("m1", casg_sink[0].x - 0.8, sink_bar[0], casg_sink[1].centres[0], sink_bar[1])
+stack("m1", "m3", casg_sink[0].x - 0.8, sink_bar[0] - 0.17, casg_sink[0].x - 0.2, iref_core_route[1])
+casg_bus = casg_sink[1].bus("far")
+rect("m2", casg_sink[1].x, casg_bus[0], casg_sink[-1].x + 0.8, casg_bus[1])
+stack("m2", "m5", casg_sink[-1].x, casg_bus[0], casg_sink[-1].x + 0.8, casg_bus[1])
+rect("m5", casg_sink[-1].x, casg_bus[0], casg_sink[-1].x + 0.8, casg_foot + 0.6)
+rect("m5", casg_sink[-1].x, casg_foot, casg_riser[1], casg_foot + 0.6)
+via("m4", casg_riser[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 
 # FOLLOWER AND SINK
-x3 = cc.box("m5").right + 1.7
-follower_y = supply_bottom - 1.0 - BUS - 0.55 - FOLLOWER_FINGER
-sink_y = follower_y - 0.55 - BUS - 0.55 - SINK_FINGER - (SINK_ROWS - 1) * (SINK_FINGER + 1.1 + BUS)
-sinks = array(x3, sink_y, SINK_FINGER, SINK_LENGTH, SINK_FINGERS // SINK_ROWS, SINK_ROWS, GATE_SPINE, ("near",))
-sink_width = sinks[0].width
-sink_sources, sink_drains = buses(sinks, "near"), buses(sinks, "far")
+# Sink source, 3 mA: 33 strips of 8 contacts and 3 Via1, then the left collector: 0.3 ohm.
+# Follower drain, 3 mA: 17 strips of 4 ohm and the collector up the right edge: 0.4 ohm.
+# out: the follower's source strips, 0.25 ohm, share their bus with the sink's top drains.
+sink_diode = matched_row(cb.box("m5").right + 0.6, row_y, SINK_FINGER, SINK_LENGTH, DIODE_FINGERS)
+iref_sf = sink_diode[1].bus("far")
+sink_collector = sink_diode[-1].x + sink_diode[-1].width + 0.4
+sink_collector = (sink_collector, sink_collector + COLLECTOR)
+sink_gate_spine = (sink_collector[1] + 0.3, sink_collector[1] + 0.3 + GATE_SPINE)
+x3 = sink_gate_spine[1] + 0.4
+sinks = array(x3, row_y, SINK_FINGER, SINK_LENGTH, SINK_FINGERS // SINK_ROWS, SINK_ROWS, bar_left=sink_gate_spine[0])
+sink_right = x3 + sinks[0].width - 0.045
+sink_sources = buses(sinks, "near")[1:]
+sink_drains = buses(sinks, "far")
+iref_sf_riser = (sink_right + 0.445, sink_right + 1.045)
+out_collector = (iref_sf_riser[1] + 0.4, iref_sf_riser[1] + 0.4 + COLLECTOR)
+for span in sink_sources:
+    bus(sink_collector[0], sink_right, span)
+bus(*sink_collector, (enable[1] + 0.3, sink_sources[-1][1]))
+for span in sink_drains:
+    bus(x3 + 0.045, out_collector[1], span, "m3")
+bus(*out_collector, (sink_drains[0][0], sink_drains[-1][1]), "m3")
+sink_tap = tap(sink_collector[0], iref_sf[1] + 0.4, sink_collector[1], sink_sources[-1][1])
+via("m1", sink_tap.left, sink_tap.bottom, sink_tap.right, sink_tap.top)
+sink_bars = sorted(edge for row in sinks for edge in row.bar("near"))
+rect("m1", sink_gate_spine[0], sink_bars[0], sink_gate_spine[1], sink_bars[-1])
+rect("m1", sink_diode[1].x, iref_sf[0] + 0.2, sink_gate_spine[1], iref_sf[1] - 0.2)
+rect("m2", sink_diode[0].x, iref_sf[0], sink_diode[-1].x + sink_diode[-1].width, iref_sf[1])
+via("m1", sink_diode[-1].x, iref_sf[0] + 0.2, sink_diode[-1].x + sink_diode[-1].width, iref_sf[1] - 0.2)
+
+# iref_sf rises past the right end of the sink to xcs above the follower
+top_bar = sinks[-1].bar("near")
+rect("m1", sinks[-1].centres[-1], top_bar[0], iref_sf_riser[1], top_bar[1])
+stack("m1", "m4", iref_sf_riser[0], top_bar[0], iref_sf_riser[1], top_bar[0] + 0.6)
+
+follower_y = sink_drains[-1][1] + INPUT_GAP
 follower = Row(x3, follower_y, FOLLOWER_FINGER, LENGTH, FOLLOWER_FINGERS, bars=("near",),
-               bar_left=x3 - 0.4 - GATE_SPINE)
-follower_far = follower.bus("far")
+               bar_left=sink_gate_spine[0], gaps=(INPUT_GAP, GAP))
+supply = follower.bus("far")
 
-sink_spine = (x3 - 0.7 - GATE_SPINE - SPINE, x3 - 0.7 - GATE_SPINE)
-right_tap_x = (x3 + sink_width + 0.3, x3 + sink_width + 1.1)
-out_spine = (right_tap_x[1] + 0.5, right_tap_x[1] + 0.5 + SPINE)
-for y_low, y_high in sink_sources:
-    rect("m2", sink_spine[0], y_low, right_tap_x[1], y_high)
-for y_low, y_high in sink_drains:
-    rect("m2", x3 + 0.045, y_low, out_spine[1], y_high)
-rect("m2", out_spine[0], sink_drains[0][0], out_spine[1], sink_drains[-1][1])
-rect("m2", sink_spine[0], 0, sink_spine[1], sink_sources[-1][1])
-
-# sink diode
-sink_diode_y = sink_sources[0][0] - 0.55 - SINK_FINGER
-msd = matched_row(x3 + sink_width / 2, sink_diode_y, SINK_FINGER, SINK_LENGTH, DIODE_FINGERS)[1]
-iref_sf = (sink_diode_y - 0.55 - BUS, sink_diode_y - 0.55)
-gate_x = (x3 - 0.4 - GATE_SPINE, x3 - 0.4)
-rect("m2", gate_x[0], iref_sf[0], msd.strip(msd.fingers)[1] + 0.5, iref_sf[1])
-rect("m1", gate_x[0], iref_sf[0], gate_x[1], sinks[0].bar("near")[1])
-via("m1", gate_x[0], iref_sf[0], gate_x[1], iref_sf[1])
-
-right_tap = tap(right_tap_x[0], iref_sf[0], right_tap_x[1], follower_far[1])
-for y_low, y_high in sink_sources:
-    via("m1", right_tap.left, y_low, right_tap.right, y_high)
-
-# follower gate
-rect("m1", gate_x[0], follower.bar("near")[0], gate_x[1], follower_far[1] + 0.6)
-sfg_pad = (gate_x[0] - 1.0, follower_far[0] + 0.2, gate_x[1], follower_far[1] + 0.6)
+# follower gate, straight from the bottom plate of xcc: a pad of Metal1 to Metal5 beside the
+# follower, about 40 cuts a level, 0.9 ohm, and the 16 um bar with 32 poly contacts, 2.8 ohm.
+sfg_pad = (cc.box("m5").right - 1.0, follower.bar("near")[0], sink_gate_spine[1], cc.box("m5").bottom + 0.5)
+rect("m1", sink_gate_spine[0], follower.bar("near")[0], sink_gate_spine[1], sfg_pad[3])
 stack("m1", "m5", *sfg_pad)
-rect("m5", cc.box("m5").right - 1.0, sfg_pad[1], sfg_pad[2], sfg_pad[3])
-xrsf = resistor("rhigh", RSF, sfg_pad[0] - 0.21, follower_far[0] + 0.6, 90)
-rsf_left, rsf_right = sorted(xrsf.boxes("m1"), key=lambda box: box.left)
-rect("m1", rsf_right.left, rsf_right.bottom, sfg_pad[0] + 0.3, rsf_right.top)
+rsf = resistor("rhigh", RSF, cc.box("m5").right + 0.6, sfg_pad[3] + 0.2)
+rsf_low, rsf_high = heads(rsf)
 
 # IREF_SF
-xcs = mim(CS, x3 + 1.0, bias_bottom + 0.6)
-sf_pad = (x3 + 1.5, x3 + 3.2)
-plate_pad(sf_pad[0], xcs.box("m5").top + 0.6, sf_pad[1], xcs.box("m5").top + 2.3, lower="m2")
-rect("tm1", sf_pad[0], xcs.box("tm1").top - 1.0, sf_pad[1], xcs.box("m5").top + 2.3)
-rect("m2", sf_pad[0], xcs.box("m5").top + 0.6, sf_pad[1], iref_sf[1])
+cs = mim(CS, x3 + 1.2, supply[1] + 1.6)
+cs_plate = cs.box("m5")
+cs_pad = (cs_plate.right + 0.6, cs.box("tm1").bottom + 0.5, cs_plate.right + 2.3, cs.box("tm1").bottom + 2.2)
+plate_pad(*cs_pad)
+rect("tm1", cs.box("tm1").right - 1.0, cs_pad[1], cs_pad[2], cs_pad[3])
+rect("m4", iref_sf_riser[0], top_bar[0], iref_sf_riser[1], cs_pad[3])
+via("m3", iref_sf_riser[0], cs_pad[3] - 0.6, iref_sf_riser[1], cs_pad[3])
+rect("m3", cs_pad[0], cs_pad[3] - 0.6, iref_sf_riser[1], cs_pad[3])
+iref_sf_port = (sink_diode[1].x, sink_diode[1].x + 0.6)
+stack("m2", "m5", iref_sf_port[0], iref_sf[0], iref_sf_port[1], iref_sf[1])
+rect("m5", iref_sf_port[0], 0, iref_sf_port[1], iref_sf[1])
 
 # ENABLE
-enable = (bias_bottom + 4.4, bias_bottom + 5.0)
-park_y = bias_bottom + 1.4
-parks = []
-for park_x, drain_top in ((casc_pad[1] + 1.5, iref_core[1]), (xcs.box("m5").right + 1.5, xcs.box("m5").top + 3.2)):
-    park = Row(park_x, park_y, PARK, LENGTH, 1, strips=[None, "far"], bars=("far",), bar_left=park_x - 0.9)
-    rect("m1", park.strip(0)[0], STRAP - 0.2, park.strip(0)[1], park_y)
-    left, right = park.strip(1)
-    rect("m2", left, park_y, right, drain_top)
-    bar = park.bar("far")
-    stack("m1", "m4", park_x - 0.9, bar[0] - 0.17, park_x - 0.3, bar[1] + 0.17)
-    rect("m4", park_x - 0.9, bar[0] - 0.17, park_x - 0.3, enable[1])
-    parks.append(park)
-via("m2", parks[0].strip(1)[0] - 0.04, iref_core[0], parks[0].strip(1)[1] + 0.04, iref_core[1])
-rect("m3", casc_pad[1], iref_core[0], parks[0].strip(1)[1] + 0.04, iref_core[1])
-rect("m2", sf_pad[0], xcs.box("m5").top + 2.5, parks[1].strip(1)[1], xcs.box("m5").top + 3.2)
-
-# inverter
-inverter_x = parks[1].x + 3.0
-p_y = park_y + INVERTER_N + 0.95
-Placed("nmos", mos(INVERTER_N, LENGTH, 1), inverter_x, park_y)
+# The inverter and the sink park sit over xcs, whose bottom plate is their vss. enb runs to the
+# core park on Metal5 down the right edge and on Metal4 along the vss strap.
+inverter_x = cs_plate.left + 2.0
+inverter_y = cs_plate.top + 1.0
+p_y = inverter_y + INVERTER_N + 0.95
+Placed("nmos", mos(INVERTER_N, LENGTH, 1), inverter_x, inverter_y)
 Placed("pmos", mos(INVERTER_P, LENGTH, 1), inverter_x, p_y)
-for device_y, device_w in ((park_y, INVERTER_N), (p_y, INVERTER_P)):
+for device_y, device_w in ((inverter_y, INVERTER_N), (p_y, INVERTER_P)):
     for k in (0, 1):
         rect("m1", inverter_x + 0.51 * k + 0.045, device_y, inverter_x + 0.51 * k + 0.255, device_y + device_w)
     via("m1", inverter_x + 0.005, device_y, inverter_x + 0.295, device_y + device_w)
-rect("m2", inverter_x + 0.045, park_y, inverter_x + 0.255, p_y + INVERTER_P)
+rect("m2", inverter_x + 0.045, inverter_y, inverter_x + 0.255, p_y + INVERTER_P)
 rect("m2", inverter_x - 0.9, p_y + INVERTER_P - 0.6, inverter_x + 0.255, p_y + INVERTER_P)
 stack("m2", "m4", inverter_x - 0.9, p_y + INVERTER_P - 0.6, inverter_x - 0.2, p_y + INVERTER_P)
-rect("m4", parks[0].x - 0.9, enable[0], inverter_x - 0.2, enable[1])
-rect("m4", inverter_x - 0.9, enable[0], inverter_x - 0.2, p_y + INVERTER_P)
-rect("m1", inverter_x + 0.555, STRAP - 0.2, inverter_x + 0.765, park_y)
+
+# inverter source and its substrate tie
+rect("m1", inverter_x + 0.555, inverter_y - 1.1, inverter_x + 0.765, inverter_y + INVERTER_N)
+inverter_tap = tap(inverter_x + 1.2, inverter_y - 1.1, inverter_x + 2.2, inverter_y - 0.3)
+rect("m1", inverter_x + 0.555, inverter_y - 1.1, inverter_tap.right, inverter_y - 0.4)
+stack("m1", "m5", inverter_x + 0.555, inverter_y - 1.1, inverter_x + 1.155, inverter_y - 0.4)
+rect("m5", inverter_x + 0.555, cs_plate.top - 0.5, inverter_x + 1.155, inverter_y - 0.4)
 
 # joined gates
-rect("poly", inverter_x + 0.34, park_y + INVERTER_N, inverter_x + 0.47, p_y)
-en_y = park_y + INVERTER_N + 0.32
+rect("poly", inverter_x + 0.34, inverter_y + INVERTER_N, inverter_x + 0.47, p_y)
+en_y = inverter_y + INVERTER_N + 0.32
 rect("poly", inverter_x + 0.255, en_y - 0.07, inverter_x + 0.555, en_y + 0.23)
 rect("cont", inverter_x + 0.325, en_y, inverter_x + 0.485, en_y + 0.16)
 rect("m1", inverter_x + 0.275, en_y - 0.05, inverter_x + 2.5, en_y + 0.21)
@@ -484,51 +620,79 @@ core_en = (en_y - 0.1, en_y + 0.26)
 Placed("ntap1", {"w": "1.000u", "l": "1.000u"}, inverter_x + 1.7, p_y + 0.3)
 rect("nwell", inverter_x - 0.31, p_y - 0.31, inverter_x + 2.94, p_y + 1.54)
 rect("m1", inverter_x + 0.555, p_y + 0.6, inverter_x + 1.8, p_y + 1.0)
-stack("m1", "m4", inverter_x + 1.78, p_y + 0.32, inverter_x + 2.62, p_y + 1.28)
+
+# sink park: drain on the iref_sf riser, source into the bottom plate of xcs
+park_s = Row(inverter_x + 4.2, inverter_y, PARK, LENGTH, 1, strips=[None, "near"], bars=("far",),
+             bar_left=inverter_x + 3.3)
+left, right = park_s.strip(1)
+stack("m2", "m3", left, inverter_y - 1.1, right + 0.3, inverter_y - 0.5)
+rect("m2", left, inverter_y - 1.1, right, inverter_y)
+rect("m3", left, inverter_y - 1.1, iref_sf_riser[1], inverter_y - 0.5)
+rect("m4", iref_sf_riser[0], cs_pad[3], iref_sf_riser[1], inverter_y - 0.5)
+via("m3", iref_sf_riser[0], inverter_y - 1.1, iref_sf_riser[1], inverter_y - 0.5)
+left, right = park_s.strip(0)
+rect("m1", left, inverter_y - 1.1, right, inverter_y + PARK)
+stack("m1", "m5", left - 0.4, inverter_y - 1.1, right, inverter_y - 0.3)
+rect("m5", left - 0.4, cs_plate.top - 0.5, right, inverter_y - 0.3)
+bar = park_s.bar("far")
+stack("m1", "m5", inverter_x + 3.3, bar[0] - 0.17, inverter_x + 3.9, bar[1] + 0.17)
+rect("m4", inverter_x - 0.9, p_y + INVERTER_P - 0.6, inverter_x + 3.9, p_y + INVERTER_P)
+rect("m4", inverter_x + 3.3, p_y + INVERTER_P - 0.6, inverter_x + 3.9, bar[1] + 0.17)
 
 # SUPPLY STRAPS
-width = out_spine[1] + 2.6
-height = supply_bottom + STRAP
+width = out_collector[1] + 2.6
+height = max(casc.box("m5").top, rcas_high.top) + 0.6 + STRAP
 for low, high in ((0, STRAP), (height - STRAP, height)):
-    stack("m1", "m3", 0, low, width, high)
+    rect("m1", 0, low + (0 if low else 0.45), width, high - (0.45 if not low else 0))
+    stack("m2", "m3", 0, low, width, high)
+    via("m1", 0, low + (0 if low else 0.45), width, high - (0.45 if not low else 0))
 tap(0.3, 0.6, width - 0.3, STRAP - 0.6)
+rect("m1", rcas_high.left, rcas_high.bottom, rcas_high.right, height - STRAP)
+rect("m1", rcas_low.left, casc_pad[3] - 0.6, rcas_low.right, rcas_low.top)
 
-# vdd spur down the right edge to the inverter
-stack("m3", "m4", width - 1.5, height - STRAP, width - 0.3, height)
-rect("m4", width - 1.5, p_y + 0.32, width - 0.3, height)
-rect("m4", inverter_x + 1.78, p_y + 0.32, width - 0.3, p_y + 1.28)
+# enb from the sink park down the right edge and along the vss strap
+enb_edge = (width - 0.9, width - 0.3)
+rect("m5", inverter_x + 3.3, bar[0] - 0.17, enb_edge[1], bar[1] + 0.17)
+rect("m5", enb_edge[0], enable[0], enb_edge[1], bar[1] + 0.17)
+rect("m4", enb_edge[0], enable[0], enb_edge[1], enable[1] + 0.4)
+via("m4", enb_edge[0], enable[0], enb_edge[1], enable[1] + 0.4)
+rect("m4", iref_core_port[1] + 0.4, enable[0], enb_edge[1], enable[1])
 
-# follower drain and xrsf
-rect("m2", x3 + 0.045, follower_far[0], x3 + follower.width - 0.045, height - STRAP)
-rect("m1", rsf_left.left, rsf_left.bottom, rsf_left.right, height - STRAP)
+# follower drain up the right edge
+bus(x3 + 0.045, out_collector[1], supply, "m3")
+bus(*out_collector, (supply[0], height))
+right_tap = tap(out_collector[1] + 0.4, STRAP - 0.2, out_collector[1] + 1.2, supply[0])
+rect("m1", right_tap.left, STRAP - 0.6, right_tap.right, right_tap.bottom + 0.2)
+stack("m1", "m4", right_tap.left, right_tap.top - 1.0, right_tap.right, right_tap.top)
+rect("m4", right_tap.left, right_tap.top - 1.0, right_tap.right, cs_plate.bottom + 0.7)
+via("m4", right_tap.left, cs_plate.bottom + 0.1, right_tap.right, cs_plate.bottom + 0.7)
+rect("m5", cs_plate.right - 1.0, cs_plate.bottom + 0.1, right_tap.right, cs_plate.bottom + 0.7)
+rect("m1", rsf_high.left, rsf_high.bottom, rsf_high.right, height - STRAP)
+rect("m1", inverter_x + 1.78, p_y + 0.32, inverter_x + 2.62, height - STRAP)
 
 # cap bottom plates
-for cap in (xcb, xcasc, xcs):
-    plate = cap.box("m5")
-    middle = (plate.left + plate.right) / 2
-    stack("m3", "m5", middle - 3.0, 0.6, middle + 3.0, STRAP - 0.6)
-    rect("m5", middle - 3.0, 0.6, middle + 3.0, plate.bottom)
+plate = cb.box("m5")
+middle = (plate.left + plate.right) / 2
+stack("m3", "m5", middle - 3.0, 1.3, middle + 3.0, STRAP - 0.6)
+rect("m5", middle - 3.0, 1.3, middle + 3.0, plate.bottom)
 
 # PORTS
-rect("m4", load_top.left + 8.0, pk[0], load_top.left + 11.0, height)
-via("m3", load_top.left + 8.0, pk[0], load_top.left + 11.0, pk[1])
-rect("m2", out_spine[1], sink_drains[-1][0], width, sink_drains[-1][1])
-stack("m1", "m3", inverter_x + 1.9, core_en[0] - 0.2, inverter_x + 2.5, core_en[1] + 0.2)
-rect("m3", inverter_x + 1.9, core_en[0] - 0.2, width, core_en[1] + 0.2)
-rect("m4", rc_low.left, 0, rc_low.right + 0.6, iref_core[1])
-via("m3", rc_low.left, iref_core[0], rc_low.right + 0.6, iref_core[1])
-rect("m3", sf_pad[0], xcs.box("m5").top + 0.6, sf_pad[1], iref_sf[1])
+rect("m2", out_collector[1], sink_drains[-1][0], width, sink_drains[-1][1])
+rect("m5", iref_core_port[0], 0, iref_core_port[1], iref_core_route[1])
+stack("m1", "m5", inverter_x + 1.9, core_en[0] - 0.2, inverter_x + 2.5, core_en[1] + 0.2)
+rect("m5", inverter_x + 1.9, core_en[0] - 0.2, inverter_x + 2.5, height)
 
-label("g", "m3", 0.5, sum(gate_strap) / 2)
-label("pk", "m4", load_top.left + 9.5, height - 0.5)
+label("g", "m1", 0.4, sum(g_entry) / 2)
+label("pk", "m3", 0.4, (load_top.top + pk[1]) / 2)
 label("out", "m2", width - 0.5, sum(sink_drains[-1]) / 2)
-label("iref_core", "m4", (rc_low.left + rc_low.right) / 2, 0.5)
-label("iref_sf", "m3", sum(sf_pad) / 2, xcs.box("m5").top + 1.0)
-label("core_en", "m3", width - 0.5, sum(core_en) / 2)
-label("vdd", "m3", 1.0, height - STRAP / 2)
-label("vss", "m3", 1.0, STRAP / 2)
+label("iref_core", "m5", sum(iref_core_port) / 2, 0.5)
+label("iref_sf", "m5", sum(iref_sf_port) / 2, 0.5)
+label("core_en", "m5", inverter_x + 2.2, height - 0.5)
+label("vdd", "m3", width - 1.5, height - STRAP / 2)
+label("vss", "m3", sum(middle_strap) / 2, STRAP / 2)
 
 # OUTPUT
+cut_fields()
 top.flatten(True)
 os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
 layout.write(output)
