@@ -17,12 +17,22 @@ vsig src 0 dc 0 ac 1
 rsig src rf_in {50 + (r_antenna - 50) * test_mode}
 
 * TESTER
-vtone tone 0 dc 0 sin(0 0 4g)
+* The tester's tone source is four sources in series, so that its level can
+* step within one transient. Each starts 170 ns after the one before, a whole
+* number of tone periods, and adds in phase.
+vtone1 tone tone_2 dc 0 sin(0 0 4g 0)
+vtone2 tone_2 tone_3 dc 0 sin(0 0 4g 170n)
+vtone3 tone_3 tone_4 dc 0 sin(0 0 4g 340n)
+vtone4 tone_4 0 dc 0 sin(0 0 4g 510n)
 rtone tone test_in 50
 xdut rf_in out test_in det_ref det_out core_en det_en att_en vdd 0 witness_pulse
 cload out 0 150f
 
 .control
+* Measured values go to testmode.txt by print, which keeps the seven digits
+* of a measure where echo keeps six. 1 uV on a detector reading moves the
+* estimate by about 0.001 dB.
+
 * NORMAL MODE AC GAIN
 * A, the resistance at tt, the slope and the mode offset are constants of the
 * tester procedure, taken once from the design at tt. The slope is the 4 GHz
@@ -40,50 +50,52 @@ print iref_ua
 ac lin 3 3.9g 4.1g
 let gain = db(2 * v(out))
 meas ac gain_ac_db find gain at=4g
-echo "gain_ac_db = $&gain_ac_db" >> testmode.txt
+print gain_ac_db >> testmode.txt
 
 * TEST MODE
 alterparam test_mode = 1
 reset
 
 * DC RESISTANCE OF TEST_IN
-alter vtone dc = 0.1
+alter vtone1 dc = 0.1
 op
 let r_test = v(test_in) / ((v(tone) - v(test_in)) / 50)
-echo "r_test = $&r_test" >> testmode.txt
-alter vtone dc = 0
+print r_test >> testmode.txt
+alter vtone1 dc = 0
 
-* TONE LEVELS
-* Tone off, then V1/4, V1/2, V1 and 2 V1, where V1 of 24 mV puts -40 dBm at
-* the amplifier input through the attenuator. Each level settles 150 ns.
-* Gear at a 10 ps step damped the tone and read det_ref 0.95 % low, so the
-* tone runs use the trapezoidal rule at 2 ps.
-option reltol=1e-5 method=trap
-tran 2p 170n 0 2p
+* TONE OFF
+* Nothing moves with the tone off, so this run needs no fine step.
+save det_ref det_out
+tran 1n 170n 0 1n
 meas tran ref_off avg v(det_ref) from=150n to=170n
 meas tran out_off avg v(det_out) from=150n to=170n
-echo "ref_off = $&ref_off" >> testmode.txt
-echo "out_off = $&out_off" >> testmode.txt
+print ref_off >> testmode.txt
+print out_off >> testmode.txt
 
-alter @vtone[sin] = [ 0 6e-3 4g ]
-tran 2p 170n 0 2p
+* TONE LEVELS
+* V1/4, V1/2, V1 and 2 V1, where V1 of 24 mV puts -40 dBm at the amplifier
+* input through the attenuator. Each level is held 170 ns and read over its
+* last 20 ns, as the tester does. The four sources add 6, 6, 12 and 24 mV.
+* Gear at a 10 ps step damped the tone and read det_ref 0.95 % low, so the
+* tone runs use the trapezoidal rule at an even 3 ps step. Its error grows
+* with the square of the step. Against 2 ps, a 3 ps step moved the estimate
+* by up to 0.003 dB and a 4 ps step by up to 0.008 dB (antenna on rf_in,
+* ff_cold). With reltol at 1e-5, truncation-error control shortened some
+* steps, and the uneven steps gave more error than even ones.
+option reltol=1e-4 method=trap
+alter @vtone1[sin] = [ 0 6e-3 4g 0 ]
+alter @vtone2[sin] = [ 0 6e-3 4g 170n ]
+alter @vtone3[sin] = [ 0 12e-3 4g 340n ]
+alter @vtone4[sin] = [ 0 24e-3 4g 510n ]
+tran 3p 680n 0 3p
 meas tran ref_1 avg v(det_ref) from=150n to=170n
-echo "ref_1 = $&ref_1" >> testmode.txt
-
-alter @vtone[sin] = [ 0 12e-3 4g ]
-tran 2p 170n 0 2p
-meas tran ref_2 avg v(det_ref) from=150n to=170n
-echo "ref_2 = $&ref_2" >> testmode.txt
-
-alter @vtone[sin] = [ 0 24e-3 4g ]
-tran 2p 170n 0 2p
-meas tran ref_3 avg v(det_ref) from=150n to=170n
-meas tran out_3 avg v(det_out) from=150n to=170n
-echo "ref_3 = $&ref_3" >> testmode.txt
-echo "out_3 = $&out_3" >> testmode.txt
-
-alter @vtone[sin] = [ 0 48e-3 4g ]
-tran 2p 170n 0 2p
-meas tran ref_4 avg v(det_ref) from=150n to=170n
-echo "ref_4 = $&ref_4" >> testmode.txt
+meas tran ref_2 avg v(det_ref) from=320n to=340n
+meas tran ref_3 avg v(det_ref) from=490n to=510n
+meas tran out_3 avg v(det_out) from=490n to=510n
+meas tran ref_4 avg v(det_ref) from=660n to=680n
+print ref_1 >> testmode.txt
+print ref_2 >> testmode.txt
+print ref_3 >> testmode.txt
+print out_3 >> testmode.txt
+print ref_4 >> testmode.txt
 .endc

@@ -77,8 +77,9 @@ Envelope detector
 - **Drain at 0.22 V at ff, 85 C, 1.08 V with bcs passives.** A 0.66 V load
   drop at 13 uA. The drop is now 0.62 V.
 - **Readings 0.5 to 2.8 % low.** Tone transients with a 25 ps step limit.
-  The test-mode bench limited the step to 10 ps, and later runs the tones
-  with the trapezoidal rule at 2 ps (see the test-error model below).
+  The test-mode bench limited the step to 10 ps, and later ran the tones
+  with the trapezoidal rule at 2 ps and now at 3 ps (see the test-error
+  model and the test-mode bench below).
 
 Attenuator and test mode
 ------------------------
@@ -242,7 +243,61 @@ Test-error model
   10 ps read det_ref 0.95 % low at tt, and the nominal signed error was
   -0.008 dB at tt against the model's -0.049 dB. The tone transients now use
   the trapezoidal rule at 2 ps, which gave -0.050 dB at tt on the extracted
-  core, and each test-mode run takes about 200 s instead of 130 s.
+  core, and each test-mode run took about 200 s instead of 130 s.
+
+Test-mode bench
+---------------
+
+- **Test-mode runs of 200 s.** Every run made five transients of 170 ns at
+  a 2 ps step, each from the operating point, and one of them with the tone
+  off, where nothing moves. The bench now reads the offsets in a tone-off
+  run at a 1 ns step and steps the tone through its four levels in one
+  680 ns transient at an even 3 ps step. The levels come from four SIN
+  sources in series behind the tester's 50 ohm, each starting 170 ns after
+  the one before, so every level is held 150 ns and read over 20 ns as in
+  the datasheet. A run took 195 to 202 s before and 119 to 149 s after
+  (``signoff sim``, two runs in parallel on this machine, extracted core),
+  and side by side at tt 216 s against 125 s.
+- **Trapezoidal error at a longer step.** The error grows with the square
+  of the step. In the single transient at tt, 3, 4 and 5 ps moved the
+  estimate by 0.0006, 0.0014 and 0.0024 dB from 2 ps, and a run took 112,
+  85 and 71 s. With the antenna at ff_cold, where det_out reads least, 3 and
+  4 ps moved it by 0.0034 and 0.0083 dB (the same deck at each step, run in
+  ngspice on the extracted core). 4 ps was not taken, because it leaves
+  little of the 0.01 dB to a later change of the circuits.
+- **Uneven steps at reltol 1e-5.** At 4 ps, truncation-error control cut
+  some steps (173,933 points in place of 170,000), and the estimate moved
+  0.0019 dB from 2 ps at tt, against 0.0014 dB with reltol 1e-4 and even
+  steps. At 3 ps both gave the same readings within 0.1 uV. The tone levels
+  now run at reltol 1e-4.
+- **Readings rounded to 1 uV.** The bench wrote its readings with echo,
+  which keeps six digits, so a detector reading was rounded to 1 uV and the
+  estimate by up to 0.001 dB (0.0006 dB at tt). print keeps the seven digits
+  of the measure.
+- **Waits kept at 150 ns.** A shorter wait in the bench would hold only
+  while the detectors settle as fast as they do now, and the datasheet gives
+  150 ns. A fine step across the reading windows alone was not used either,
+  because ngspice keeps one step limit through a transient.
+
+The signed_error_db figures before and after, from ``signoff sim`` on the
+extracted core (error_db is their magnitude and moves by the same amount):
+
+================  ==========  ===========  ==========  ===========
+Bench             Corner      Before (dB)  After (dB)  Change (dB)
+================  ==========  ===========  ==========  ===========
+testmode          tt          -0.04966     -0.04907    +0.0006
+testmode          ss_hot      +0.00889     +0.00743    -0.0015
+testmode          ss_cold     -0.01376     -0.01538    -0.0016
+testmode          ff_cold     +0.02821     +0.02893    +0.0007
+testmode          tt, seed 1  -0.08100     -0.08067    +0.0003
+testmode          tt, seed 2  -0.05652     -0.05571    +0.0008
+testmode          tt, seed 3  -0.04523     -0.04600    -0.0008
+testmode          tt, seed 4  -0.04093     -0.04134    -0.0004
+testmode_antenna  tt          -3.25270     -3.25037    +0.0023
+testmode_antenna  ss_hot      -3.59609     -3.59396    +0.0021
+testmode_antenna  ss_cold     -3.44575     -3.44614    -0.0004
+testmode_antenna  ff_cold     -2.91912     -2.91580    +0.0033
+================  ==========  ===========  ==========  ===========
 
 Mode controller
 ---------------

@@ -70,8 +70,7 @@ printed by ``signoff run signoff/witness-pulse.toml`` at every corner.
      - Loss in the gain's convention (2/A of 18 dB for A = 0.25). det_ref is
        read at V1/4, V1/2, V1 and 2 V1 and interpolated between the
        bracketing pair. The detector reads at least 5 mV at V1 and the tone
-       transients run at reltol 1e-5 with the trapezoidal rule and a 2 ps
-       step limit.
+       levels run with the trapezoidal rule at an even 3 ps step.
      - ``testmode.error_db``; unit tests with detector laws of 1 and 2 and
        gains 6 dB either side of nominal (``test_detector_law_recovers_gain``).
    * - 6

@@ -82,8 +82,8 @@ The run that made the figures above took 16 min 10 s on 8 cores: 9 s for the dra
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| testmode | 24 (4 corners and 20 seeds at tt) | 229 s |
-| testmode_antenna | 4 | 235 s |
+| testmode | 24 (4 corners and 20 seeds at tt) | 229 s, before the single tone transient |
+| testmode_antenna | 4 | 235 s, before the single tone transient |
 | flow | 1 | 64 s |
 | compression | 4 | 29 s |
 | pulse | 4 | 24 s |
@@ -91,7 +91,14 @@ The run that made the figures above took 16 min 10 s on 8 cores: 9 s for the dra
 | startup | 4 | 5 s |
 | noise, ac, stability, power, logic, core_gain, headroom | 4 each (power, logic 1) | 2 s |
 
-The test-mode runs take most of the time, since the tone transients run with the trapezoidal rule at a 2 ps step (design notes). The benches simulate the drawn core with Magic's parallel fingers merged into one device each (`make merged`). With a device per finger, one test-mode run had not ended after 19 minutes and the pulse bench took 175 s at ss_cold. The merged netlist gives exactly the figures of the per-finger one, and `signoff/lna_core.toml` holds it to the schematic and to Magic's capacitance.
+The test-mode runs take most of the time, because the tone levels run with the trapezoidal rule at a fine step (design notes). The table comes from before the bench stepped the tone through its four levels in one transient at 3 ps, in place of five transients at 2 ps. Timed with `signoff sim` on this machine, two runs in parallel on the extracted core, a run took:
+
+| Bench | Runs timed | Before | After | Largest change of error_db and signed_error_db |
+|---|---|---|---|---|
+| testmode | 4 corners, then the nominal and 4 seeds at tt | 195 to 202 s | 119 to 149 s | 0.0016 dB (ss_cold) |
+| testmode_antenna | 4 corners | 196 to 200 s | 128 to 141 s | 0.0033 dB (ff_cold) |
+
+Other jobs shared the machine, which spreads the times. Side by side at tt, the old deck took 216 s and the new one 125 s. The benches simulate the drawn core with Magic's parallel fingers merged into one device each (`make merged`). With a device per finger, one test-mode run had not ended after 19 minutes and the pulse bench took 175 s at ss_cold. The merged netlist gives exactly the figures of the per-finger one, and `signoff/lna_core.toml` holds it to the schematic and to Magic's capacitance.
 
 ## Using it
 
