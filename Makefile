@@ -4,7 +4,7 @@ CONFIG := signoff/witness-pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise compression power startup stability testmode pulse model
 
-.PHONY: all build netlist venv rtl gds merged results unit signoff test clean plots crossings datasheet
+.PHONY: all build netlist venv rtl gds merged results unit signoff test clean plots crossings rc datasheet
 
 all: results
 
@@ -82,6 +82,13 @@ crossings: build
 	    signoff run $$config || status=1; done; \
 	$(PYTHON) sweeps/crossings_table.py || exit 1; \
 	[ $$status -eq 0 ] || echo "crossings: a signoff run failed, see doc/crossings.rst" >&2; \
+	exit $$status
+
+# noise and ac on the core extracted with wiring resistance, beside the capacitance-only core, outside CI
+rc: build
+	status=0; signoff run sweeps/rc.toml -j 2 || status=1; \
+	signoff sim $(CONFIG) noise ac --corner tt,ss_hot -j 2 --out build/signoff/rc-caponly || status=1; \
+	$(PYTHON) doc/rc.py build/signoff/rc build/signoff/rc-caponly doc/rc.rst || exit 1; \
 	exit $$status
 
 # datasheet and its curves, from the runs that make signoff leaves in build/signoff

@@ -166,6 +166,50 @@ Drawn core
   resistance). A series resistor of 0.8 ohm at M1's gate raised F_p by
   0.043 dB at tt and 0.045 dB at ss_hot on the schematic, and 1.2 ohm by
   0.065 and 0.067 dB.
+- **Shared source resistance of about 1.1 ohm.** M1's 5 mA returned to vss
+  through 1 um Metal2 buses and a 25 um Metal2 spine past the bias caps, and
+  its sources sat 5.6 mV above the vss port at tt. The same GDS extracted with
+  wiring resistance (sweeps/rc.toml) gave F_p 2.31 and 3.11 dB and gain 16.50
+  and 14.95 dB at tt and ss_hot, against 2.04, 2.77, 16.92 and 15.41 dB with
+  capacitance only. M1 now sits on the vss strap with the cascode and RL
+  stacked above it. Its source buses run on Metal2 to Metal4 into a 4 um
+  collector on Metal2 to Metal5 and into a Metal4 and Metal5 strap down the
+  middle of the array, and the bottom row's sources land on the strap.
+- **Capacitance added by the first redraw.** Buses and collectors on Metal2
+  to Metal4, Via1 along the whole source strips and a 23 um link from xcc to
+  the follower raised d1 from 55 to 78 fF, sfg from 23 to 29 fF and g from 45
+  to 52 fF, and the capacitance-only gain fell 0.25 dB at tt. Removing one
+  net's wiring capacitance at a time in the extracted netlist showed the cost
+  per fF: about 0.01 dB on sfg and g and 0.005 dB on d1. The drain buses are
+  now Metal2 and Metal3, xcasc moved above RL so that the follower sits against
+  xcc, and the source strips take Via1 over their own half only.
+- **Strips and contacts set a floor.** A 1.6 um strip has four contacts of
+  17 ohm and at most four Via1 of 9 ohm in Magic's typical values, about 8 ohm
+  in all, shared by two fingers. With the wiring fixed, shorting the vss
+  network still moved F_p by 0.04 dB at ss_hot, nearly all of it in the
+  strips. Via1 along the whole source strip bought 0.004 dB for 6 fF on d1, so
+  M1's strips take three Via1 on the source side and one on the drain side.
+- **Resistance in series with xcm.** A pad of 18 cuts a level and three
+  TopVia1 put about 3 ohm in series with xcm, which at 4 GHz acts as a loss
+  across g. The pad now has about 50 cuts a level and 12 TopVia1.
+- **iref_core wiring moved the gain.** With 0.5 um Metal1 lines out of the
+  array and a 0.6 um Metal3 route to xcb, shorting iref_core's wiring moved the
+  gain by 0.02 dB at ss_hot, because xmcs copies iref_core into casg. The
+  riser and the route are now 0.8 and 1.2 um wide on two metals, and the effect
+  is below 0.001 dB.
+- **Core starved by the present reference.** The core with xmb as six fingers
+  needs 330 uA on iref_core, while beta_ref still delivers 60 uA, so M1 runs
+  near 1 mA. core_gain in signoff/lna_core.toml reads -3.1 to 1.3 dB on the
+  extracted core and 0.46 dB at tt on the schematic, and the table in Wiring
+  resistance of the drawn core holds figures of that starved core. With
+  xp_core scaled to 330 uA in a copy of beta_ref outside the project, the
+  extracted core gave 8.57, 6.71, 6.94 and 10.12 dB at tt, ss_hot, ss_cold
+  and ff_cold, and the wiring resistance moved F_p by +0.10 and +0.12 dB and
+  the gain by -0.20 and -0.20 dB at tt and ss_hot. At ss_hot the largest
+  shares of F_p were M1's gate contacts and bars (0.037 dB), its source strips
+  (0.036 dB), d1 (0.012 dB), the follower's source (0.010 dB) and its gate bar
+  (0.009 dB). The table must be made again with ``make rc`` once the
+  reference delivers 330 uA.
 
 Benches and tools
 -----------------

@@ -8,10 +8,10 @@ sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# Floorplan: M1 sits on the vss strap with the cascode and RL stacked above it, so the 5 mA runs
-# straight down from pk to vss. g enters on the left edge. The cascode cap and the mirror cap sit
-# under the coupling cap in the middle column. The sink sits on the vss strap under the follower on
-# the right, and out leaves on the right edge.
+# Floorplan: M1 sits on the vss strap with the cascode, RL and the cascode cap stacked above it, so
+# the 5 mA runs straight down from pk to vss. g enters on the left edge and pk leaves there. The
+# mirror cap sits under the coupling cap in the middle column, and the sink sits on the vss strap
+# under the follower on the right, next to the coupling cap, with out on the right edge.
 #
 # Resistances in the comments are hand estimates from Magic's typical values: Metal1 0.11 ohm/sq,
 # Metal2 to Metal5 0.088 ohm/sq, TopMetal1 0.018 ohm/sq, 17 ohm a diffusion contact, 15 ohm a poly
@@ -349,7 +349,7 @@ output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds"
 row_y = STRAP + GAP           # bottom rows sit on the vss strap, whose top is their source bus
 
 # INPUT DEVICE
-# M1 source, 4.9 mA: 55 strips of 4 contacts and 2 Via1 (about 10 ohm each, 0.2 ohm), the buses
+# M1 source, 4.9 mA: 58 strips of 4 contacts and 3 Via1 (about 8 ohm each, 0.14 ohm), the buses
 # into the left collector and into a Metal4 and Metal5 strap down the middle of the array, 0.1 ohm,
 # and the collectors into the vss strap, 0.05 ohm.
 source_collector = (0.3, 0.3 + SOURCE_COLLECTOR)
@@ -379,8 +379,8 @@ for low, high in ((STRAP - 0.2, g_entry[0] - 0.4), (g_entry[1] + 0.4, input_sour
     column_tap = tap(source_collector[0], low, source_collector[1], high)
     via("m1", column_tap.left, column_tap.bottom, column_tap.right, column_tap.top)
 
-# M1 drain to the cascode, 4.9 mA: 50 strips of 4 contacts and 2 Via1 (about 13 ohm each,
-# 0.25 ohm), the buses and the right collector into d1, 0.1 ohm.
+# M1 drain to the cascode, 4.9 mA: 50 strips of 4 contacts and one Via1 (about 14 ohm each,
+# 0.28 ohm), the buses and the right collector into d1, 0.1 ohm.
 drain_collector = (input_right + 0.445, input_right + 0.445 + D1_COLLECTOR)
 for span in input_drains:
     bus(x1 + 0.045, drain_collector[1], span, "m3")
@@ -445,7 +445,7 @@ d2 = cascode.bus("far")
 
 # LOAD
 # d2 strips into RL, 4.9 mA: 32 strips of 4 ohm, 0.13 ohm, the drain bus on Metal2 and Metal3
-# into 40 Via1 under RL's head, 0.25 ohm, and the head's contact bar, 0.15 ohm.
+# into 47 Via1 under RL's head, 0.2 ohm, and the head's contact bar, 0.15 ohm.
 load = resistor("rppd", RL, x2 + (cascode.width - RL[0]) / 2, d2[0] + 0.9)
 load_bottom, load_top = heads(load)
 stack("m2", "m3", x2 + 0.045, d2[0], cascode_right, d2[1])
@@ -526,7 +526,7 @@ via("m4", casg_riser[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 
 # FOLLOWER AND SINK
 # Sink source, 3 mA: 33 strips of 8 contacts and 3 Via1, then the left collector: 0.3 ohm.
-# Follower drain, 3 mA: 17 strips of 4 ohm and the collector up the right edge: 0.4 ohm.
+# Follower drain, 3 mA: 16 strips of 4 ohm and the collector up the right edge: 0.5 ohm.
 # out: the follower's source strips, 0.25 ohm, share their bus with the sink's top drains.
 sink_diode = matched_row(cb.box("m5").right + 0.6, row_y, SINK_FINGER, SINK_LENGTH, DIODE_FINGERS)
 iref_sf = sink_diode[1].bus("far")
@@ -565,7 +565,8 @@ follower = Row(x3, follower_y, FOLLOWER_FINGER, LENGTH, FOLLOWER_FINGERS, bars=(
 supply = follower.bus("far")
 
 # follower gate, straight from the bottom plate of xcc: a pad of Metal1 to Metal5 beside the
-# follower, about 40 cuts a level, 0.9 ohm, and the 16 um bar with 32 poly contacts, 2.8 ohm.
+# follower, about 40 cuts a level, 0.9 ohm, and the 16 um bar of 0.5 um with 32 poly contacts,
+# 1.7 ohm.
 sfg_pad = (cc.box("m5").right - 1.0, follower.bar("near")[0], sink_gate_spine[1], cc.box("m5").bottom + 0.5)
 rect("m1", sink_gate_spine[0], follower.bar("near")[0], sink_gate_spine[1], sfg_pad[3])
 stack("m1", "m5", *sfg_pad)
@@ -689,6 +690,7 @@ label("iref_core", "m5", sum(iref_core_port) / 2, 0.5)
 label("iref_sf", "m5", sum(iref_sf_port) / 2, 0.5)
 label("core_en", "m5", inverter_x + 2.2, height - 0.5)
 label("vdd", "m3", width - 1.5, height - STRAP / 2)
+# vss is labelled where M1's middle strap lands, at the centre of the largest return
 label("vss", "m3", sum(middle_strap) / 2, STRAP / 2)
 
 # OUTPUT

@@ -17,9 +17,9 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating
 
 La (3.0 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by minimising F_p in the noise model (`witness_pulse/match.py`), which counts drain noise, induced gate noise and its correlation, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
 
-The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 is 100 fingers of 1.6 um with the mirror device as one more finger between dummies, and the sink diode sits likewise in the sink's array. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
+The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 sits on the vss strap as five rows of 1.6 um fingers, with the cascode and RL stacked above it, so its current runs straight from pk to vss through wide collectors. The mirror's six fingers are three diode pairs inside M1's rows around the array's centre, the cascode-gate sink sits beside the array, and the sink diode sits between dummies beside the sink. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
 
-![Drawn core, 99 by 57 um](doc/plots/lna_core_layout.png)
+![Drawn core, 98 by 67 um](doc/plots/lna_core_layout.png)
 
 ## Schematic
 
@@ -57,7 +57,7 @@ The figures come from `signoff run` on each configuration of this revision, the 
 
 signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model bench puts the drawn match 0.02 to 0.03 dB above the F_p minimum at every corner, so La and Cm were not moved after extraction.
 
-The core is drawn with 299 fF of wiring capacitance in all (45 fF on g). Against the schematic with its former wire-load estimates, extraction cost about 1 dB of gain at 4 GHz and moved the input resonance down, which flattened the band. M1's distributed gate resistance is not extracted. It is about 0.8 ohm and costs about 0.04 dB of F_p (design notes).
+The drawn core holds 418 fF of wiring capacitance in all (64 fF on g) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
 
 The settling figure is 0 because the reference is within 1 % of its final current before the supply ramp ends. The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
 
@@ -69,7 +69,7 @@ Four planted faults, each a patch in tests/faults/ that signoff applies to a cop
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
-| mirror_fingers | the core's mirror drawn with two fingers | LVS of signoff/lna_core.toml |
+| mirror_fingers | the core's mirror drawn with four fingers instead of six | LVS of signoff/lna_core.toml |
 | startup_kick | the start-up kick device of beta_ref left out | startup (20 us at ss_cold) |
 | la_unit | La typed on its instance as 3p in place of the parameter la, which the noise model reads | model_fp (0.93 dB at tt) |
 | attach_count | the controller's attach count one cycle long | logic_bench |
@@ -100,6 +100,7 @@ make            # typical-corner table, one bench after another
 make build      # top-level netlist from the schematic, venv, controller for d_cosim, drawn core (GDS), its merged extraction
 make test       # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 make crossings  # short benches at the crossings, outside CI; writes doc/crossings.rst
+make rc         # noise and ac on the core extracted with wiring resistance, outside CI; writes doc/rc.rst
 make plots      # curves at tt and the picture of the drawn core
 make datasheet  # doc/datasheet.rst and its curves, from the runs that make test leaves in build/signoff
 ```
@@ -140,5 +141,5 @@ The command bench flow puts the controller through the kit's stock OpenROAD flow
 | witness_pulse/ | Python: F_p, compression point, stability factor, tester procedure, noise and test-error model |
 | tests/ | unit tests, with project-written inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
-| sweeps/ | the crossings' configurations and the generator of their table |
-| doc/ | datasheet and its generator, plan review, design notes, crossings table, plots |
+| sweeps/ | the configurations of the crossings and of the extraction with wiring resistance, and the generator of the crossings' table |
+| doc/ | datasheet and its generator, plan review, design notes, crossings table, wiring-resistance table and its generator, plots |
