@@ -50,6 +50,13 @@ Amplifier core
   gains about 6 % of current for each 0.1 V of its drain, so every millivolt
   given to d1 came back as I*RL. The stack was re-budgeted (below) and paid
   for with RL (78 to 69 ohm), a wider M2 and the tt current held at 4.9 mA.
+- **Test-mode error of 0.21 dB at tt after the re-bias.** The tester's
+  constants (A, the resistance at tt, the slope and the mode offset) were
+  taken from the first schematic and the procedure keeps them. With La at
+  3.9 nH and the lower gain, the estimate reads 0.11 to 0.21 dB low at the
+  corners and 0.10 to 0.28 dB off in the 20 seeds, against 1.5 dB. The
+  constants were not taken again, so the error figures show the whole drift
+  of the design from the die the constants came from.
 - **Gain sigma of 0.50 dB at tt.** Two parts set it in about equal shares:
   the one-finger Mb against M1 (6 mV of offset, about 6 % of core current)
   and the reference pair (7 % of reference current). Mb is now six fingers of
@@ -261,19 +268,23 @@ Drawn core
   gain by 0.02 dB at ss_hot, because xmcs copies iref_core into casg. The
   riser and the route are now 0.8 and 1.2 um wide on two metals, and the effect
   is below 0.001 dB.
-- **Core starved by the present reference.** The core with xmb as six fingers
-  needs 330 uA on iref_core, while beta_ref still delivers 60 uA, so M1 runs
-  near 1 mA. core_gain in signoff/lna_core.toml reads -3.1 to 1.3 dB on the
-  extracted core and 0.46 dB at tt on the schematic, and the table in Wiring
-  resistance of the drawn core holds figures of that starved core. With
-  xp_core scaled to 330 uA in a copy of beta_ref outside the project, the
-  extracted core gave 8.57, 6.71, 6.94 and 10.12 dB at tt, ss_hot, ss_cold
-  and ff_cold, and the wiring resistance moved F_p by +0.10 and +0.12 dB and
-  the gain by -0.20 and -0.20 dB at tt and ss_hot. At ss_hot the largest
-  shares of F_p were M1's gate contacts and bars (0.037 dB), its source strips
-  (0.036 dB), d1 (0.012 dB), the follower's source (0.010 dB) and its gate bar
-  (0.009 dB). The table must be made again with ``make rc`` once the
-  reference delivers 330 uA.
+- **Core starved while the reference lagged.** The core with xmb as six
+  fingers needs about 330 uA on iref_core, and the reference delivered 60 uA
+  until xp_core was widened to 65 fingers, so the first extractions of the
+  new drawing ran M1 near 1 mA. The table in doc/rc.rst was made again once
+  the reference delivered 325 uA.
+- **F_p gap to the resistance extraction at ss_hot.** The goal is 0.1 dB.
+  Three drawings were measured with ``make rc`` or its configuration: the
+  first core (+0.27 dB at tt, +0.34 dB at ss_hot), the core redrawn for its
+  currents with the old match (+0.10 and +0.12 dB, reference scaled in a copy
+  outside the project), and the same drawing with La at 3.9 nH and Cm of
+  4 um (+0.095 and +0.118 dB, doc/rc.rst). The rest sits in M1's own fingers:
+  its gate contacts and bars (0.037 dB at ss_hot) and its source strips
+  (0.036 dB), whose contacts a 1.6 um finger cannot widen, then d1
+  (0.012 dB) and the follower's source and gate bar (0.019 dB together).
+  Via1 along the whole source strip bought 0.004 dB for 6 fF on d1. The gap
+  stays listed in signoff/pending with its best figure, and the gain goal
+  (0.2 dB) is met at both corners.
 
 Benches and tools
 -----------------
@@ -460,10 +471,14 @@ M1's values are taken at 4 GHz, with gamma and delta against gm.
 
   A noise bench at tt on a copy of the extracted netlist with la = 3.88 nH
   and the gate MIM at 3.5 by 3.5 um gave an F_p of 1.980 dB against 2.040 dB
-  as drawn, so the transistors confirm most of the gap. La and Cm stay as
-  drawn until the core's new bias is settled. The best Cb at tt asks for
-  about 19 fF of Cm in place of 97 fF, and at ss_hot it lies 7 fF above its
-  bound, Cb = Cgs.
+  as drawn, so the transistors confirm most of the gap. The best Cb at tt
+  asked for about 19 fF of Cm in place of 97 fF. With the new bias and the
+  redrawn core, La is now 3.9 nH and Cm 4 by 4 um, and the model bench of the
+  full sign-off run puts the design 0.013, 0.019, 0.019 and 0.022 dB above
+  the minimum at tt, ss_hot, ss_cold and ff_cold, with the best Cb on its
+  bound (Cb = Cgs with the gate wiring). The extracted F_p fell 0.07 dB at
+  ss_hot, and the flatness at ff_cold rose from 1.74 to 2.53 dB (limit
+  3 dB), because the input resonance moved down.
 - **Plot names after reset.** After ``reset`` ngspice numbered the next plots
   from ac2, op2 and noise2, so names fixed in the deck pointed at the wrong
   analysis. The two-port deck writes each noise run with ``setplot previous``

@@ -186,3 +186,83 @@ the schematic.
      - ``startup.settle_us`` (row startup), and the planted circuit fault
        ``tests/faults/startup_kick.patch``, which removes the kick device and
        must fail the startup row in signoff's fault run (20 us at ss_cold).
+
+Review of the built amplifier
+=============================
+
+A review held after every row was met on the extracted core read the
+circuits, benches, layout script and model, and ran copies of the ac, noise
+and headroom decks. It found the five cases below, which were repaired
+without easing any row. Figures are from the amplifier's configuration on
+the extracted core unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The core is signed on a capacitance-only extraction, while M1's 5 mA
+       returned to vss through 1 um Metal2 buses and a spine. With wiring
+       resistance the same layout read F_p 0.27 and 0.34 dB higher and the
+       gain 0.42 and 0.46 dB lower at tt and ss_hot.
+     - high
+     - M1 sits on the vss strap with the cascode and RL stacked above it,
+       its sources run into a collector on Metal2 to Metal5 and a strap down
+       the array, and the drain, cascode-gate and follower paths were widened
+       (each path's resistance is commented in the layout script). With
+       resistance F_p now rises 0.095 and 0.118 dB and the gain falls 0.18
+       and 0.20 dB. The ss_hot F_p gap misses its 0.1 dB goal and is listed
+       as pending.
+     - ``make rc`` (sweeps/rc.toml, outside CI) and its table in
+       ``doc/rc.rst``; CI keeps the capacitance-only extraction.
+   * - 16
+     - Bias under mismatch. The 20-seed run at tt spanned 21.4 to 28.0 uA of
+       reference and 16.05 to 18.07 dB of gain (sigma 0.50 dB), set by the
+       reference pair (two and 64 fingers) and the one-finger Mb. At the ff,
+       85 C, 1.08 V crossing 5 of 20 seeds left M2 under 50 mV.
+     - high
+     - Mb is six fingers of M1 inside its array, the pair eight and 512
+       fingers (K = 64), and the cascode sink two fingers. The gain sigma at
+       tt is 0.20 dB on the extracted core.
+     - Rows gain_seeds (20 seeds at ss_hot, at least 12 dB) and
+       cascode_margin_seeds (20 seeds at ff_hot_low, at least 50 mV, schematic
+       configuration).
+   * - 17
+     - The core mirror of the reference ran 17 to 77 mV out of saturation at
+       1.08 V because the cascode gate hung from it, so the core current fell
+       to 3.76 mA at ss_hot where constant gm would raise it.
+     - medium
+     - The cascode gate hangs from vdd through an rppd pulled down by a copy
+       of M1's mirror, and the core mirror feeds Mb alone. The core current
+       is 4.15 mA at ss_hot on the schematic.
+     - Row mirror_margin of the schematic configuration (every conducting
+       PMOS output mirror at least 50 mV above saturation, detector legs with
+       det_en high), at the four corners and ff_hot_low.
+   * - 18
+     - The noise model used long-channel gate-noise constants, referred the
+       load, cascode and follower noise to the gate as channel noise and
+       counted overlap and Miller capacitance as channel. It read 0.25 to
+       0.37 dB above the transistors, and the reported distance from the
+       F_p minimum rested on it.
+     - medium
+     - A device deck runs M1 at its bias as a two-port and gives the model
+       its drain noise, gate noise, their correlation and intrinsic Cgs at
+       each corner. The match was re-centred (La 3.0 to 3.9 nH, Cm 8 to 4 um)
+       because the design sat 0.077 dB above the new minimum at tt.
+     - Row model_fp_close (at most 0.15 dB at every corner) beside the
+       locked model_fp; ``model.fp_gap_db`` printed at every corner.
+   * - 19
+     - Restoring the full core current lowers the drain about 60 mV, which
+       left M2 near zero margin at the ff, 85 C, 1.08 V crossing.
+     - high
+     - The drain stack was budgeted first (design notes, Drain stack at
+       1.08 V). RL went from 78 to 69 ohm, M2 to twice M1's width and the tt
+       current held near 4.9 mA, which leaves M1 and M2 0.10 V each at the
+       crossing. The crossing is a corner of the schematic configuration.
+     - Rows cascode_margin and cascode_margin_seeds at ff_hot_low in
+       ``signoff/witness-pulse-schematic.toml``, run by CI.

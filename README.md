@@ -15,7 +15,7 @@ witness-pulse is a 3.1 to 5 GHz impulse-radio UWB low-noise amplifier on IHP SG1
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions, every figure over the corners with its curves, the test-mode timing and the tester procedure.
 
-La (3.0 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by minimising F_p in the noise model (`witness_pulse/match.py`), which counts drain noise, induced gate noise and its correlation, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
+La (3.9 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by minimising F_p in the noise model (`witness_pulse/match.py`), which counts drain noise, induced gate noise and its correlation, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
 
 The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 sits on the vss strap as five rows of 1.6 um fingers, with the cascode and RL stacked above it, so its current runs straight from pk to vss through wide collectors. The mirror's six fingers are three diode pairs inside M1's rows around the array's centre, the cascode-gate sink sits beside the array, and the sink diode sits between dummies beside the sink. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
 
@@ -31,31 +31,34 @@ The figures come from `signoff run` on each configuration of this revision, the 
 
 | Figure | Bench | Netlist | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| F_p, 3.1 to 5 GHz | noise | extracted | 2.04 dB | 2.77 dB (ss_hot) | at most 5.0 dB (stretch 4.0) |
-| Gain at 4 GHz into 150 fF | ac | extracted | 16.92 dB | 15.41 dB (ss_hot) | at least 12 dB |
-| Flatness, 3.1 to 5 GHz | ac | extracted | 1.48 dB | 1.74 dB (ff_cold) | at most 3 dB |
-| Input P1dB at 4 GHz | compression | extracted | -17.6 dBm | -18.6 dBm (ss_cold) | at least -25 dBm |
-| Test-mode gain error | testmode | extracted | 0.05 dB | 0.05 dB (tt) | at most 1.5 dB |
-| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.10 dB worst | | at most 1.5 dB |
-| Sigma of the signed test-mode error, 20 seeds | testmode | extracted | 0.024 dB | | at most 0.5 dB |
+| F_p, 3.1 to 5 GHz | noise | extracted | 2.06 dB | 2.70 dB (ss_hot) | at most 5.0 dB (stretch 4.0) |
+| Gain at 4 GHz into 150 fF | ac | extracted | 16.34 dB | 14.78 dB (ss_cold) | at least 12 dB |
+| Gain at 4 GHz, 20 mismatch seeds at ss_hot | ac | extracted | 14.64 dB least | | at least 12 dB |
+| Flatness, 3.1 to 5 GHz | ac | extracted | 2.33 dB | 2.53 dB (ff_cold) | at most 3 dB |
+| Input P1dB at 4 GHz | compression | extracted | -16.2 dBm | -17.3 dBm (ss_cold) | at least -25 dBm |
+| Test-mode gain error | testmode | extracted | 0.21 dB | 0.21 dB (tt) | at most 1.5 dB |
+| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.28 dB worst | | at most 1.5 dB |
+| Sigma of the signed test-mode error, 20 seeds | testmode | extracted | 0.038 dB | | at most 0.5 dB |
 | Sigma of the signed test-mode error, predicted | model | model | 0.032 dB | | at most 0.5 dB |
-| Predicted over measured sigma (goal) | model, testmode | model, extracted | 1.31 | | 0.76 to 1.46 |
-| Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.25 dB | 3.60 dB (ss_hot) | stretch, at most 1.5 dB, missed |
+| Predicted over measured sigma (goal) | model, testmode | model, extracted | 0.85 | | 0.76 to 1.46 |
+| Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.45 dB | 3.74 dB (ss_hot) | stretch, at most 1.5 dB, missed |
 | Reference settling after a 10 us ramp | startup | extracted | 0 us | 0 us | at most 2 us |
-| Supply power, test circuit off | power | extracted | 9.72 mW | | at most 12 mW |
-| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.92 dB | 15.38 dB (ss_hot) | at least 12 dB |
+| Supply power, test circuit off | power | extracted | 10.24 mW | | at most 12 mW |
+| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.30 dB | 14.67 dB (ss_cold) | at least 12 dB |
 | Edwards-Sinsky mu, 10 MHz to 30 GHz | stability | extracted | 1.18 | 1.15 (ss_cold) | at least 1 |
-| Model F_p against transistor F_p | model | extracted | 0.32 dB | 0.37 dB (ss_hot) | at most 0.5 dB |
-| Detectors unsettled at test_ready | pulse | extracted | 0.5 uV | 0.5 uV (ff_cold) | at most 50 uV |
+| Model F_p against transistor F_p | model | extracted | 0.004 dB | 0.010 dB (ss_cold) | at most 0.5 dB, own row at most 0.15 dB |
+| Detectors unsettled at test_ready | pulse | extracted | 0.4 uV | 1.5 uV (ss_cold) | at most 50 uV |
 | Failed checks of the controller's testbench | logic | RTL | 0 | | 0 |
 | Unknown outputs after reset | logic | RTL | 0 | | 0 |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | flow | routed | 0.120 ns | | at least 0 |
 | Routing DRC, antenna and layout DRC violations | flow | routed | 0 | | 0 |
-| Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 9.36 dB | 7.64 dB (ss_hot) | at least 4.2 dB |
-| Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 115 mV | 91 mV (ss_hot) | at least 50 mV |
-| Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.21 V (ss_hot) | at least 0.15 V |
+| Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 8.55 dB | 6.73 dB (ss_cold) | at least 4.2 dB |
+| Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 220 mV | 96 mV (ff_hot_low) | at least 50 mV |
+| Smaller cascode margin, 20 seeds at ff_hot_low | headroom (witness-pulse-schematic) | schematic | 67 mV least | | at least 50 mV |
+| Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 374 mV | 210 mV (ss_hot) | at least 50 mV |
+| Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.20 V (ss_hot) | at least 0.15 V |
 
-signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model bench puts the drawn match 0.02 to 0.03 dB above the F_p minimum at every corner, so La and Cm were not moved after extraction.
+signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner. It puts the drawn match 0.013 to 0.022 dB above the F_p minimum at the four corners, after La was moved from 3.0 to 3.9 nH and Cm from 8 by 8 to 4 by 4 um to follow that minimum (design notes). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.20 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`).
 
 The drawn core holds 418 fF of wiring capacitance in all (64 fF on g) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
 
@@ -71,34 +74,33 @@ Four planted faults, each a patch in tests/faults/ that signoff applies to a cop
 |---|---|---|
 | mirror_fingers | the core's mirror drawn with four fingers instead of six | LVS of signoff/lna_core.toml |
 | startup_kick | the start-up kick device of beta_ref left out | startup (20 us at ss_cold) |
-| la_unit | La typed on its instance as 3p in place of the parameter la, which the noise model reads | model_fp (0.93 dB at tt) |
+| la_unit | La typed on its instance as 3p in place of the parameter la, which the noise model reads | model_fp |
 | attach_count | the controller's attach count one cycle long | logic_bench |
 
-Any row not met or part not built would be listed in `signoff/pending`, which CI prints. It lists none.
+Any row not met or part not built is listed in `signoff/pending`, which CI prints. Every row of the three configurations is met. The list holds one own target outside CI: with wiring resistance the core raises F_p by 0.118 dB at ss_hot against a goal of 0.1 dB (`doc/rc.rst`).
 
 ## Run times
 
-The run that made the figures above took 16 min 10 s on 8 cores: 9 s for the drawn core's configuration (DRC, LVS and its planted fault included), 1 s for the schematic configuration and 16 min for the amplifier's (925 s of benches and 34 s for its three planted faults). `.ci/run` adds the build and the unit tests. Each run of a bench at one corner took:
+The run that made the figures above (`make signoff` on 8 cores) took 10 min 20 s: 10 s for the drawn core's configuration (DRC, LVS and its planted fault included), 2 s for the schematic configuration and 10 min 8 s for the amplifier's (576 s of benches and 32 s for its three planted faults). `.ci/run` adds the build and the unit tests. The longest run of each bench in it was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| testmode | 24 (4 corners and 20 seeds at tt) | 229 s, before the single tone transient |
-| testmode_antenna | 4 | 235 s, before the single tone transient |
-| flow | 1 | 64 s |
-| compression | 4 | 29 s |
-| pulse | 4 | 24 s |
-| model | 4 | 15 s |
-| startup | 4 | 5 s |
-| noise, ac, stability, power, logic, core_gain, headroom | 4 each (power, logic 1) | 2 s |
+| testmode | 24 (4 corners and 20 seeds at tt) | 163 s |
+| testmode_antenna | 4 | 136 s |
+| flow | 1 | about 64 s |
+| compression | 4 | 30 s |
+| pulse | 4 | 21 s |
+| model | 4 | about 20 s |
+| noise, ac (with 20 seeds at ss_hot), startup, stability, power, logic, core_gain, headroom (with 20 seeds at ff_hot_low) | 4 to 24 each | a few seconds |
 
-The test-mode runs take most of the time, because the tone levels run with the trapezoidal rule at a fine step (design notes). The table comes from before the bench stepped the tone through its four levels in one transient at 3 ps, in place of five transients at 2 ps. Timed with `signoff sim` on this machine, two runs in parallel on the extracted core, a run took:
+The test-mode runs take most of the time, because the tone levels run with the trapezoidal rule at a fine step. Each run steps the tone through its four levels in one transient at 3 ps, in place of five transients at 2 ps, which moved no error figure by more than 0.0033 dB. Timed with `signoff sim` on this machine, two runs in parallel on the extracted core before the re-bias, a run took:
 
 | Bench | Runs timed | Before | After | Largest change of error_db and signed_error_db |
 |---|---|---|---|---|
 | testmode | 4 corners, then the nominal and 4 seeds at tt | 195 to 202 s | 119 to 149 s | 0.0016 dB (ss_cold) |
 | testmode_antenna | 4 corners | 196 to 200 s | 128 to 141 s | 0.0033 dB (ff_cold) |
 
-Other jobs shared the machine, which spreads the times. Side by side at tt, the old deck took 216 s and the new one 125 s. The benches simulate the drawn core with Magic's parallel fingers merged into one device each (`make merged`). With a device per finger, one test-mode run had not ended after 19 minutes and the pulse bench took 175 s at ss_cold. The merged netlist gives exactly the figures of the per-finger one, and `signoff/lna_core.toml` holds it to the schematic and to Magic's capacitance.
+The benches simulate the drawn core with Magic's parallel fingers merged into one device each (`make merged`). With a device per finger, one test-mode run had not ended after 19 minutes and the pulse bench took 175 s at ss_cold. The merged netlist gives exactly the figures of the per-finger one, and `signoff/lna_core.toml` holds it to the schematic and to Magic's capacitance.
 
 ## Using it
 
@@ -118,13 +120,13 @@ make datasheet  # doc/datasheet.rst and its curves, from the runs that make test
 |---|---|---|
 | signoff/witness-pulse.toml | models | every row of the specification on the whole amplifier, with the extracted core |
 | signoff/lna_core.toml | analog | DRC, LVS and extraction of the drawn core, its gate-to-output gain, and the planted layout fault |
-| signoff/witness-pulse-schematic.toml | models | saturation margins of M1 and M2 and the sink headroom, read by device probes on the schematic |
+| signoff/witness-pulse-schematic.toml | models | saturation margins of M1 and M2 (also over 20 seeds at the ff, 85 C, 1.08 V crossing ff_hot_low), the reference's PMOS mirrors and the sink headroom, read by device probes on the schematic |
 
 The machine also needs ngspice 45 with the kit's OSDI models, Icarus Verilog with the libvvp that ngspice's d_cosim loads, xschem 3.4 for the top level's netlist, KLayout and its Python module (in `$PYTHON_EXE`), Magic and netgen for signoff's extraction and LVS, OpenROAD, Yosys with read_slang and the OpenROAD flow scripts (under `$FLOW_HOME`, by default /opt/orfs/flow) for the controller's flow, and Python 3.11 or newer. `.ci/run` checks for them and installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) into `build/venv`.
 
 ## Test mode
 
-In test mode rf_in must be left unterminated, as at wafer sort before the antenna is attached. The attenuator stands in for the antenna with an open-circuit ratio A of 0.251 and a Thevenin resistance of 49.9 ohm at tt, so both detectors see about the same amplitude for a nominal die. The tester procedure, with its constants, waits and conditions, is in the datasheet, and `witness_pulse/tester.py` runs it on each sample of the test-mode bench. The constants were taken from the schematic at tt before the core was drawn, and the tester keeps them. The extracted gain is about 1 dB below the 18 dB the attenuator was sized for, so det_out reads 4.5 mV at V1 at tt, against 5.5 mV on det_ref.
+In test mode rf_in must be left unterminated, as at wafer sort before the antenna is attached. The attenuator stands in for the antenna with an open-circuit ratio A of 0.251 and a Thevenin resistance of 49.9 ohm at tt, so both detectors see about the same amplitude for a nominal die. The tester procedure, with its constants, waits and conditions, is in the datasheet, and `witness_pulse/tester.py` runs it on each sample of the test-mode bench. The constants were taken from the schematic at tt before the core was drawn and before the bias and the match were changed, and the tester keeps them, so the estimate now reads 0.11 to 0.21 dB low at the corners. The extracted gain is about 1.7 dB below the 18 dB the attenuator was sized for, so det_out reads 3.8 mV at V1 at tt, against 5.5 mV on det_ref.
 
 A 50 ohm antenna on rf_in shares the attenuator's output with the core's input. In the bench testmode_antenna it made the estimate read 3.25 dB low at tt and up to 3.60 dB low at ss_hot, so the procedure holds only with rf_in open. That figure is a stretch row, printed and gating nothing.
 
