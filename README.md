@@ -81,7 +81,7 @@ Any row not met or part not built is listed in `signoff/pending`, which CI print
 
 ## Run times
 
-The run that made the figures above (`make signoff` on 8 cores) took 10 min 20 s: 10 s for the drawn core's configuration (DRC, LVS and its planted fault included), 2 s for the schematic configuration and 10 min 8 s for the amplifier's (576 s of benches and 32 s for its three planted faults). `.ci/run` adds the build and the unit tests. The longest run of each bench in it was:
+A clean-clone `.ci/run` of this revision with an empty HOME took 12 min 36 s on 8 cores, and every configuration ended SIGNOFF PASS. The run that made the figures above (`make signoff` on 8 cores) took 10 min 20 s: 10 s for the drawn core's configuration (DRC, LVS and its planted fault included), 2 s for the schematic configuration and 10 min 8 s for the amplifier's (576 s of benches and 32 s for its three planted faults). `.ci/run` adds the build and the unit tests. The longest run of each bench in it was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
