@@ -15,7 +15,7 @@ xcm g vss cap_cmim w=4u l=4u                                   ; 27 fF, brings C
 * The gate hangs from vdd rather than from a PMOS mirror, which had no room at
 * 1.08 V. M2's margin then does not move with the supply, and M1 gains what the
 * supply adds.
-xmcs casg iref_core vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2   ; two fingers of M1: about 120 uA that follows the core current
+xmcs casg iref_core vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2   ; two fingers of M1: about 130 uA that follows the core current
 xrcas vdd casg vss rppd w=1u l=4.6u b=0                        ; 1.2 kohm: cascode gate about 0.17 V under vdd, so I*RL and the gate drop track
 xcasc casg vss cap_cmim w=20u l=20u                            ; cascode gate AC ground
 
