@@ -4,7 +4,7 @@ CONFIG := signoff/witness-pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise compression power startup stability testmode pulse model
 
-.PHONY: all build netlist venv rtl gds merged results unit signoff test clean plots crossings rc datasheet
+.PHONY: all build netlist venv rtl gds merged results unit signoff test clean plots crossings rc datasheet tester-constants
 
 all: results
 
@@ -94,3 +94,10 @@ rc: build
 # datasheet and its curves, from the runs that make signoff leaves in build/signoff
 datasheet:
 	$(PYTHON) doc/datasheet.py build/signoff doc/datasheet.rst
+
+# The tester's constants from the design at tt, outside CI. Run it after every
+# design change; the row test_error_tt fails while they are stale.
+tester-constants: build
+	rm -rf build/signoff/tester-constants
+	signoff sim sweeps/tester-constants.toml constants --corner tt --samples 0 --out build/signoff/tester-constants
+	cp build/signoff/tester-constants/spec/constants/tt/tester_constants.txt witness_pulse/tester_constants.txt

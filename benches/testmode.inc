@@ -34,16 +34,10 @@ cload out 0 150f
 * estimate by about 0.001 dB.
 
 * NORMAL MODE AC GAIN
-* A, the resistance at tt, the slope and the mode offset are constants of the
-* tester procedure, taken once from the design at tt. The slope is the 4 GHz
-* gain's fall per percent of source resistance (0.0565 dB), and the mode offset
-* is the small-signal estimate less the AC gain (18.412 less 18.067 dB), which
-* the switched-off attenuator on rf_in costs in normal mode.
+* The tester's constants (A, the resistance at tt, the slope and the mode
+* offset) are not set here. The tester reads them from the file that make
+* tester-constants writes from the design at tt.
 echo "v1 = 24e-3" > testmode.txt
-echo "att_ratio = 0.2507" >> testmode.txt
-echo "r_nominal = 265.5" >> testmode.txt
-echo "slope_db_per_pct = 0.0565" >> testmode.txt
-echo "mode_offset_db = -0.345" >> testmode.txt
 op
 let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 print iref_ua

@@ -17,10 +17,11 @@ def run_module(*argv):
 
 
 def test_module_prints_only_figures():
-    result = run_module("tester", CASES / "tester_nominal.txt")
+    result = run_module("tester", CASES / "tester_nominal.txt", CASES / "tester_constants_nominal.txt")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["gain_est_db", "gain_est_raw_db", "gain_ac_db", "error_db", "signed_error_db"]
+    names = ["gain_est_db", "gain_est_raw_db", "gain_ac_db", "error_db", "signed_error_db", "det_out_step_mv"]
+    assert [line.split(" = ")[0] for line in lines] == names
     for line in lines:
         assert re.fullmatch(r"\w+ = -?\d+(\.\d+)?(e[+-]\d+)?", line), line
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from witness_pulse.readers import InputError
-from witness_pulse.tester import estimate_gain, read_tester_file
+from witness_pulse.tester import CONSTANTS, HEADER, estimate_gain, read_constants, read_tester_file, write_constants
 
 CASES = Path(__file__).parent / "cases"
 V1 = 0.024
@@ -39,8 +39,11 @@ def sample(gain_db, law=1, sign=1, r_test=1000.0, slope=-0.06, gain_ac_db=None, 
 
 
 def write_sample(path, values):
-    path.write_text("".join(f"{key} = {value!r}\n" for key, value in values.items()))
-    return path
+    """The bench's readings and the tester's constants, as two files."""
+    path.write_text("".join(f"{key} = {value!r}\n" for key, value in values.items() if key not in CONSTANTS))
+    constants = path.with_name("constants.txt")
+    write_constants(constants, values, "a test case")
+    return path, constants
 
 
 def gain_of(values):
@@ -63,7 +66,7 @@ def test_detector_law_recovers_gain(law, sign, offset_db):
 
 
 def test_nominal_case_file(run_cli):
-    code, figures, _ = run_cli("tester", CASES / "tester_nominal.txt")
+    code, figures, _ = run_cli("tester", CASES / "tester_nominal.txt", CASES / "tester_constants_nominal.txt")
     assert code == 0
     assert figures["gain_est_db"] == pytest.approx(20 * math.log10(8), abs=1e-6)
     assert figures["gain_est_raw_db"] == pytest.approx(20 * math.log10(8), abs=1e-6)
@@ -80,8 +83,8 @@ def test_resistance_correction_sign(r_test, correction):
 
 @pytest.mark.parametrize("gain_ac_db, signed", [(NOMINAL_DB - 0.4, 0.4), (NOMINAL_DB + 0.4, -0.4)])
 def test_error_is_absolute_and_signed_keeps_sign(gain_ac_db, signed, tmp_path, run_cli):
-    path = write_sample(tmp_path / "tester.txt", sample(NOMINAL_DB, gain_ac_db=gain_ac_db))
-    code, figures, _ = run_cli("tester", path)
+    paths = write_sample(tmp_path / "tester.txt", sample(NOMINAL_DB, gain_ac_db=gain_ac_db))
+    code, figures, _ = run_cli("tester", *paths)
     assert code == 0
     assert figures["error_db"] == pytest.approx(0.4, abs=1e-6)
     assert figures["signed_error_db"] == pytest.approx(signed, abs=1e-6)
@@ -89,7 +92,7 @@ def test_error_is_absolute_and_signed_keeps_sign(gain_ac_db, signed, tmp_path, r
 
 def test_corrected_estimate_sets_error(tmp_path, run_cli):
     values = sample(NOMINAL_DB, r_test=1050.0, gain_ac_db=NOMINAL_DB)
-    code, figures, _ = run_cli("tester", write_sample(tmp_path / "tester.txt", values))
+    code, figures, _ = run_cli("tester", *write_sample(tmp_path / "tester.txt", values))
     assert code == 0
     assert figures["gain_est_db"] == pytest.approx(NOMINAL_DB - 0.3, abs=1e-6)
     assert figures["error_db"] == pytest.approx(0.3, abs=1e-6)
@@ -102,7 +105,7 @@ def test_det_out_outside_det_ref_range_fails(offset_db, tmp_path, cli_fails):
     values = sample(NOMINAL_DB + offset_db)
     with pytest.raises(InputError, match="outside the det_ref range"):
         gain_of(values)
-    cli_fails("tester", write_sample(tmp_path / "tester.txt", values))
+    cli_fails("tester", *write_sample(tmp_path / "tester.txt", values))
 
 
 def test_non_monotonic_det_ref_fails(tmp_path, cli_fails):
@@ -110,7 +113,7 @@ def test_non_monotonic_det_ref_fails(tmp_path, cli_fails):
     values["ref_2"], values["ref_3"] = values["ref_3"], values["ref_2"]
     with pytest.raises(InputError, match="monotonic"):
         gain_of(values)
-    cli_fails("tester", write_sample(tmp_path / "tester.txt", values))
+    cli_fails("tester", *write_sample(tmp_path / "tester.txt", values))
 
 
 def test_detectors_moving_apart_fail():
@@ -134,10 +137,10 @@ def test_small_reading_at_v1_fails():
 def test_missing_key_fails(tmp_path, cli_fails):
     values = sample(NOMINAL_DB)
     del values["out_3"]
-    path = write_sample(tmp_path / "tester.txt", values)
+    path, constants = write_sample(tmp_path / "tester.txt", values)
     with pytest.raises(InputError, match="missing out_3"):
         read_tester_file(path)
-    cli_fails("tester", path)
+    cli_fails("tester", path, constants)
 
 
 @pytest.mark.parametrize(
@@ -157,13 +160,58 @@ def test_garbled_line_fails(line, message, tmp_path, cli_fails):
     path.write_text(text)
     with pytest.raises(InputError, match=message):
         read_tester_file(path)
-    cli_fails("tester", path)
+    cli_fails("tester", path, CASES / "tester_constants_nominal.txt")
 
 
 def test_missing_and_empty_file_fail(tmp_path, cli_fails):
-    cli_fails("tester", tmp_path / "none.txt")
+    constants = CASES / "tester_constants_nominal.txt"
+    cli_fails("tester", tmp_path / "none.txt", constants)
+    cli_fails("tester", CASES / "tester_nominal.txt", tmp_path / "none.txt")
     (tmp_path / "empty.txt").write_text("")
-    assert "empty" in cli_fails("tester", tmp_path / "empty.txt")
+    assert "empty" in cli_fails("tester", tmp_path / "empty.txt", constants)
+    assert "empty" in cli_fails("tester", CASES / "tester_nominal.txt", tmp_path / "empty.txt")
+
+
+# CONSTANTS FILE
+
+def test_constants_round_trip(tmp_path):
+    values = {"att_ratio": 0.3512, "r_nominal": 271.4, "slope_db_per_pct": 0.0613, "mode_offset_db": -0.094}
+    write_constants(tmp_path / "constants.txt", values, "the design at tt")
+    assert read_constants(tmp_path / "constants.txt") == values
+    assert (tmp_path / "constants.txt").read_text().startswith(HEADER + " wrote this from the design at tt.")
+
+
+def test_project_constants_file_reads():
+    constants = read_constants()
+    assert 0 < constants["att_ratio"] < 1 and constants["r_nominal"] > 0
+
+
+def test_constants_file_without_its_header_fails(tmp_path):
+    text = (CASES / "tester_constants_nominal.txt").read_text().split("\n", 1)[1]
+    (tmp_path / "constants.txt").write_text(text)
+    with pytest.raises(InputError, match="first line"):
+        read_constants(tmp_path / "constants.txt")
+
+
+@pytest.mark.parametrize("edit, message", [("r_nominal", "missing r_nominal"), ("v1", "unexpected")])
+def test_constants_file_with_wrong_keys_fails(edit, message, tmp_path):
+    text = (CASES / "tester_constants_nominal.txt").read_text()
+    text = text.replace("r_nominal = 1000\n", "") if edit == "r_nominal" else text + "v1 = 0.024\n"
+    (tmp_path / "constants.txt").write_text(text)
+    with pytest.raises(InputError, match=message):
+        read_constants(tmp_path / "constants.txt")
+
+
+def test_readings_with_a_constant_fail(tmp_path):
+    text = (CASES / "tester_nominal.txt").read_text() + "att_ratio = 0.25\n"
+    (tmp_path / "tester.txt").write_text(text)
+    with pytest.raises(InputError, match="unexpected att_ratio"):
+        read_tester_file(tmp_path / "tester.txt")
+
+
+def test_det_out_step_is_printed(run_cli):
+    _, figures, _ = run_cli("tester", CASES / "tester_nominal.txt", CASES / "tester_constants_nominal.txt")
+    assert figures["det_out_step_mv"] == pytest.approx(48.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("mode_offset_db", [-0.35, 0.4])

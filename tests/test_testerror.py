@@ -10,7 +10,7 @@ from scipy import stats
 from m1_case import tt_device
 from witness_pulse import model, testerror
 from witness_pulse.readers import InputError
-from witness_pulse.tester import LEVELS, interpolate_amplitude
+from witness_pulse.tester import CONSTANTS, LEVELS, interpolate_amplitude
 from witness_pulse.testerror import (
     LV_NMOS, RPPD, Arms, Procedure, attenuator_load_db, detector_term_db, error_figures, mim_sigma, mos_sigmas, open_circuit_ratio,
     procedure_constants, resistance_term_db, resistor_sigma, segment_law, step_change, thevenin, worst_of, yield_pct,
@@ -273,18 +273,21 @@ def test_garbled_block_figure_fails(deck, key, value, message):
 
 # TESTER CONSTANTS
 TESTER_LINES = """echo "v1 = 24e-3" > testmode.txt
-echo "att_ratio = 0.2507" >> testmode.txt
-echo "r_nominal = 265.5" >> testmode.txt
-echo "slope_db_per_pct = 0.0565" >> testmode.txt
-echo "mode_offset_db = -0.345" >> testmode.txt
 echo "ref_off = $&ref_off" >> testmode.txt
 """
 
 
-def test_tester_constants_from_the_bench(tmp_path):
+def constants_file(path, tester=TESTER_TT, drop=None):
+    values = {key: getattr(tester, key) for key in CONSTANTS if key != drop}
+    lines = ["# make tester-constants format, typed in for a test"] + [f"{key} = {value!r}" for key, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_tester_constants_from_the_bench_and_the_file(tmp_path):
     bench = tmp_path / "testmode.inc"
     bench.write_text(TESTER_LINES)
-    assert procedure_constants([bench]) == TESTER_TT
+    assert procedure_constants([bench], constants_file(tmp_path / "constants.txt")) == TESTER_TT
 
 
 def test_project_bench_holds_the_tester_constants():
@@ -294,17 +297,24 @@ def test_project_bench_holds_the_tester_constants():
 
 def test_missing_tester_constant_fails(tmp_path):
     bench = tmp_path / "testmode.inc"
-    bench.write_text(TESTER_LINES.replace("r_nominal", "r_other"))
+    bench.write_text(TESTER_LINES)
     with pytest.raises(InputError, match="r_nominal"):
-        procedure_constants([bench])
+        procedure_constants([bench], constants_file(tmp_path / "constants.txt", drop="r_nominal"))
+
+
+def test_constant_set_by_a_bench_fails(tmp_path):
+    bench = tmp_path / "testmode.inc"
+    bench.write_text(TESTER_LINES + 'echo "att_ratio = 0.2507" >> testmode.txt\n')
+    with pytest.raises(InputError, match="att_ratio"):
+        procedure_constants([bench], constants_file(tmp_path / "constants.txt"))
 
 
 @pytest.mark.parametrize("names", [("testmode.inc", "testmode_other.inc"), ("testmode_other.inc", "testmode.inc")])
 def test_benches_that_disagree_fail(tmp_path, names):
     (tmp_path / "testmode.inc").write_text(TESTER_LINES)
-    (tmp_path / "testmode_other.inc").write_text(TESTER_LINES.replace("0.2507", "0.2510"))
-    with pytest.raises(InputError, match="att_ratio"):
-        procedure_constants([tmp_path / name for name in names])
+    (tmp_path / "testmode_other.inc").write_text(TESTER_LINES.replace("24e-3", "25e-3"))
+    with pytest.raises(InputError, match="v1"):
+        procedure_constants([tmp_path / name for name in names], constants_file(tmp_path / "constants.txt"))
 
 
 # COMMAND LINE

@@ -27,20 +27,35 @@ def run_mu(arguments):
 
 
 def run_tester(arguments):
-    from .tester import read_tester_file, tester_figures
+    from .tester import read_constants, read_tester_file, tester_figures
 
-    return tester_figures(read_tester_file(arguments.file))
+    return tester_figures(read_tester_file(arguments.file), read_constants(arguments.constants))
+
+
+def signoff_environment(names):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise InputError(f"{', '.join(missing)} not set: this command runs as a signoff command bench")
+    return [os.environ[name] for name in names]
 
 
 def run_model(arguments):
     from .model import model_figures
 
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise InputError(f"{', '.join(missing)} not set: the model runs as a signoff command bench")
-    header, netlist, folder, temp = (os.environ[name] for name in names)
+    header, netlist, folder, temp = signoff_environment(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"])
     return model_figures(header, netlist, folder, float(temp))
+
+
+def run_constants(arguments):
+    from pathlib import Path
+
+    from .calibration import take_constants
+    from .tester import write_constants
+
+    header, netlist, folder, corner = signoff_environment(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"])
+    constants = take_constants(header, netlist, folder)
+    write_constants(Path(folder) / "tester_constants.txt", constants, f"the design at {corner}")
+    return constants
 
 
 def build_parser():
@@ -66,7 +81,11 @@ def build_parser():
 
     tester = commands.add_parser("tester", help="test-mode gain estimate from a key = value file")
     tester.add_argument("file")
+    tester.add_argument("constants", help="the tester's constants, as make tester-constants writes them")
     tester.set_defaults(run=run_tester)
+
+    constants = commands.add_parser("constants", help="the tester's constants from the design at the corner, as a signoff command bench")
+    constants.set_defaults(run=run_constants)
 
     model = commands.add_parser("model", help="noise model of the L-match and core against the transistors")
     model.set_defaults(run=run_model)

@@ -1,19 +1,28 @@
 import math
+from pathlib import Path
 
 from .readers import InputError, parse_number, read_lines
 
 LEVELS = (0.25, 0.5, 1.0, 2.0)  # tone amplitudes of the det_ref steps, in units of V1
 MIN_READING = 1e-3  # V, both detectors at V1
 
-KEYS = (
-    "v1", "att_ratio", "r_nominal", "slope_db_per_pct", "mode_offset_db", "r_test",
-    "ref_off", "out_off", "ref_1", "ref_2", "ref_3", "ref_4", "out_3", "gain_ac_db",
-)
+MEASURED = ("v1", "r_test", "ref_off", "out_off", "ref_1", "ref_2", "ref_3", "ref_4", "out_3", "gain_ac_db")
+
+# CONSTANTS
+# Taken from the design at tt by make tester-constants, which writes the file
+# with HEADER on its first line.
+CONSTANTS = ("att_ratio", "r_nominal", "slope_db_per_pct", "mode_offset_db")
+CONSTANTS_FILE = Path(__file__).resolve().parent / "tester_constants.txt"
+HEADER = "# make tester-constants"
 
 
 def read_tester_file(path):
+    return key_values(read_lines(path), path, MEASURED)
+
+
+def key_values(lines, path, keys):
     values = {}
-    for number, fields in read_lines(path):
+    for number, fields in lines:
         where = f"{path} line {number}"
         line = " ".join(fields)
         key, equals, text = line.partition("=")
@@ -24,10 +33,31 @@ def read_tester_file(path):
             raise InputError(f"{where}: {key} given twice")
         values[key] = parse_number(text, f"{where} ({key})")
 
-    missing = [key for key in KEYS if key not in values]
+    missing = [key for key in keys if key not in values]
     if missing:
         raise InputError(f"{path}: missing {', '.join(missing)}")
+    unknown = [key for key in values if key not in keys]
+    if unknown:
+        raise InputError(f"{path}: unexpected {', '.join(unknown)}")
     return values
+
+
+def read_constants(path=CONSTANTS_FILE):
+    lines = read_lines(path)
+    first = " ".join(lines[0][1])
+    if not first.startswith(HEADER + " "):
+        raise InputError(f"{path}: the first line is not '{HEADER} ...', so its command did not write it")
+    return key_values(lines[1:], path, CONSTANTS)
+
+
+def write_constants(path, constants, origin):
+    """The constants file, its first line naming the command and the run that wrote it."""
+    missing = [key for key in CONSTANTS if key not in constants]
+    if missing:
+        raise InputError(f"no tester constant {', '.join(missing)}")
+    lines = [f"{HEADER} wrote this from {origin}. Do not edit it; run the command again after every design change."]
+    lines += [f"{key} = {constants[key]:.8g}" for key in CONSTANTS]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def detector_readings(levels, offset):
@@ -89,7 +119,8 @@ def estimate_gain(v1, att_ratio, r_nominal, slope_db_per_pct, mode_offset_db, r_
     return corrected, raw
 
 
-def tester_figures(values):
+def tester_figures(values, constants):
+    values = {**values, **constants}
     ref = [values[f"ref_{step}"] for step in range(1, len(LEVELS) + 1)]
     corrected, raw = estimate_gain(
         values["v1"], values["att_ratio"], values["r_nominal"], values["slope_db_per_pct"], values["mode_offset_db"], values["r_test"],
@@ -101,4 +132,5 @@ def tester_figures(values):
         "gain_ac_db": values["gain_ac_db"],
         "error_db": abs(corrected - values["gain_ac_db"]),
         "signed_error_db": corrected - values["gain_ac_db"],
+        "det_out_step_mv": abs(values["out_3"] - values["out_off"]) * 1e3,
     }

@@ -9,9 +9,8 @@ from scipy import integrate, stats
 from .match import gain
 from .readers import InputError
 from .spice import need
-from .tester import LEVELS, bracket, interpolate_amplitude
+from .tester import CONSTANTS, CONSTANTS_FILE, LEVELS, bracket, interpolate_amplitude, read_constants
 
-TESTER_KEYS = ("v1", "att_ratio", "r_nominal", "slope_db_per_pct", "mode_offset_db")
 TESTER_ECHO = re.compile(r'^\s*echo\s+"(\w+) = (\S+)"\s*>>?\s*testmode\.txt', re.M)
 TESTER_SOURCE = 50.0  # ohm
 LIMIT_DB = 1.5
@@ -95,22 +94,24 @@ class Procedure:
     mode_offset_db: float
 
 
-def procedure_constants(paths):
+def procedure_constants(paths, constants=CONSTANTS_FILE):
+    """V1 as the test-mode benches set it, and the constants of the tester's file."""
     found = {}
     for path in paths:
         for key, text in TESTER_ECHO.findall(Path(path).read_text()):
-            if key not in TESTER_KEYS:
+            if key in CONSTANTS:
+                raise InputError(f"{path}: tester constant {key} is set by the bench, but it belongs in {constants}")
+            if key != "v1":
                 continue
             try:
                 value = float(text)
             except ValueError:
-                raise InputError(f"{path}: tester constant {key} = {text} is not a number") from None
+                raise InputError(f"{path}: tester level {key} = {text} is not a number") from None
             if found.setdefault(key, value) != value:
-                raise InputError(f"{path}: tester constant {key} = {text} differs from {found[key]:g}")
-    missing = [key for key in TESTER_KEYS if key not in found]
-    if missing:
-        raise InputError(f"no tester constant {', '.join(missing)} in {', '.join(map(str, paths))}")
-    return Procedure(**{key: found[key] for key in TESTER_KEYS})
+                raise InputError(f"{path}: tester level {key} = {text} differs from {found[key]:g}")
+    if "v1" not in found:
+        raise InputError(f"no tester level v1 in {', '.join(map(str, paths))}")
+    return Procedure(v1=found["v1"], **read_constants(constants))
 
 
 # ATTENUATOR
