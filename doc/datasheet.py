@@ -14,6 +14,7 @@ from witness_pulse.compression import read_steps, step_amplitudes
 from witness_pulse.pulse import read_noise, spot_factor
 from witness_pulse.readers import InputError
 from witness_pulse.runs import limit_text, list_table, load_config, read_values
+from witness_pulse.tester import read_constants
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -322,10 +323,9 @@ def pin_rows(compression, testmode, constants):
 
 
 def tester_constants(runs):
-    path = runs / "witness-pulse/spec/testmode/tt/testmode.txt"
-    names = ["v1", "att_ratio", "r_nominal", "slope_db_per_pct", "mode_offset_db"]
-    values = printed([path], names)
-    return {name: values[name] for name in names}
+    """V1 as the tt run of the test-mode bench set it, and the constants the tester read."""
+    v1 = printed([runs / "witness-pulse/spec/testmode/tt/testmode.txt"], ["v1"])["v1"]
+    return {"v1": v1, **read_constants()}
 
 
 def corner_figures(runs, bench, names):
