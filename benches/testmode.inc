@@ -37,7 +37,7 @@ cload out 0 150f
 * The tester's constants (A, the resistance at tt, the slope and the mode
 * offset) are not set here. The tester reads them from the file that make
 * tester-constants writes from the design at tt.
-echo "v1 = 24e-3" > testmode.txt
+echo "v1 = 30e-3" > testmode.txt
 op
 let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 print iref_ua
@@ -67,9 +67,10 @@ print ref_off >> testmode.txt
 print out_off >> testmode.txt
 
 * TONE LEVELS
-* V1/4, V1/2, V1 and 2 V1, where V1 of 24 mV puts -40 dBm at the amplifier
-* input through the attenuator. Each level is held 170 ns and read over its
-* last 20 ns, as the tester does. The four sources add 6, 6, 12 and 24 mV.
+* V1/4, V1/2, V1 and 2 V1, where V1 of 30 mV puts about -37 dBm at the
+* amplifier input through the attenuator. Each level is held 170 ns and read
+* over its last 20 ns, as the tester does. The four sources add 7.5, 7.5, 15
+* and 30 mV.
 * Gear at a 10 ps step damped the tone and read det_ref 0.95 % low, so the
 * tone runs use the trapezoidal rule at an even 3 ps step. Its error grows
 * with the square of the step. Against 2 ps, a 3 ps step moved the estimate
@@ -77,10 +78,10 @@ print out_off >> testmode.txt
 * ff_cold). With reltol at 1e-5, truncation-error control shortened some
 * steps, and the uneven steps gave more error than even ones.
 option reltol=1e-4 method=trap
-alter @vtone1[sin] = [ 0 6e-3 4g 0 ]
-alter @vtone2[sin] = [ 0 6e-3 4g 170n ]
-alter @vtone3[sin] = [ 0 12e-3 4g 340n ]
-alter @vtone4[sin] = [ 0 24e-3 4g 510n ]
+alter @vtone1[sin] = [ 0 7.5e-3 4g 0 ]
+alter @vtone2[sin] = [ 0 7.5e-3 4g 170n ]
+alter @vtone3[sin] = [ 0 15e-3 4g 340n ]
+alter @vtone4[sin] = [ 0 30e-3 4g 510n ]
 tran 3p 680n 0 3p
 meas tran ref_1 avg v(det_ref) from=150n to=170n
 meas tran ref_2 avg v(det_ref) from=320n to=340n
