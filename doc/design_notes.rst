@@ -162,6 +162,25 @@ Attenuator and test mode
   loads rf_in and costs 0.35 dB of gain, while in test mode the same branch
   is part of the source. The procedure now adds a constant mode offset of
   -0.345 dB, the small-signal estimate less the AC gain at tt.
+- **det_out stepped 1.9 mV at V1 at ss_hot.** The attenuator was sized for
+  the 18 dB gain of the first schematic, and the extracted gain is 16.3 dB at
+  tt and 14.9 dB at ss_hot, where heat also flattens the detector law. The
+  steps at V1 were 3.8, 1.9, 3.3 and 6.6 mV at tt, ss_hot, ss_cold and
+  ff_cold. Raising A alone to 0.42 gave det_out 4.5 mV at ss_hot and took
+  det_ref down to 3.7 mV, because the lower arm resistance loads test_in. A
+  is now 0.40 (arms of 125 and 83 ohm with 9.6 and 6.3 ohm switches, still
+  50 ohm Thevenin) and V1 is 30 mV, about -37 dBm at the amplifier input.
+  det_out steps 12.6, 6.5, 11.1 and 21.1 mV and det_ref 7.1, 5.8, 10.0 and
+  8.2 mV at the four corners (``signoff sim ... testmode``, extracted core),
+  and the row det_out_step holds det_out at 5 mV or more.
+- **Estimate 0.09 to 0.25 dB low at every corner.** The constants were those
+  of the first schematic. They are now written to
+  ``witness_pulse/tester_constants.txt`` by ``make tester-constants``, which
+  runs the small-signal decks of the test-error model on the design at tt.
+  The tester and the test-error model read that file, and the test-mode
+  bench no longer sets them. With fresh constants the error is 0.003 dB at
+  tt and at most 0.13 dB at the corners, and the row test_error_tt (at most
+  0.05 dB) fails when the design moves and the constants are not taken again.
 - **Detectors 0.77 mV from settled at test_ready.** The controller raised
   test_ready one cycle after att_en, while the switch charge on test_in and
   rf_in took about 0.1 us to die away. It now waits 16 cycles after att_en
