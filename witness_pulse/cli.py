@@ -32,6 +32,12 @@ def run_tester(arguments):
     return tester_figures(read_tester_file(arguments.file))
 
 
+def run_supply(arguments):
+    from .supply import read_band, supply_figures
+
+    return supply_figures(*read_band(arguments.file), arguments.rs, arguments.rise_db)
+
+
 def run_model(arguments):
     from .model import model_figures
 
@@ -67,6 +73,12 @@ def build_parser():
     tester = commands.add_parser("tester", help="test-mode gain estimate from a key = value file")
     tester.add_argument("file")
     tester.set_defaults(run=run_tester)
+
+    supply = commands.add_parser("supply", help="supply noise density allowed for a rise of F_p, from the supply bench")
+    supply.add_argument("file")
+    supply.add_argument("--rs", type=float, default=50.0, help="source resistance, ohm")
+    supply.add_argument("--rise-db", type=float, default=0.1, help="allowed rise of F_p, dB")
+    supply.set_defaults(run=run_supply)
 
     model = commands.add_parser("model", help="noise model of the L-match and core against the transistors")
     model.set_defaults(run=run_model)
