@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/witness-pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise compression power startup stability testmode pulse model
+BENCHES := ac noise compression power startup stability supply testmode pulse model
 
 .PHONY: all build netlist venv rtl gds merged results unit signoff test clean plots crossings rc datasheet
 

@@ -5,7 +5,7 @@ import pytest
 from scipy.integrate import quad
 
 from witness_pulse.constants import BOLTZMANN, T0
-from witness_pulse.supply import allowed_density, read_band, read_curve, supply_figures
+from witness_pulse.supply import allowed_density, read_band, read_curve, supply_figures, transfer_at
 from witness_pulse.readers import InputError
 
 RS = 50.0
@@ -75,6 +75,7 @@ def test_band_file_through_the_command(tmp_path, run_cli):
     assert figures["supply_noise_nv"] == pytest.approx(FLAT_DENSITY * 1e9, rel=1e-4)
     assert figures["fp_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
     assert figures["supply_band_max_db"] == pytest.approx(20 * math.log10(0.6), abs=1e-6)
+    assert figures["supply_input_max_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
 
 
 def test_figures_take_the_worst_supply_in_band():
@@ -137,3 +138,11 @@ def test_curve_reader(tmp_path):
     path.write_text("frequency supply_db\n" + "".join(f"{value:.6e} -3.0\n" for value in f))
     with pytest.raises(InputError, match="no column supply_deg"):
         read_curve(path)
+
+
+def test_transfer_between_points_is_read_in_log_frequency():
+    frequency = np.array([1e6, 1e8, 1e10])
+    level = np.array([0.0, -4.0, -8.0])
+    assert transfer_at(frequency, level, [1e7, 1e9, 1e6]) == pytest.approx([-2.0, -6.0, 0.0])
+    with pytest.raises(InputError, match="asked for"):
+        transfer_at(frequency, level, [1e5])

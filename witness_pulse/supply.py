@@ -79,5 +79,14 @@ def supply_figures(f, inoise, signal, supply, rs=50.0, rise_db=FP_RISE_DB, f_pea
     return {
         "fp_db": figures["fp_db"],
         "supply_band_max_db": 20 * math.log10(supply[inside].max()),
+        "supply_input_max_db": 20 * math.log10((supply / signal)[inside].max()),
         "supply_noise_nv": density * 1e9,
     }
+
+
+def transfer_at(frequency, level, points):
+    """The curve's level at each point, interpolated in log frequency."""
+    points = np.asarray(points, dtype=float)
+    if points.min() < frequency[0] * (1 - 1e-9) or points.max() > frequency[-1] * (1 + 1e-9):
+        raise InputError(f"curve spans {frequency[0]:g} to {frequency[-1]:g} Hz, asked for {points.min():g} to {points.max():g} Hz")
+    return np.interp(np.log10(points), np.log10(frequency), level)
