@@ -14,6 +14,7 @@ from witness_pulse.compression import read_steps, step_amplitudes
 from witness_pulse.pulse import read_noise, spot_factor
 from witness_pulse.readers import InputError
 from witness_pulse.runs import limit_text, list_table, load_config, read_values
+from witness_pulse.supply import read_curve, transfer_at
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -131,18 +132,49 @@ row test_error_antenna, which gates nothing.
 
 """
 
-INTEGRATION = """* La (3.0 nH, series, DC block to the gate) and Lpk (2 nH, shunt peaking to
-  vdd) are off the drawn core. They were simulated as lumped coils with a Q
-  of 10 at 4 GHz.
-* The DC block is a 3 pF MIM in the top level, absorbed into the series
-  reactance of the match, so the antenna needs no DC path.
-* The match absorbs 20 fF of wiring and the switched-off attenuator on rf_in.
-  Pad and ESD capacitance beyond that shifts the match. The noise model gives
-  its cost in F_p at tt with La and the gate capacitance as drawn; La can be
-  re-centred with the model bench, which prints the best La and Cb.
+INTEGRATION = """* La ({la:.3g} nH, series, DC block to the gate) and Lpk ({lpk:.3g} nH, shunt
+  peaking to vdd) are off the drawn core. They were simulated as lumped coils
+  with a Q of {coil_q:.3g} at 4 GHz.
+* The DC block is a {cdc_w:.3g} by {cdc_l:.3g} um MIM in the top level, {cdc:.2f} pF at tt,
+  absorbed into the series reactance of the match, so the antenna needs no DC
+  path.
+* La was sized with a total gate capacitance Cb of {cb:.0f} fF at tt, which
+  holds {wiring:.0f} fF of drawn wiring on the gate, and with {c_rf:.0f} fF on rf_in
+  from the switched-off attenuator and the wiring to it. Pad and ESD
+  capacitance beyond that shifts the match. The noise model gives its cost in
+  F_p at tt with La and the gate capacitance as drawn, and the model bench
+  prints the best La and Cb for a new pad.
 * The benches supply vdd through 0.2 ohm from an ideal source. Package and bond
-  inductance and the supply decoupling were not simulated, and must keep vdd
-  quiet at 4 GHz next to the core and its shunt-peaking coil.
+  inductance and the supply decoupling were not simulated. The noise that the
+  supply may carry is given under Supply requirement.
+
+"""
+
+MATCH = """The model bench gives, at each corner, the total gate capacitance Cb with
+its drawn wiring, the La and Cb of the F_p minimum, and how far the drawn
+match sits above that minimum (extracted core). La, Lpk and the DC block's
+size above come from the .param lines of the netlist that the runs simulated,
+and Cb, the wiring on rf_in and the gate, the DC block's capacitance and the
+coil Q from the model run at tt.
+
+"""
+
+SUPPLY = """RL (through Lpk) and the follower's gate bias hang from vdd, so the output
+follows the supply. At low frequency the follower's gate follows vdd through
+its bias resistor. Higher up, Cc ties the follower's gate to the cascode's
+drain, which follows vdd through RL and Lpk. The curves give the transfer
+from the vdd pin to out in normal mode, with 50 ohm on rf_in and 150 fF on
+out (bench supply, extracted core).
+
+"""
+
+SUPPLY_NOISE = """Noise on vdd from 3.1 to 5 GHz must stay below {least:.2f} nV/rtHz, the least of
+the densities above, which raise F_p by 0.1 dB each at their corner. The
+density is flat over the band, and it is referred to the input through the
+supply transfer and the gain from the source. A tone on vdd in the band
+reaches the input at least {input_least:.1f} dB below its own level, referred to the
+open-circuit voltage of the 50 ohm source, so harmonics of the controller's
+clock on vdd count against the signal at that level.
 
 """
 
@@ -347,6 +379,95 @@ def span(values, digits=2):
     return f"{min(values):.{digits}f} to {max(values):.{digits}f}"
 
 
+# NETLIST AND MATCH
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+PARAMETER = re.compile(r"(\w+)\s*=\s*([^\s=]+)")
+NETLIST_PARAMETERS = ["la", "lpk", "cdc_w", "cdc_l"]
+MODEL_MATCH = ["la_design_nh", "la_best_nh", "cb_design_pf", "cb_best_pf", "gate_wiring_ff", "fp_gap_db"]
+
+
+def spice_number(text, where):
+    found = SPICE_NUMBER.fullmatch(text.lower())
+    if not found:
+        raise InputError(f"{where}: {text} is not a number")
+    return float(found[1]) * SPICE_SCALE.get(found[2], 1.0)
+
+
+def netlist_parameters(path, names=NETLIST_PARAMETERS):
+    """Top-level .param values of a netlist, the last definition of each as ngspice takes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    found, depth = {}, 0
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        code = line.split(";")[0].strip()
+        word = code.split()[0].lower() if code else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth = max(depth - 1, 0)
+        elif word == ".param" and depth == 0:
+            for name, value in PARAMETER.findall(code[len(".param"):]):
+                found[name.lower()] = (value, f"{path} line {number}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError(f"{path} has no .param {', '.join(missing)}")
+    return {name: spice_number(*found[name]) for name in names}
+
+
+def integration_notes(parameters, core_view, match):
+    """The integration notes from the netlist's parameters, the model's core view at tt and its match per corner."""
+    if not math.isclose(core_view["la"], parameters["la"], rel_tol=1e-6):
+        raise InputError(f"the model run simulated La {core_view['la'] * 1e9:g} nH, its netlist gives {parameters['la'] * 1e9:g} nH")
+    typical = match["tt"]
+    if not math.isclose(typical["la_design_nh"], parameters["la"] * 1e9, rel_tol=1e-6):
+        raise InputError(f"the model run's la_design_nh {typical['la_design_nh']:g} differs from the netlist's La")
+    text = INTEGRATION.format(
+        la=parameters["la"] * 1e9, lpk=parameters["lpk"] * 1e9, coil_q=core_view["coil_q"],
+        cdc_w=parameters["cdc_w"] * 1e6, cdc_l=parameters["cdc_l"] * 1e6, cdc=core_view["cdc"] * 1e12,
+        cb=typical["cb_design_pf"] * 1e3, wiring=typical["gate_wiring_ff"], c_rf=core_view["c_rf"] * 1e15,
+    )
+    rows = [[corner, f"{figure['cb_design_pf'] * 1e3:.0f}", f"{figure['gate_wiring_ff']:.1f}", f"{figure['la_best_nh']:.2f}",
+             f"{figure['cb_best_pf'] * 1e3:.0f}", f"{figure['fp_gap_db']:.3f}"] for corner, figure in match.items()]
+    return text, rows
+
+
+def match_figures(runs):
+    core_view = printed([runs / "witness-pulse/spec/model/tt/core_view.log"], ["la", "cdc", "coil_q", "c_rf"])
+    parameters = netlist_parameters(runs / "witness-pulse/spec/noise/tt/run.sp")
+    return integration_notes(parameters, core_view, corner_figures(runs, "model", MODEL_MATCH))
+
+
+# SUPPLY
+
+SUPPLY_POINTS = [1e6, 1e7, 1e8, 1e9, 4e9]
+SUPPLY_CURVES = ["tt", "ss_hot"]
+
+
+def supply_curve(runs, plots):
+    figure, axis = plt.subplots(figsize=(5.2, 3.0))
+    for corner in SUPPLY_CURVES:
+        frequency, level, _ = read_curve(runs / "witness-pulse/spec/supply" / corner / "supply.txt")
+        axis.semilogx(frequency, level, label=corner)
+    axis.axvspan(3.1e9, 5e9, color="0.85", zorder=0, label="3.1 to 5 GHz")
+    label(axis, "frequency (Hz)", "vdd to out (dB)")
+    return save(figure, plots / "datasheet_supply.png", "bench supply, extracted core")
+
+
+def supply_rows(runs):
+    figures = corner_figures(runs, "supply", ["supply_noise_nv", "supply_band_max_db", "supply_input_max_db"])
+    rows = []
+    for corner in CORNERS:
+        frequency, level, _ = read_curve(runs / "witness-pulse/spec/supply" / corner / "supply.txt")
+        points = transfer_at(frequency, level, SUPPLY_POINTS)
+        figure = figures[corner]
+        rows.append([corner, *(f"{value:.1f}" for value in points), f"{figure['supply_band_max_db']:.1f}",
+                     f"{figure['supply_noise_nv']:.2f}"])
+    return rows, figures
+
+
 # PAD CAPACITANCE
 
 def pad_cost(runs):
@@ -453,10 +574,24 @@ def compose(runs, plots):
     ], [20, 20, 60]))
     add(ANTENNA.format(tt=antenna["tt"]["signed_error_db"], span=span((antenna[corner]["signed_error_db"] for corner in CORNERS))))
 
+    add("Supply requirement\n------------------\n")
+    add(SUPPLY)
+    add(f".. image:: plots/{supply_curve(runs, plots).name}\n")
+    supply, supply_figures = supply_rows(runs)
+    add(rst_table(["Corner", "1 MHz (dB)", "10 MHz (dB)", "100 MHz (dB)", "1 GHz (dB)", "4 GHz (dB)",
+                   "Largest, 3.1 to 5 GHz (dB)", "Noise on vdd for 0.1 dB of F_p (nV/rtHz)"], supply,
+                  [10, 10, 10, 10, 10, 10, 18, 22]))
+    add(SUPPLY_NOISE.format(least=min(figure["supply_noise_nv"] for figure in supply_figures.values()),
+                            input_least=-max(figure["supply_input_max_db"] for figure in supply_figures.values())))
+
     add("Integration\n-----------\n")
-    add(INTEGRATION)
+    integration, match = match_figures(runs)
+    add(integration)
     add(rst_table(["Extra capacitance on rf_in (fF)", "F_p change at tt, match as drawn (dB)"],
                   [[f"{extra}", f"{cost:+.3f}"] for extra, cost in pads], [50, 50]))
+    add(MATCH)
+    add(rst_table(["Corner", "Cb (fF)", "Gate wiring (fF)", "Best La (nH)", "Best Cb (fF)", "F_p above the minimum (dB)"],
+                  match, [12, 14, 16, 16, 16, 26]))
     add(NOT_EXTRACTED)
     return "\n".join(text)
 

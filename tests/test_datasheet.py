@@ -1,0 +1,66 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from witness_pulse.readers import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+SPEC = importlib.util.spec_from_file_location("datasheet", ROOT / "doc/datasheet.py")
+datasheet = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(datasheet)
+
+CORE_VIEW = {"la": 4.7e-9, "cdc": 2.31e-12, "coil_q": 12.0, "c_rf": 95.0e-15}
+
+
+def match(la_nh=4.7):
+    figures = {"la_design_nh": la_nh, "la_best_nh": 4.55, "cb_design_pf": 0.512, "cb_best_pf": 0.47,
+               "gate_wiring_ff": 41.5, "fp_gap_db": 0.031}
+    return {"tt": figures, "ss_hot": dict(figures, cb_design_pf=0.519, fp_gap_db=0.04)}
+
+
+# NETLIST PARAMETERS
+
+def test_other_match_comes_through():
+    parameters = datasheet.netlist_parameters(CASES / "netlist_other_match.spice")
+    assert parameters == pytest.approx({"la": 4.7e-9, "lpk": 1.5e-9, "cdc_w": 30e-6, "cdc_l": 40e-6}, rel=1e-12)
+
+    text, rows = datasheet.integration_notes(parameters, CORE_VIEW, match())
+    assert "La (4.7 nH" in text
+    assert "Lpk (1.5 nH" in text
+    assert "30 by 40 um MIM" in text and "2.31 pF at tt" in text
+    assert "Cb of 512 fF" in text and "42 fF of drawn wiring" in text and "95 fF on rf_in" in text
+    assert "Q of 12 at" in text
+    assert "3.0 nH" not in text and "20 fF" not in text
+    assert rows == [["tt", "512", "41.5", "4.55", "470", "0.031"], ["ss_hot", "519", "41.5", "4.55", "470", "0.040"]]
+
+
+def test_netlist_without_la_fails():
+    with pytest.raises(InputError, match="no .param la"):
+        datasheet.netlist_parameters(CASES / "netlist_no_la.spice")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(InputError, match="missing"):
+        datasheet.netlist_parameters(tmp_path / "witness_pulse.spice")
+
+
+def test_expression_is_no_value(tmp_path):
+    path = tmp_path / "netlist.spice"
+    path.write_text(".param la={2*lpk} lpk=2n cdc_w=45u cdc_l=45u\n")
+    with pytest.raises(InputError, match="line 1"):
+        datasheet.netlist_parameters(path)
+
+
+@pytest.mark.parametrize("text, value", [("3.9n", 3.9e-9), ("45u", 45e-6), ("1meg", 1e6), ("2m", 2e-3), ("1.5e-9", 1.5e-9), ("20fF", 20e-15)])
+def test_spice_numbers(text, value):
+    assert datasheet.spice_number(text, "here") == pytest.approx(value, rel=1e-12)
+
+
+def test_model_run_on_another_la_fails():
+    parameters = datasheet.netlist_parameters(CASES / "netlist_other_match.spice")
+    with pytest.raises(InputError, match="simulated La 3.9 nH"):
+        datasheet.integration_notes(parameters, dict(CORE_VIEW, la=3.9e-9), match())
+    with pytest.raises(InputError, match="la_design_nh"):
+        datasheet.integration_notes(parameters, CORE_VIEW, match(la_nh=3.9))
