@@ -286,6 +286,61 @@ Drawn core
   stays listed in signoff/pending with its best figure, and the gain goal
   (0.2 dB) is met at both corners.
 
+Supply
+------
+
+RL and the follower's gate bias both hang from vdd, so out follows the supply
+at every frequency up to the band. The bench supply gives the transfer from
+the vdd pin to out in normal mode (50 ohm on rf_in, 150 fF on out, vdd through
+0.2 ohm), and the flat density on vdd that raises F_p by 0.1 dB once it is
+referred to the input through that transfer and the signal gain. The figures
+below are from ``signoff sim signoff/witness-pulse.toml supply --corner X`` on
+the extracted core:
+
+========  ======  =======  ========  ======  ======  =========  ================
+Corner    1 MHz   10 MHz   100 MHz   1 GHz   4 GHz   Worst in   Density for
+          (dB)    (dB)     (dB)      (dB)    (dB)    band (dB)  0.1 dB (nV/rtHz)
+========  ======  =======  ========  ======  ======  =========  ================
+tt        -1.16   -3.25    -3.46     -2.77   -4.79   -2.96      0.94
+ss_hot    -1.34   -3.57    -3.46     -2.76   -5.02   -3.27      0.89
+ss_cold   -1.41   -3.14    -3.25     -2.81   -4.89   -3.23      0.80
+ff_cold   -1.02   -2.97    -3.49     -2.80   -4.60   -2.68      0.99
+========  ======  =======  ========  ======  ======  =========  ================
+
+To find the nodes that carry the supply, we ran a copy of the tt deck (not
+kept) with vsup quiet and a 0 V source carrying the AC drive in series with
+one group of vdd connections at a time. The contributions below, in volts at
+out per volt on vdd, add up (as phasors) to the bench's transfer within
+0.02 dB at every frequency:
+
+==========================================  =====  ======  =======  =====  =====
+Path from vdd                               1 MHz  10 MHz  100 MHz  1 GHz  4 GHz
+==========================================  =====  ======  =======  =====  =====
+Lpk and RL to M2's drain, through Cc        0.23   0.70    0.69     0.67   0.62
+Follower gate bias (40 kohm rhigh)          0.80   0.25    0.025    0.003  0.001
+Follower drain                              0.06   0.12    0.11     0.12   0.18
+Cascode gate bias (1.2 kohm rppd)           0.04   0.16    0.13     0.02   0.02
+beta_ref (core and sink currents)           0.02   0.03    0.02     0.04   0.05
+Extracted wiring from out to vdd (20 fF)    0.000  0.000   0.000    0.003  0.014
+==========================================  =====  ======  =======  =====  =====
+
+- Below the corner of the follower's bias resistor with Cc (about 4 MHz) the
+  follower's gate sits on vdd, so out moves with vdd less only the follower's
+  own loss.
+- Above it, Cc ties the follower's gate to M2's drain. The cascode leaves that
+  drain at high impedance, so it follows pk, which Lpk holds to vdd. This
+  path sets the transfer in the band.
+- The follower's drain adds 0.18 at 4 GHz through the device's output
+  conductance and gate-drain capacitance. The cascode gate adds up to 0.16
+  below about 200 MHz, where its 0.6 pF MIM takes over from the 1.2 kohm.
+- The split at ss_hot gives the same order (0.60 for pk and 0.18 for the
+  follower drain at 4 GHz).
+
+The schematic core gives -2.87 dB at 4 GHz against -4.79 dB extracted (tt),
+so only the extracted figures are quoted. Nothing in the core was changed
+for supply rejection. The datasheet states the transfer and the allowed
+density, because the decoupling and the package are outside the design.
+
 Benches and tools
 -----------------
 
@@ -338,6 +393,11 @@ Benches and tools
   exited 0. A missing block symbol leaves only an "IS MISSING" comment in
   place of its instance. ``make netlist`` runs xschem in circuits/ and deletes
   the netlist unless it holds .subckt witness_pulse and no such comment.
+- **Supply bench lost its signal gain.** The first supply deck named the
+  plot of its signal run ac1, but the noise analysis before it had taken
+  that name, and the run stopped on a missing vector. The deck now keeps the
+  name of each plot in a variable ($curplot) right after the analysis and
+  reads the vectors back through it.
 - **Test mode with the antenna attached.** A 50 ohm antenna on rf_in, which
   the plan estimated by hand to cost 2.6 dB of the estimate, read 3.25 dB low
   at tt and 3.60 dB low at ss_hot (bench testmode_antenna, extracted core).
