@@ -307,6 +307,11 @@ ss_cold   -1.41   -3.14    -3.25     -2.81   -4.89   -3.23      0.80
 ff_cold   -1.02   -2.97    -3.49     -2.80   -4.60   -2.68      0.99
 ========  ======  =======  ========  ======  ======  =========  ================
 
+As a check of the referral, a noise run of a copy of the tt deck (not kept)
+put the tt density of 0.941 nV/rtHz on the supply source, as a controlled
+source driven by the thermal noise of a 1 kohm resistor. F_p rose from 2.056
+to 2.155 dB, by 0.099 dB against the 0.1 dB that the bench solves for.
+
 To find the nodes that carry the supply, we ran a copy of the tt deck (not
 kept) with vsup quiet and a 0 V source carrying the AC drive in series with
 one group of vdd connections at a time. The contributions below, in volts at
