@@ -168,13 +168,13 @@ out (bench supply, extracted core).
 
 """
 
-SUPPLY_NOISE = """Noise on vdd from 3.1 to 5 GHz must stay below {least:.2f} nV/rtHz, the least of
-the densities above, which raise F_p by 0.1 dB each at their corner. The
-density is flat over the band, and it is referred to the input through the
-supply transfer and the gain from the source. A tone on vdd in the band
-reaches the input at least {input_least:.1f} dB below its own level, referred to the
-open-circuit voltage of the 50 ohm source, so harmonics of the controller's
-clock on vdd count against the signal at that level.
+SUPPLY_NOISE = """Each density in the table is flat from 3.1 to 5 GHz and raises F_p by 0.1 dB
+at its corner, referred to the input through the supply transfer and the gain
+from the source. Noise on vdd in the band must stay below the least of them,
+{least:.2f} nV/rtHz, for F_p to rise by at most 0.1 dB. A tone on vdd in the band,
+such as a harmonic of the controller's clock, reaches the input at least
+{input_least:.1f} dB below its own level, referred to the open-circuit voltage of the
+50 ohm source.
 
 """
 
