@@ -64,3 +64,32 @@ def test_model_run_on_another_la_fails():
         datasheet.integration_notes(parameters, dict(CORE_VIEW, la=3.9e-9), match())
     with pytest.raises(InputError, match="la_design_nh"):
         datasheet.integration_notes(parameters, CORE_VIEW, match(la_nh=3.9))
+
+
+# SUPPLY
+
+def supply_run(runs, corner, level_db, density_nv):
+    folder = runs / "witness-pulse/spec/supply" / corner
+    folder.mkdir(parents=True)
+    frequency = [1e6, 1e7, 1e8, 1e9, 1e10]
+    (folder / "supply.txt").write_text("frequency supply_db supply_deg\n"
+                                       + "".join(f"{f:.6e} {level_db - index:.4f} 0\n" for index, f in enumerate(frequency)))
+    (folder / "post.log").write_text(f"fp_db = 2\nsupply_band_max_db = -3.1\nsupply_input_max_db = -12.5\nsupply_noise_nv = {density_nv}\n")
+
+
+def test_supply_rows_per_corner(tmp_path):
+    for number, corner in enumerate(datasheet.CORNERS):
+        supply_run(tmp_path, corner, -1.0 - number, 0.9 - 0.1 * number)
+    rows, figures = datasheet.supply_rows(tmp_path)
+    assert [row[0] for row in rows] == datasheet.CORNERS
+    # one dB down per decade: 4 GHz lies 0.602 of a decade past 1 GHz
+    assert rows[0][1:] == ["-1.0", "-2.0", "-3.0", "-4.0", "-4.6", "-3.1", "0.90"]
+    assert rows[3][-1] == "0.60"
+    assert figures["ss_cold"]["supply_noise_nv"] == pytest.approx(0.7)
+
+
+def test_supply_rows_without_a_corner_fail(tmp_path):
+    for corner in datasheet.CORNERS[:-1]:
+        supply_run(tmp_path, corner, -1.0, 0.9)
+    with pytest.raises(InputError):
+        datasheet.supply_rows(tmp_path)
