@@ -341,8 +341,9 @@ Extracted wiring from out to vdd (20 fF)    0.000  0.000   0.000    0.003  0.014
 - The split at ss_hot gives the same order (0.60 for pk and 0.18 for the
   follower drain at 4 GHz).
 
-The schematic core gives -2.87 dB at 4 GHz against -4.79 dB extracted (tt),
-so only the extracted figures are quoted. Nothing in the core was changed
+The schematic core (the same command with ``--schematic``) gives -2.87 dB at
+4 GHz against -4.79 dB extracted at tt, so only the extracted figures are
+quoted. Nothing in the core was changed
 for supply rejection. The datasheet states the transfer and the allowed
 density, because the decoupling and the package are outside the design.
 
