@@ -39,6 +39,12 @@ def signoff_environment(names):
     return [os.environ[name] for name in names]
 
 
+def run_supply(arguments):
+    from .supply import read_band, supply_figures
+
+    return supply_figures(*read_band(arguments.file), arguments.rs, arguments.rise_db)
+
+
 def run_model(arguments):
     from .model import model_figures
 
@@ -86,6 +92,12 @@ def build_parser():
 
     constants = commands.add_parser("constants", help="the tester's constants from the design at the corner, as a signoff command bench")
     constants.set_defaults(run=run_constants)
+
+    supply = commands.add_parser("supply", help="supply noise density allowed for a rise of F_p, from the supply bench")
+    supply.add_argument("file")
+    supply.add_argument("--rs", type=float, default=50.0, help="source resistance, ohm")
+    supply.add_argument("--rise-db", type=float, default=0.1, help="allowed rise of F_p, dB")
+    supply.set_defaults(run=run_supply)
 
     model = commands.add_parser("model", help="noise model of the L-match and core against the transistors")
     model.set_defaults(run=run_model)
