@@ -335,12 +335,12 @@ def spread_curve(errors, mean, sigma, plots):
 
 # TEST MODE
 
-def pin_rows(compression, testmode, constants):
+def pin_rows(compression, testmode, constants, cdc):
     out_dc = span((compression[corner]["out_dc_v"] for corner in CORNERS))
     idle = span((testmode[corner]["ref_off"] for corner in CORNERS))
     r_test = span((testmode[corner]["r_test"] for corner in CORNERS), 1)
     return [
-        ["rf_in", "input", "AC-coupled through the 3 pF DC block", "antenna, through La to the core's gate"],
+        ["rf_in", "input", f"AC-coupled through the {cdc * 1e12:.1f} pF DC block", "antenna, through La to the core's gate"],
         ["out", "output", f"DC {out_dc} V over the corners", "source follower into 150 fF"],
         ["test_in", "input", f"0 V DC, tone up to {constants['v1'] * 2e3:g} mV from 50 ohm",
          f"tester tone; {r_test} ohm to vss in test mode"],
@@ -434,8 +434,16 @@ def integration_notes(parameters, core_view, match):
     return text, rows
 
 
+def core_view_figures(runs, names):
+    return printed([runs / "witness-pulse/spec/model/tt/core_view.log"], names)
+
+
+def dc_block(runs):
+    return core_view_figures(runs, ["cdc"])["cdc"]
+
+
 def match_figures(runs):
-    core_view = printed([runs / "witness-pulse/spec/model/tt/core_view.log"], ["la", "cdc", "coil_q", "c_rf"])
+    core_view = core_view_figures(runs, ["la", "cdc", "coil_q", "c_rf"])
     parameters = netlist_parameters(runs / "witness-pulse/spec/noise/tt/run.sp")
     return integration_notes(parameters, core_view, corner_figures(runs, "model", MODEL_MATCH))
 
@@ -514,7 +522,7 @@ def compose(runs, plots):
     add(OVERVIEW)
 
     add("Pins\n----\n")
-    add(rst_table(["Pin", "Direction", "Level", "Function"], pin_rows(compression, testmode, constants), [12, 10, 30, 48]))
+    add(rst_table(["Pin", "Direction", "Level", "Function"], pin_rows(compression, testmode, constants, dc_block(runs)), [12, 10, 30, 48]))
     add(CONTROLLER_PINS)
     add(rst_table(["Pin", "Direction", "Function"], CONTROLLER_ROWS, [12, 10, 78]))
 
