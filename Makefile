@@ -87,7 +87,7 @@ crossings: build
 # noise and ac on the core extracted with wiring resistance, beside the capacitance-only core, outside CI
 rc: build
 	status=0; signoff run sweeps/rc.toml -j 2 || status=1; \
-	signoff sim $(CONFIG) noise ac --corner tt,ss_hot -j 2 --out build/signoff/rc-caponly || status=1; \
+	signoff sim $(CONFIG) noise ac --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/rc-caponly || status=1; \
 	$(PYTHON) doc/rc.py build/signoff/rc build/signoff/rc-caponly doc/rc.rst || exit 1; \
 	exit $$status
 

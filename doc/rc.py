@@ -9,6 +9,10 @@ from witness_pulse.runs import list_table, read_values
 
 COMMAND = "make rc"
 CORNERS = ["tt", "ss_hot"]
+# fast and cold, where flatness is least, with La off by 5 % either way
+COIL_CORNERS = ["ff_cold", "ff_cold_wcs"]
+COIL_ROW = "flatness_coil"
+FLATNESS_LIMIT = 3.0  # dB, the specification's flatness row
 # figure, row in values.csv, unit, largest allowed change from the capacitance-only figure
 FIGURES = [
     ("F_p, 3.1 to 5 GHz", "fp", "dB", 0.1),
@@ -64,6 +68,32 @@ def value(values, row, corner, run):
     return values[row, corner][0]
 
 
+def coil_values(values, corner, run):
+    """Flatness at the corner with La at the design value and off either way, as {la text: dB}."""
+    found = {"design": value(values, "flatness", corner, run)}
+    for (row, where), (number, _) in values.items():
+        name, _, condition = where.partition(" la=")
+        if row == COIL_ROW and name == corner and condition and " " not in condition:
+            found[condition] = number
+    if len(found) != 3:
+        raise InputError(f"{run}: {COIL_ROW} has {len(found) - 1} values of La at {corner}, not 2")
+    return found
+
+
+def coil_lines(rc_values, cap_values, rc_run, cap_run):
+    lines, missed = [], []
+    for corner in COIL_CORNERS:
+        rc_found = coil_values(rc_values, corner, rc_run)
+        cap_found = coil_values(cap_values, corner, cap_run) if ("flatness", corner) in cap_values else {}
+        for la, rc in rc_found.items():
+            cap = f"{cap_found[la]:.2f} dB" if la in cap_found else "not run"
+            status = "met" if rc <= FLATNESS_LIMIT else "missed"
+            if status == "missed":
+                missed.append(f"flatness at {corner} with La {la}")
+            lines.append([corner, "design" if la == "design" else la.replace("n", " nH"), cap, f"{rc:.2f} dB", status])
+    return lines, missed
+
+
 def build(rc_run, cap_run):
     rc_run, cap_run = Path(rc_run), Path(cap_run)
     rc_values = read_values(rc_run / "spec" / "values.csv")
@@ -97,13 +127,25 @@ def build(rc_run, cap_run):
         "",
         "The amplifier's benches simulate Magic's extraction of the drawn core with wiring",
         "capacitance only. Here the noise and ac benches also run on an extraction of the same",
-        "layout that carries the wiring resistance (parasitics = \"rc\" on lna_core), at tt and",
-        "ss_hot. The other blocks are schematics in both runs. The goal is that the resistance",
-        "moves F_p by at most 0.1 dB and the gain by at most 0.2 dB.",
+        "layout that carries the wiring resistance (parasitics = \"rc\" on lna_core). The",
+        "other blocks are schematics in both runs. The goal is that the resistance moves F_p",
+        "by at most 0.1 dB and the gain by at most 0.2 dB at tt and ss_hot.",
         "",
     ]
     text += list_table(["Figure", "Corner", "Capacitance only", "With wiring resistance", "Change", "Goal"],
                        lines, [24, 10, 16, 18, 10, 22])
+    lines, coil_missed = coil_lines(rc_values, cap_values, rc_run, cap_run)
+    missed += coil_missed
+    text += [
+        "",
+        "Flatness is least at the fast, cold corners, and moves about 0.17 dB for each 1 % of La.",
+        f"There the ac bench also runs with La 5 % off either way (row {COIL_ROW}), with bcs",
+        f"passives (ff_cold) and with wcs passives (ff_cold_wcs). The limit is the specification's",
+        f"{FLATNESS_LIMIT:g} dB. The amplifier's configuration has no ff_cold_wcs corner, so that",
+        "corner has no capacitance-only figure.",
+        "",
+    ]
+    text += list_table(["Corner", "La", "Capacitance only", "With wiring resistance", "Limit"], lines, [14, 14, 20, 24, 14])
     run_verdict, failed = report(rc_run)
     text += [
         "",

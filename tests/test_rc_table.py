@@ -39,10 +39,15 @@ def run(tmp_path, name, values, netlist, verdict="PASS"):
     return folder
 
 
-def figures(fp, gain):
+def figures(fp, gain, coil=(2.1, 2.4, 2.7)):
     values = {}
     for corner, (one, other) in zip(["tt", "ss_hot"], zip(fp, gain)):
         values["fp", corner], values["gain", corner], values["flatness", corner] = one, other, 1.4
+    for corner in ("ff_cold", "ff_cold_wcs"):
+        low, design, high = coil
+        values["flatness", corner] = design
+        values["flatness_coil", f"{corner} la=3.42n"] = low
+        values["flatness_coil", f"{corner} la=3.78n"] = high
     return values
 
 
@@ -95,3 +100,19 @@ def test_missing_netlist_or_report_fails(tmp_path):
     (res / "netlists" / "lna_core.spice").write_text("* no core\n")
     with pytest.raises(InputError, match="no lna_core"):
         rc.build(res, cap)
+
+
+def test_flatness_with_la_off(tmp_path):
+    rc_run = run(tmp_path, "rc", figures([2.2, 2.8], [16.2, 14.8], coil=(2.0, 2.5, 3.05)), RC_NETLIST)
+    cap_values = figures([2.1, 2.7], [16.3, 14.9])
+    del cap_values["flatness", "ff_cold_wcs"]
+    text = rc.build(rc_run, run(tmp_path, "cap", cap_values, CAP_NETLIST))
+    assert "3.05 dB" in text and "3.78 nH" in text and "not run" in text
+    assert "flatness at ff_cold with La 3.78n" in text and "flatness at ff_cold_wcs with La 3.78n" in text
+
+
+def test_missing_la_value_fails(tmp_path):
+    values = figures([2.2, 2.8], [16.2, 14.8])
+    del values["flatness_coil", "ff_cold la=3.42n"]
+    with pytest.raises(InputError, match="1 values of La at ff_cold"):
+        rc.build(run(tmp_path, "rc", values, RC_NETLIST), run(tmp_path, "cap", figures([2.1, 2.7], [16.3, 14.9]), CAP_NETLIST))
