@@ -36,11 +36,25 @@ vprobe_la probe_la 0 dc 0 ac 1
 xprobe_la probe_la 0 coil l={la}
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT OF THE BLOCKS
 op
 let m1_vg = v(xwp.g)
 let m1_vd = v(xwp.xcore.d1)
+let m2_vg = v(xwp.xcore.casg)
+let m2_vd = v(xwp.xcore.d2)
+let follower_vg = v(xwp.xcore.sfg)
+let sink_vg = v(xwp.iref_sf)
 echo "m1_vg = $&m1_vg"
 echo "m1_vd = $&m1_vd"
+echo "m2_vg = $&m2_vg"
+echo "m2_vd = $&m2_vd"
+echo "follower_vg = $&follower_vg"
+echo "sink_vg = $&sink_vg"
+
+* GATE AND NETWORK AT 4 GHZ
 ac lin 1 4g 4g
 let w = 2 * pi * 4e9
 let y_gate = -i(vgate) / v(xwp.g)
@@ -61,10 +75,12 @@ echo "cdc = $&cdc"
 echo "coil_q = $&coil_q"
 echo "g_rf = $&g_rf"
 echo "c_rf = $&c_rf"
-noise v(out) vgate lin 1 4g 4g
-setplot noise1
-let en = inoise_spectrum
-echo "en = $&en"
+
+* GAINS OVER THE BAND
+ac lin 20 3.1g 5g
+let gate_gain = mag(v(out) / v(xwp.g))
+let follower_gain = mag(v(xwp.xcore.sfg) / v(xwp.g))
+wrdata core_gain.txt gate_gain follower_gain
 
 * GATE WITH M1'S DRAIN HELD
 alter chold 1u

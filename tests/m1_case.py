@@ -25,7 +25,8 @@ def tt_two_port():
     s12 = 0.38j * np.sqrt(s11 * s22)
     y11 = 1.7e-5 * (freq / 4e9) ** 2 + 1j * omega * CGG
     y21 = GM * np.exp(-0.059j * freq / 4e9)
-    return TwoPort(freq, y11, y21, s11, s22, s12)
+    y22 = 4e-3 + 1j * omega * 150e-15
+    return TwoPort(freq, y11, y21, s11, s22, s12, y22)
 
 
 def tt_device():
@@ -47,6 +48,8 @@ def write_two_port(folder, two_port, gain=30.0, inductance=1.2e-9):
     rows = [" frequency y11_re y11_im y21_re y21_im"]
     rows += [" ".join(f"{value:.10e}" for value in row) for row in zip(freq, *columns)]
     (folder / "two_port_ac.txt").write_text("\n".join(rows) + "\n")
+    rows = [" frequency y22_re y22_im"] + [f"{f:.10e} {y.real:.10e} {y.imag:.10e}" for f, y in zip(freq, two_port.y22)]
+    (folder / "two_port_output.txt").write_text("\n".join(rows) + "\n")
     for name in NOISE_FILES:
         rows = [" frequency onoise_spectrum"] + [f"{f:.10e} {p ** 0.5:.10e}" for f, p in zip(freq, powers[name])]
         (folder / f"two_port_{name}.txt").write_text("\n".join(rows) + "\n")

@@ -5,7 +5,7 @@ import pytest
 
 from witness_pulse import model
 from witness_pulse.constants import BOLTZMANN
-from witness_pulse.device import check_copy, cross_spectrum, device_figures, m1_device, read_two_port
+from witness_pulse.device import TwoPort, cascode_gain, cascode_noise, check_copy, cross_spectrum, device_figures, drain_current_noise, m1_device, read_two_port
 from witness_pulse.readers import InputError
 from witness_pulse.spice import run_deck
 
@@ -45,6 +45,7 @@ def test_resistor_between_the_ports(tmp_path):
     assert np.allclose(two_port.s12, -noise, rtol=0, atol=1e-4 * noise)
     assert np.allclose(two_port.y11, 1e-3, rtol=1e-6)
     assert np.allclose(two_port.y21, -1e-3, rtol=1e-6)
+    assert np.allclose(two_port.y22, 1e-3, rtol=1e-6)
 
 
 def test_coupled_node_gives_a_turned_correlation(tmp_path):
@@ -81,7 +82,7 @@ def coupled_run(tmp_path):
     return tmp_path, values
 
 
-@pytest.mark.parametrize("name", ["ac", "drain", "gate", "sum", "quad"])
+@pytest.mark.parametrize("name", ["ac", "output", "drain", "gate", "sum", "quad"])
 def test_missing_file_fails(coupled_run, name):
     folder, values = coupled_run
     (folder / f"two_port_{name}.txt").unlink()
@@ -198,3 +199,43 @@ def test_long_channel_values_read_back():
     assert np.allclose(device.delta_over_gamma, 2.0)
     assert np.allclose(device.correlation, 0.395)
     assert math.isclose(device_figures(device, 300.15)["m1_gamma"], 2 / 3, rel_tol=1e-9)
+
+
+# CASCODE
+def common_gate(freq, gm, noise):
+    """A common-gate device whose channel noise runs from drain to source, so its port currents are opposite."""
+    ones = np.ones_like(freq)
+    return TwoPort(freq, gm * ones + 0j, -gm * ones + 0j, noise * ones, noise * ones, -noise * ones + 0j, 0j * ones)
+
+
+def input_device(freq, gm):
+    ones = np.ones_like(freq)
+    return TwoPort(freq, 0j * ones, gm * ones + 0j, ones, ones, 0j * ones, 0j * ones)
+
+
+def test_cascode_passes_what_its_source_node_does_not_take():
+    freq = np.linspace(3.1e9, 5e9, 20)
+    omega = 2 * np.pi * freq
+    alpha = cascode_gain(input_device(freq, 0.045), common_gate(freq, 0.055, 1e-22), 300e-15)
+    assert np.allclose(alpha, 0.055 / (0.055 + 1j * omega * 300e-15), rtol=1e-12)
+
+
+def test_cascode_noise_grows_with_its_source_capacitance():
+    # the classic result: M2's channel noise reaches d2 as i omega C / (gm2 + j omega C)
+    freq = np.linspace(3.1e9, 5e9, 20)
+    omega = 2 * np.pi * freq
+    gm1, gm2, noise, capacitance = 0.045, 0.055, 1e-22, 300e-15
+    en2 = cascode_noise(input_device(freq, gm1), common_gate(freq, gm2, noise), capacitance)
+    assert np.allclose(en2, noise * (omega * capacitance / gm2) ** 2 / gm1 ** 2, rtol=1e-9)
+    assert np.allclose(cascode_noise(input_device(freq, gm1), common_gate(freq, gm2, noise), 0.0), 0.0, atol=1e-30)
+
+
+def test_load_current_is_referred_through_both_devices():
+    freq = np.linspace(3.1e9, 5e9, 20)
+    en2 = drain_current_noise(input_device(freq, 0.045), common_gate(freq, 0.055, 1e-22), 0.0, 1.6e-22)
+    assert np.allclose(en2, 1.6e-22 / 0.045 ** 2, rtol=1e-12)
+
+
+def test_cascode_on_another_sweep_fails():
+    with pytest.raises(InputError, match="sweep"):
+        cascode_gain(input_device(np.linspace(3.1e9, 5e9, 20), 0.045), common_gate(np.linspace(3e9, 5e9, 20), 0.055, 1e-22), 0.0)

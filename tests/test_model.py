@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -5,18 +6,31 @@ import pytest
 
 from m1_case import PROBES_TT, tt_device, tt_two_port, write_two_port
 from witness_pulse import model
-from witness_pulse.match import pulse_weighted
-from witness_pulse.model import CORE_FIGURES, bench_deck, core_and_network, core_from_logs, gate_wiring, instance_geometry
+from witness_pulse.device import TwoPort, cascode_gain
+from witness_pulse.match import Rest, pulse_shares, pulse_weighted
+from witness_pulse.model import CORE_FIGURES, bench_deck, block_params, core_and_network, core_from_logs, gate_wiring, instance_geometry, net_wiring
 from witness_pulse.readers import InputError
 from witness_pulse.spice import run_deck
 
 # Figures as the core view echoes them at tt, extracted core
 CORE_VIEW_TT = {
     "la": 3e-9, "cin": 4.71018e-13, "gin": 9.42239e-4, "gain_gate": 2.93465, "cdc": 3.04465e-12,
-    "coil_q": 10.0, "g_rf": 3.98449e-4, "c_rf": 1.08839e-13, "en": 7.07506e-10,
+    "coil_q": 10.0, "g_rf": 3.98449e-4, "c_rf": 1.08839e-13,
     "cin_held": 3.47285e-13, "gin_held": 6.03257e-05, "m1_vg": 0.660857, "m1_vd": 0.332277,
+    "m2_vg": 1.04018, "m2_vd": 0.840124, "follower_vg": 1.19829, "sink_vg": 0.506505,
 }
 CM_TT = 9.728e-14
+FREQ = np.linspace(3.1e9, 5e9, 20)
+REST_TT = Rest(FREQ, np.full(20, 0.30e-9 ** 2), np.full(20, 0.12e-9 ** 2), np.full(20, 0.25e-9 ** 2))
+
+# Block runs near tt: M2 as a common-gate two-port of 55 mS with its channel
+# noise from drain to source, the load's current noise at d2, and the
+# follower's noise at its gate with its gain from M1's gate.
+M2_GM = 0.055
+M2_NOISE = 4 * 1.380649e-23 * 300.15 * 0.9 * M2_GM
+LOAD_NOISE = 1.33e-11  # A/rtHz
+FOLLOWER_NOISE = 0.888e-9  # V/rtHz
+FOLLOWER_GAIN = 3.45
 
 CSPARAM_DECK = """* csparam read back
 {param}
@@ -33,48 +47,56 @@ echo "la = $&la"
 
 # CORE AND NETWORK
 def test_values_reach_core_and_network():
-    core, net = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device())
+    core, net = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), REST_TT)
     assert core.cgs == pytest.approx(4.71018e-13 - 9.728e-14)
-    assert core.en2 == pytest.approx(7.07506e-10 ** 2)
+    assert core.rest_en2()[0] == pytest.approx(0.30e-9 ** 2 + 0.12e-9 ** 2 + 0.25e-9 ** 2)
     assert core.miller == pytest.approx(4.71018e-13 - 3.47285e-13)
     assert core.miller_g == pytest.approx(9.42239e-4 - 6.03257e-05)
     assert core.temp_k == pytest.approx(300.15)
     assert (net.la, net.cb, net.cdc, net.coil_q) == (3e-9, 4.71018e-13, 3.04465e-12, 10.0)
 
 
-def test_rest_is_what_m1_leaves_of_the_core_noise():
-    core, _ = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device())
-    two_port = tt_two_port()
-    own = np.interp(4e9, two_port.freq, two_port.s22 / np.abs(two_port.y21) ** 2)
-    assert core.rest_en2() == pytest.approx(7.07506e-10 ** 2 - own)
-    assert 0.3 < core.rest_en2() / core.en2 < 0.4
-
-
 @pytest.mark.parametrize("name", CORE_FIGURES)
 def test_missing_figure_fails(name):
     values = {key: value for key, value in CORE_VIEW_TT.items() if key != name}
     with pytest.raises(InputError, match=name):
-        core_and_network(values, CM_TT, 27.0, tt_device())
+        core_and_network(values, CM_TT, 27.0, tt_device(), REST_TT)
 
 
 def test_gate_not_reached_fails():
     # a top level without a net g leaves the gate drive on a dangling node
     values = dict(CORE_VIEW_TT, cin=0.0)
     with pytest.raises(InputError, match="xwp.g"):
-        core_and_network(values, CM_TT, 27.0, tt_device())
+        core_and_network(values, CM_TT, 27.0, tt_device(), REST_TT)
 
 
 def test_hold_on_no_drain_fails():
     # a hold on a node that is not M1's drain leaves Cin as it was
     values = dict(CORE_VIEW_TT, cin_held=CORE_VIEW_TT["cin"], gin_held=CORE_VIEW_TT["gin"])
     with pytest.raises(InputError, match="d1"):
-        core_and_network(values, CM_TT, 27.0, tt_device())
+        core_and_network(values, CM_TT, 27.0, tt_device(), REST_TT)
 
 
-def test_m1_noisier_than_the_core_fails():
-    values = dict(CORE_VIEW_TT, en=0.5e-9)
-    with pytest.raises(InputError, match="exceeds"):
-        core_and_network(values, CM_TT, 27.0, tt_device())
+@pytest.mark.parametrize("part", Rest.PARTS)
+def test_block_run_without_noise_fails(part):
+    silent = dataclasses.replace(REST_TT, **{part: np.zeros(20)})
+    with pytest.raises(InputError, match=part):
+        core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), silent)
+
+
+def test_block_params_take_sizes_and_voltages():
+    params = block_params(CORE_VIEW_TT)
+    assert params["m1_noise"] == {"gate_dc": 0.660857, "drain_dc": 0.332277}
+    cascode = params["cascode_noise"]
+    assert (cascode["gate_dc"], cascode["drain_dc"], cascode["casg_dc"]) == (0.332277, 0.840124, 1.04018)
+    assert cascode["m2_w"] > 0 and cascode["m2_l"] > 0 and cascode["m2_ng"] >= 1
+    assert params["load_noise"]["drain_dc"] == 0.840124
+    assert params["follower_noise"]["gate_dc"] == 1.19829 and params["follower_noise"]["sink_dc"] == 0.506505
+
+
+def test_block_params_refuse_a_cascode_below_its_source():
+    with pytest.raises(InputError, match="M2"):
+        block_params(dict(CORE_VIEW_TT, m2_vd=0.3))
 
 
 # GATE WIRING
@@ -103,13 +125,31 @@ def echo_log(path, values):
     path.write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
 
 
-def model_folder(tmp_path, temp="85", core_view=None):
+def m2_two_port():
+    ones = np.ones_like(FREQ)
+    return TwoPort(FREQ, M2_GM * ones + 0j, -M2_GM * ones + 0j, M2_NOISE * ones, M2_NOISE * ones, -M2_NOISE * ones + 0j, 1e-3 * ones + 0j)
+
+
+def write_band(path, names, columns):
+    rows = [" frequency " + " ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in zip(FREQ, *columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def model_folder(tmp_path, temp="85", core_view=None, load=LOAD_NOISE, follower=FOLLOWER_NOISE):
     (tmp_path / "header.spice").write_text(f"* corner\n.temp {temp}\n.param vdd=1.08\n")
     (tmp_path / "cells.spice").write_text(EXTRACTED)
     (tmp_path / "gate_mim.log").write_text(f"cm = {CM_TT}\n")
     echo_log(tmp_path / "core_view.log", CORE_VIEW_TT if core_view is None else core_view)
     echo_log(tmp_path / "m1_noise.log", PROBES_TT)
     write_two_port(tmp_path, tt_two_port())
+    (tmp_path / "cascode").mkdir(exist_ok=True)
+    echo_log(tmp_path / "cascode" / "cascode_noise.log", {"ids": 4.87e-3, "gm": M2_GM, "sense_gain": 30.0, "sense_l": 1.2e-9})
+    write_two_port(tmp_path / "cascode", m2_two_port())
+    echo_log(tmp_path / "load_noise.log", {"load_i": -4.9e-3})
+    echo_log(tmp_path / "follower_noise.log", {"out_dc": 0.57, "sink_ids": 3.1e-3})
+    write_band(tmp_path / "load_noise.txt", ["onoise_spectrum"], [np.full(20, load)])
+    write_band(tmp_path / "follower_noise.txt", ["inoise_spectrum"], [np.full(20, follower)])
+    write_band(tmp_path / "core_gain.txt", ["gate_gain", "follower_gain"], [np.linspace(2.45, 2.9, 20), np.full(20, FOLLOWER_GAIN)])
     return tmp_path
 
 
@@ -122,9 +162,35 @@ def test_core_from_logs_reads_the_run(tmp_path):
     assert np.allclose(core.device.en2, tt_device().en2, rtol=1e-8)
     assert np.allclose(core.device.correlation, tt_device().correlation, rtol=0, atol=1e-6)
     assert net.c_rf == pytest.approx(1.08839e-13)
+    assert np.allclose(core.gain_band, np.linspace(2.45, 2.9, 20), rtol=1e-9)
 
 
-@pytest.mark.parametrize("damage", ["no_header", "no_temp", "no_core_view", "short_core_view", "no_m1_noise", "no_two_port", "copy_unsized"])
+def test_rest_is_built_from_the_block_runs(tmp_path):
+    # d1 carries 8.5 fF and 24 fF of wiring in EXTRACTED
+    core, _ = core_from_logs(model_folder(tmp_path))
+    m1 = tt_two_port()
+    alpha = cascode_gain(m1, m2_two_port(), 32.5e-15)
+    referred = np.abs(m1.y21 * alpha) ** 2
+    omega = 2 * np.pi * FREQ
+    assert np.allclose(core.rest.load, LOAD_NOISE ** 2 / referred, rtol=1e-6)
+    assert np.allclose(core.rest.follower, (FOLLOWER_NOISE / FOLLOWER_GAIN) ** 2, rtol=1e-6)
+    node = np.abs(m1.y22 + 1j * omega * 32.5e-15) ** 2
+    assert np.allclose(core.rest.cascode, M2_NOISE * node / M2_GM ** 2 / np.abs(m1.y21) ** 2, rtol=1e-6)
+
+
+def test_twice_the_load_noise_raises_fp_by_the_load_share(tmp_path):
+    once, twice = tmp_path / "once", tmp_path / "twice"
+    once.mkdir()
+    twice.mkdir()
+    core, net = core_from_logs(model_folder(once))
+    louder, _ = core_from_logs(model_folder(twice, load=LOAD_NOISE * 2 ** 0.5))
+    assert np.allclose(louder.rest.load, 2 * core.rest.load, rtol=1e-6)
+    share = pulse_shares(core, net)["load"]
+    assert pulse_weighted(louder, net) - pulse_weighted(core, net) == pytest.approx(share, rel=0.05)
+
+
+@pytest.mark.parametrize("damage", ["no_header", "no_temp", "no_core_view", "short_core_view", "no_m1_noise", "no_two_port", "copy_unsized",
+                                    "no_cascode", "cascode_off", "no_load", "no_follower", "no_core_gain", "gain_other_sweep"])
 def test_core_from_logs_fails_on_an_unfinished_run(tmp_path, damage):
     folder = model_folder(tmp_path)
     if damage == "no_header":
@@ -139,10 +205,28 @@ def test_core_from_logs_fails_on_an_unfinished_run(tmp_path, damage):
         (folder / "two_port_quad.txt").unlink()
     elif damage == "copy_unsized":
         echo_log(folder / "m1_noise.log", dict(PROBES_TT, copy_w=1e-6))
+    elif damage == "no_cascode":
+        (folder / "cascode" / "two_port_output.txt").unlink()
+    elif damage == "cascode_off":
+        echo_log(folder / "cascode" / "cascode_noise.log", {"ids": 0.0, "sense_gain": 30.0, "sense_l": 1.2e-9})
+    elif damage == "no_load":
+        (folder / "load_noise.txt").unlink()
+    elif damage == "no_follower":
+        (folder / "follower_noise.log").unlink()
+    elif damage == "no_core_gain":
+        (folder / "core_gain.txt").write_text(" frequency gate_gain\n 4e9 2.9\n")
+    elif damage == "gain_other_sweep":
+        (folder / "core_gain.txt").write_text((folder / "core_gain.txt").read_text().replace("3.1000000000e+09", "3.0000000000e+09"))
     else:
         model_folder(tmp_path, core_view={"la": 3e-9, "cin": 4.19e-13})
     with pytest.raises(InputError):
         core_from_logs(folder)
+
+
+def test_drain_wiring_sums_capacitors_on_d1(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    assert net_wiring(netlist, "d1") == pytest.approx(32.5e-15)
 
 
 def test_schematic_has_no_gate_wiring(tmp_path):
@@ -165,15 +249,15 @@ def test_garbled_netlist_fails(tmp_path, text, reason):
 
 def test_wiring_makes_no_induced_noise():
     # induced gate noise sits on M1's intrinsic capacitance alone
-    core, net = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device())
-    wired, _ = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), wiring=45e-15)
+    core, net = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), REST_TT)
+    wired, _ = core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), REST_TT, wiring=45e-15)
     assert wired.cgs == core.cgs
     assert pulse_weighted(wired, net) == pytest.approx(pulse_weighted(core, net), rel=1e-12)
 
 
 def test_wiring_beyond_gate_capacitance_fails():
     with pytest.raises(InputError, match="gate wiring"):
-        core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), wiring=CORE_VIEW_TT["cin"])
+        core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), REST_TT, wiring=CORE_VIEW_TT["cin"])
 
 
 # PARAMETERS THROUGH NGSPICE
@@ -202,7 +286,7 @@ print level
 """
 
 
-@pytest.mark.parametrize("name", ["noise", "core_view", "gate_mim", "m1_noise", "testerror_mode", "testerror_attenuator", "testerror_bias", "testerror_detector"])
+@pytest.mark.parametrize("name", ["noise", "core_view", "gate_mim", "m1_noise", "cascode_noise", "load_noise", "follower_noise", "testerror_mode", "testerror_attenuator", "testerror_bias", "testerror_detector"])
 def test_bench_deck_takes_the_corner_after_its_title(name):
     lines = bench_deck(name, "/corner/header.spice", "/corner/cells.spice").splitlines()
     assert lines[0].startswith("* ")

@@ -9,6 +9,7 @@ from scipy import stats
 
 from m1_case import tt_device
 from witness_pulse import model, testerror
+from witness_pulse.match import Rest
 from witness_pulse.readers import InputError
 from witness_pulse.tester import LEVELS, interpolate_amplitude
 from witness_pulse.testerror import (
@@ -24,9 +25,11 @@ TERMS = ("detector", "ratio", "resistance", "mode", "loading")
 # Figures of the core view and gate MIM at tt, extracted core
 CORE_VIEW_TT = {
     "la": 3e-9, "cin": 4.71018e-13, "gin": 9.42236e-4, "gain_gate": 2.93465, "cdc": 3.04465e-12,
-    "coil_q": 10.0, "g_rf": 3.98449e-4, "c_rf": 1.08839e-13, "en": 7.07505e-10,
+    "coil_q": 10.0, "g_rf": 3.98449e-4, "c_rf": 1.08839e-13,
     "cin_held": 3.47285e-13, "gin_held": 6.03257e-05,
 }
+GRID = np.linspace(3.1e9, 5e9, 20)
+REST_TT = Rest(GRID, np.full(20, 0.30e-9 ** 2), np.full(20, 0.12e-9 ** 2), np.full(20, 0.25e-9 ** 2))
 CM_TT = 9.728e-14
 TESTER_TT = Procedure(v1=0.024, att_ratio=0.2507, r_nominal=265.5, slope_db_per_pct=0.0565, mode_offset_db=-0.345)
 
@@ -41,7 +44,7 @@ def geometry():
 
 
 def core_net():
-    return model.core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device())
+    return model.core_and_network(CORE_VIEW_TT, CM_TT, 27.0, tt_device(), REST_TT)
 
 
 def figures_of(blocks, tester=TESTER_TT):
@@ -315,7 +318,7 @@ def model_bench(monkeypatch, tmp_path):
     for name, value in [("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_TEMP", "27")]:
         monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "testerror_cells.spice"))
-    monkeypatch.setattr(model, "extract_core", lambda header, netlist, folder, temp: core_net())
+    monkeypatch.setattr(model, "extract_core", lambda header, netlist, folder, temp: (*core_net(), 0.94))
     monkeypatch.setattr(model, "transistor_fp", lambda header, netlist, folder: 2.04)
     monkeypatch.setattr(model, "run_bench", lambda name, header, netlist, folder, params=None: dict(blocks[name]))
     return blocks

@@ -11,6 +11,7 @@ from .spice import need
 
 NOISE_FILES = ("drain", "gate", "sum", "quad")
 AC_COLUMNS = ("y11_re", "y11_im", "y21_re", "y21_im")
+OUTPUT_COLUMNS = ("y22_re", "y22_im")
 SIZES = ("w", "l", "nf", "mult")
 
 # Rounding in wrdata lets a correlation of exactly 1 read slightly above it.
@@ -30,6 +31,7 @@ class TwoPort:
     s11: np.ndarray   # gate noise current (A^2/Hz)
     s22: np.ndarray   # drain noise current (A^2/Hz)
     s12: np.ndarray   # mean of i_gate conj(i_drain) (A^2/Hz)
+    y22: np.ndarray = None
 
 
 def column(path, names, table, name):
@@ -63,12 +65,19 @@ def read_two_port(folder, echoed, prefix="two_port"):
     require_increasing(freq, f"{path}: frequency")
     y11_re, y11_im, y21_re, y21_im = (column(path, names, table, name) for name in AC_COLUMNS)
 
-    powers = {}
-    for name in NOISE_FILES:
-        path = folder / f"{prefix}_{name}.txt"
+    def same_sweep(path):
         names, table = read_columns(path, "frequency")
         if table.shape[0] != freq.size or not np.allclose(table[:, 0], freq, rtol=1e-9, atol=0):
             raise InputError(f"{path}: frequencies differ from {prefix}_ac.txt")
+        return names, table
+
+    path = folder / f"{prefix}_output.txt"
+    y22_re, y22_im = (column(path, *same_sweep(path), name) for name in OUTPUT_COLUMNS)
+
+    powers = {}
+    for name in NOISE_FILES:
+        path = folder / f"{prefix}_{name}.txt"
+        names, table = same_sweep(path)
         density = column(path, names, table, "onoise_spectrum")
         if np.any(density <= 0):
             raise InputError(f"{path}: noise density not positive")
@@ -77,7 +86,7 @@ def read_two_port(folder, echoed, prefix="two_port"):
     s12 = cross_spectrum(freq, *(powers[name] for name in NOISE_FILES), gain, inductance)
     if np.any(np.abs(s12) ** 2 > powers["gate"] * powers["drain"] * (1 + CORRELATION_TOLERANCE) ** 2):
         raise InputError(f"{folder}: gate and drain noise correlate above 1, so the sense files do not belong together")
-    return TwoPort(freq, y11_re + 1j * y11_im, y21_re + 1j * y21_im, powers["gate"], powers["drain"], s12)
+    return TwoPort(freq, y11_re + 1j * y11_im, y21_re + 1j * y21_im, powers["gate"], powers["drain"], s12, y22_re + 1j * y22_im)
 
 
 def check_copy(echoed):
@@ -138,3 +147,33 @@ def device_figures(device, temp_k):
         "m1_cgs_ff": device.cgs * 1e15,
         "m1_en_nv": math.sqrt(en2) * 1e9,
     }
+
+
+# CASCODE AND LOAD
+def cascode_gain(m1, m2, node_capacitance):
+    """Share of M1's drain current that M2, as a common-gate stage, passes to d2.
+
+    m2's first port is its source, and node d1 is loaded by M1's output
+    admittance and the wiring capacitance on it.
+    """
+    if m1.y22 is None or not np.allclose(m1.freq, m2.freq, rtol=1e-9, atol=0):
+        raise InputError("M1 and M2 two-ports need M1's output admittance on one frequency sweep")
+    node = m1.y22 + 1j * 2 * np.pi * m1.freq * node_capacitance
+    return -m2.y21 / (m2.y11 + node)
+
+
+def cascode_noise(m1, m2, node_capacitance):
+    """M2's noise at M1's gate (V^2/Hz), M1's gate held.
+
+    The noise current at M2's source port reaches d2 as M1's drain current
+    does, so both ports' currents are referred through the cascode's gain and
+    M1's y21.
+    """
+    alpha = cascode_gain(m1, m2, node_capacitance)
+    power = m2.s22 + np.abs(alpha) ** 2 * m2.s11 + 2 * (alpha * m2.s12).real
+    return power / np.abs(m1.y21 * alpha) ** 2
+
+
+def drain_current_noise(m1, m2, node_capacitance, power):
+    """A noise current at d2 (A^2/Hz) referred to M1's gate (V^2/Hz)."""
+    return power / np.abs(m1.y21 * cascode_gain(m1, m2, node_capacitance)) ** 2
