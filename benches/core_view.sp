@@ -22,6 +22,9 @@ vgate gate_src 0 dc 0 ac 1
 cgate gate_src xwp.g 1n
 vrf rf 0 dc 0 ac 1
 
+* FOLLOWER GATE PROBE
+isfg 0 xwp.xcore.sfg dc 0 ac 0
+
 * M1'S DRAIN HOLD
 * The hold is 1 aF until the last AC run, where 1 uF holds M1's drain for the
 * gate admittance without its Miller part. Net names inside the core survive
@@ -47,12 +50,14 @@ let m2_vg = v(xwp.xcore.casg)
 let m2_vd = v(xwp.xcore.d2)
 let follower_vg = v(xwp.xcore.sfg)
 let sink_vg = v(xwp.iref_sf)
+let follower_vs = v(out)
 echo "m1_vg = $&m1_vg"
 echo "m1_vd = $&m1_vd"
 echo "m2_vg = $&m2_vg"
 echo "m2_vd = $&m2_vd"
 echo "follower_vg = $&follower_vg"
 echo "sink_vg = $&sink_vg"
+echo "follower_vs = $&follower_vs"
 
 * GATE AND NETWORK AT 4 GHZ
 ac lin 1 4g 4g
@@ -80,7 +85,23 @@ echo "c_rf = $&c_rf"
 ac lin 20 3.1g 5g
 let gate_gain = mag(v(out) / v(xwp.g))
 let follower_gain = mag(v(xwp.xcore.sfg) / v(xwp.g))
-wrdata core_gain.txt gate_gain follower_gain
+let out_re = real(v(out) / v(xwp.xcore.sfg))
+let out_im = imag(v(out) / v(xwp.xcore.sfg))
+wrdata core_gain.txt gate_gain follower_gain out_re out_im
+
+* FOLLOWER GATE ALONE
+* A current into sfg with the gate and rf_in held gives the whole admittance
+* of the follower's gate node.
+alter @vgate[acmag] = 0
+alter @vrf[acmag] = 0
+alter @isfg[acmag] = 1
+ac lin 20 3.1g 5g
+let sfg_re = real(1 / v(xwp.xcore.sfg))
+let sfg_im = imag(1 / v(xwp.xcore.sfg))
+wrdata follower_node.txt sfg_re sfg_im
+alter @vgate[acmag] = 1
+alter @vrf[acmag] = 1
+alter @isfg[acmag] = 0
 
 * GATE WITH M1'S DRAIN HELD
 alter chold 1u

@@ -39,9 +39,11 @@ wrdata two_port_ac.txt y11_re y11_im y21_re y21_im
 alter @vgate[acmag] = 0
 alter @vdrain[acmag] = 1
 ac lin 20 3.1g 5g
+let y12_re = real(-i(vgate))
+let y12_im = imag(-i(vgate))
 let y22_re = real(-i(vdrain))
 let y22_im = imag(-i(vdrain))
-wrdata two_port_output.txt y22_re y22_im
+wrdata two_port_output.txt y12_re y12_im y22_re y22_im
 alter @vgate[acmag] = 1
 alter @vdrain[acmag] = 0
 

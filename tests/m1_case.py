@@ -48,7 +48,9 @@ def write_two_port(folder, two_port, gain=30.0, inductance=1.2e-9):
     rows = [" frequency y11_re y11_im y21_re y21_im"]
     rows += [" ".join(f"{value:.10e}" for value in row) for row in zip(freq, *columns)]
     (folder / "two_port_ac.txt").write_text("\n".join(rows) + "\n")
-    rows = [" frequency y22_re y22_im"] + [f"{f:.10e} {y.real:.10e} {y.imag:.10e}" for f, y in zip(freq, two_port.y22)]
+    reverse = np.zeros_like(freq) if two_port.y12 is None else two_port.y12
+    rows = [" frequency y12_re y12_im y22_re y22_im"]
+    rows += [f"{f:.10e} {a.real:.10e} {a.imag:.10e} {b.real:.10e} {b.imag:.10e}" for f, a, b in zip(freq, reverse, two_port.y22)]
     (folder / "two_port_output.txt").write_text("\n".join(rows) + "\n")
     for name in NOISE_FILES:
         rows = [" frequency onoise_spectrum"] + [f"{f:.10e} {p ** 0.5:.10e}" for f, p in zip(freq, powers[name])]

@@ -5,7 +5,7 @@ import pytest
 
 from witness_pulse import model
 from witness_pulse.constants import BOLTZMANN
-from witness_pulse.device import TwoPort, cascode_gain, cascode_noise, check_copy, cross_spectrum, device_figures, drain_current_noise, m1_device, read_two_port
+from witness_pulse.device import TwoPort, cascode_gain, cascode_noise, check_copy, cross_spectrum, device_figures, drain_current_noise, follower_noise, m1_device, read_two_port
 from witness_pulse.readers import InputError
 from witness_pulse.spice import run_deck
 
@@ -46,6 +46,7 @@ def test_resistor_between_the_ports(tmp_path):
     assert np.allclose(two_port.y11, 1e-3, rtol=1e-6)
     assert np.allclose(two_port.y21, -1e-3, rtol=1e-6)
     assert np.allclose(two_port.y22, 1e-3, rtol=1e-6)
+    assert np.allclose(two_port.y12, -1e-3, rtol=1e-6)
 
 
 def test_coupled_node_gives_a_turned_correlation(tmp_path):
@@ -239,3 +240,48 @@ def test_load_current_is_referred_through_both_devices():
 def test_cascode_on_another_sweep_fails():
     with pytest.raises(InputError, match="sweep"):
         cascode_gain(input_device(np.linspace(3.1e9, 5e9, 20), 0.045), common_gate(np.linspace(3e9, 5e9, 20), 0.055, 1e-22), 0.0)
+
+
+# FOLLOWER
+def test_follower_noise_solves_the_node_equations():
+    # The gate node and the output node solved directly: a Norton drive at
+    # sfg behind yb, the follower's two-port, and a load yl at the output.
+    freq = np.linspace(3.1e9, 5e9, 20)
+    omega = 2 * np.pi * freq
+    y11, y12 = 1j * omega * 40e-15, -1j * omega * 90e-15
+    y21, y22 = -(0.03 + 1j * omega * 90e-15), 0.034 + 1j * omega * 120e-15
+    s11, s22 = 2e-25 * np.ones(20), 6e-22 * np.ones(20)
+    s12 = 0.3j * np.sqrt(s11 * s22)
+    yb, yl = 0.012 + 1j * omega * 0.5e-12, 1j * omega * 180e-15
+    follower = TwoPort(freq, y11, y21, s11, s22, s12, y22, y12)
+
+    power, signal, node, out_gain = [], [], [], []
+    for k in range(20):
+        matrix = np.array([[yb[k] + y11[k], y12[k]], [y21[k], y22[k] + yl[k]]])
+        drive = np.linalg.solve(matrix, [1.0, 0.0])
+        gate_part = np.linalg.solve(matrix, [-1.0, 0.0])[1]
+        drain_part = np.linalg.solve(matrix, [0.0, -1.0])[1]
+        power.append(abs(gate_part) ** 2 * s11[k] + abs(drain_part) ** 2 * s22[k] + 2 * (gate_part * np.conj(drain_part) * s12[k]).real)
+        signal.append(drive[1])
+        node.append(1 / drive[0])
+        out_gain.append(drive[1] / drive[0])
+    sfg_gain = 3.0
+    # a unit gate voltage of M1 gives sfg_gain at sfg, so the output noise over the output per gate volt
+    expected = np.array(power) / (np.abs(np.array(signal)) * np.abs(np.array(node)) * sfg_gain) ** 2
+    assert np.allclose(follower_noise(follower, np.array(node), np.array(out_gain), sfg_gain), expected, rtol=1e-9)
+
+
+def test_follower_with_an_ideal_drive_is_its_output_noise_over_gm():
+    freq = np.linspace(3.1e9, 5e9, 20)
+    ones = np.ones(20)
+    follower = TwoPort(freq, 0j * ones, 0.03 * ones + 0j, 0 * ones, 6e-22 * ones, 0j * ones, 0.03 * ones + 0j, 0j * ones)
+    en2 = follower_noise(follower, 1e6 * ones + 0j, 0.5 * ones + 0j, 2.0)
+    assert np.allclose(en2, 6e-22 / 0.03 ** 2 / 2.0 ** 2, rtol=1e-9)
+
+
+def test_follower_without_reverse_admittance_fails():
+    freq = np.linspace(3.1e9, 5e9, 20)
+    ones = np.ones(20)
+    follower = TwoPort(freq, 0j * ones, 0.03 * ones + 0j, ones, ones, 0j * ones, ones + 0j)
+    with pytest.raises(InputError, match="reverse"):
+        follower_noise(follower, ones + 0j, ones + 0j, 1.0)

@@ -17,7 +17,7 @@ CORE_VIEW_TT = {
     "la": 3e-9, "cin": 4.71018e-13, "gin": 9.42239e-4, "gain_gate": 2.93465, "cdc": 3.04465e-12,
     "coil_q": 10.0, "g_rf": 3.98449e-4, "c_rf": 1.08839e-13,
     "cin_held": 3.47285e-13, "gin_held": 6.03257e-05, "m1_vg": 0.660857, "m1_vd": 0.332277,
-    "m2_vg": 1.04018, "m2_vd": 0.840124, "follower_vg": 1.19829, "sink_vg": 0.506505,
+    "m2_vg": 1.04018, "m2_vd": 0.840124, "follower_vg": 1.19829, "follower_vs": 0.57, "sink_vg": 0.506505,
 }
 CM_TT = 9.728e-14
 FREQ = np.linspace(3.1e9, 5e9, 20)
@@ -25,11 +25,13 @@ REST_TT = Rest(FREQ, np.full(20, 0.30e-9 ** 2), np.full(20, 0.12e-9 ** 2), np.fu
 
 # Block runs near tt: M2 as a common-gate two-port of 55 mS with its channel
 # noise from drain to source, the load's current noise at d2, and the
-# follower's noise at its gate with its gain from M1's gate.
+# follower as a plain transconductance of 30 mS with its output noise, 3.45
+# times M1's gate voltage at its own gate.
 M2_GM = 0.055
 M2_NOISE = 4 * 1.380649e-23 * 300.15 * 0.9 * M2_GM
 LOAD_NOISE = 1.33e-11  # A/rtHz
-FOLLOWER_NOISE = 0.888e-9  # V/rtHz
+FOLLOWER_GM = 0.03
+FOLLOWER_NOISE = 7.0e-22  # A^2/Hz at the output
 FOLLOWER_GAIN = 3.45
 
 CSPARAM_DECK = """* csparam read back
@@ -92,6 +94,7 @@ def test_block_params_take_sizes_and_voltages():
     assert cascode["m2_w"] > 0 and cascode["m2_l"] > 0 and cascode["m2_ng"] >= 1
     assert params["load_noise"]["drain_dc"] == 0.840124
     assert params["follower_noise"]["gate_dc"] == 1.19829 and params["follower_noise"]["sink_dc"] == 0.506505
+    assert params["follower_noise"]["drain_dc"] == 0.57
 
 
 def test_block_params_refuse_a_cascode_below_its_source():
@@ -130,12 +133,17 @@ def m2_two_port():
     return TwoPort(FREQ, M2_GM * ones + 0j, -M2_GM * ones + 0j, M2_NOISE * ones, M2_NOISE * ones, -M2_NOISE * ones + 0j, 1e-3 * ones + 0j)
 
 
+def follower_two_port(noise=FOLLOWER_NOISE):
+    ones = np.ones_like(FREQ)
+    return TwoPort(FREQ, 0j * ones, FOLLOWER_GM * ones + 0j, 1e-30 * ones, noise * ones, 0j * ones, 2e-3 * ones + 0j, 0j * ones)
+
+
 def write_band(path, names, columns):
     rows = [" frequency " + " ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in zip(FREQ, *columns)]
     path.write_text("\n".join(rows) + "\n")
 
 
-def model_folder(tmp_path, temp="85", core_view=None, load=LOAD_NOISE, follower=FOLLOWER_NOISE):
+def model_folder(tmp_path, temp="85", core_view=None, load=LOAD_NOISE, follower_gain=FOLLOWER_GAIN):
     (tmp_path / "header.spice").write_text(f"* corner\n.temp {temp}\n.param vdd=1.08\n")
     (tmp_path / "cells.spice").write_text(EXTRACTED)
     (tmp_path / "gate_mim.log").write_text(f"cm = {CM_TT}\n")
@@ -146,10 +154,13 @@ def model_folder(tmp_path, temp="85", core_view=None, load=LOAD_NOISE, follower=
     echo_log(tmp_path / "cascode" / "cascode_noise.log", {"ids": 4.87e-3, "gm": M2_GM, "sense_gain": 30.0, "sense_l": 1.2e-9})
     write_two_port(tmp_path / "cascode", m2_two_port())
     echo_log(tmp_path / "load_noise.log", {"load_i": -4.9e-3})
-    echo_log(tmp_path / "follower_noise.log", {"out_dc": 0.57, "sink_ids": 3.1e-3})
+    (tmp_path / "follower").mkdir(exist_ok=True)
+    echo_log(tmp_path / "follower" / "follower_noise.log", {"sf_ids": 3.1e-3, "sink_ids": 3.1e-3, "sense_gain": 30.0, "sense_l": 1.2e-9})
+    write_two_port(tmp_path / "follower", follower_two_port())
     write_band(tmp_path / "load_noise.txt", ["onoise_spectrum"], [np.full(20, load)])
-    write_band(tmp_path / "follower_noise.txt", ["inoise_spectrum"], [np.full(20, follower)])
-    write_band(tmp_path / "core_gain.txt", ["gate_gain", "follower_gain"], [np.linspace(2.45, 2.9, 20), np.full(20, FOLLOWER_GAIN)])
+    gains = [np.linspace(2.45, 2.9, 20), np.full(20, follower_gain), np.full(20, 0.8), np.full(20, -0.1)]
+    write_band(tmp_path / "core_gain.txt", ["gate_gain", "follower_gain", "out_re", "out_im"], gains)
+    write_band(tmp_path / "follower_node.txt", ["sfg_re", "sfg_im"], [np.full(20, 0.012), np.full(20, 0.025)])
     return tmp_path
 
 
@@ -173,9 +184,19 @@ def test_rest_is_built_from_the_block_runs(tmp_path):
     referred = np.abs(m1.y21 * alpha) ** 2
     omega = 2 * np.pi * FREQ
     assert np.allclose(core.rest.load, LOAD_NOISE ** 2 / referred, rtol=1e-6)
-    assert np.allclose(core.rest.follower, (FOLLOWER_NOISE / FOLLOWER_GAIN) ** 2, rtol=1e-6)
+    assert np.allclose(core.rest.follower, FOLLOWER_NOISE / (FOLLOWER_GM * FOLLOWER_GAIN) ** 2, rtol=1e-5)
     node = np.abs(m1.y22 + 1j * omega * 32.5e-15) ** 2
     assert np.allclose(core.rest.cascode, M2_NOISE * node / M2_GM ** 2 / np.abs(m1.y21) ** 2, rtol=1e-6)
+
+
+def test_half_the_follower_gain_quadruples_its_noise(tmp_path):
+    once, half = tmp_path / "once", tmp_path / "half"
+    once.mkdir()
+    half.mkdir()
+    core, _ = core_from_logs(model_folder(once))
+    weaker, _ = core_from_logs(model_folder(half, follower_gain=FOLLOWER_GAIN / 2))
+    assert np.allclose(weaker.rest.follower, 4 * core.rest.follower, rtol=1e-9)
+    assert np.allclose(weaker.rest.load, core.rest.load, rtol=1e-12)
 
 
 def test_twice_the_load_noise_raises_fp_by_the_load_share(tmp_path):
@@ -190,7 +211,7 @@ def test_twice_the_load_noise_raises_fp_by_the_load_share(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["no_header", "no_temp", "no_core_view", "short_core_view", "no_m1_noise", "no_two_port", "copy_unsized",
-                                    "no_cascode", "cascode_off", "no_load", "no_follower", "no_core_gain", "gain_other_sweep"])
+                                    "no_cascode", "cascode_off", "no_load", "no_follower", "no_follower_node", "no_core_gain", "gain_other_sweep"])
 def test_core_from_logs_fails_on_an_unfinished_run(tmp_path, damage):
     folder = model_folder(tmp_path)
     if damage == "no_header":
@@ -212,7 +233,9 @@ def test_core_from_logs_fails_on_an_unfinished_run(tmp_path, damage):
     elif damage == "no_load":
         (folder / "load_noise.txt").unlink()
     elif damage == "no_follower":
-        (folder / "follower_noise.log").unlink()
+        (folder / "follower" / "follower_noise.log").unlink()
+    elif damage == "no_follower_node":
+        (folder / "follower_node.txt").unlink()
     elif damage == "no_core_gain":
         (folder / "core_gain.txt").write_text(" frequency gate_gain\n 4e9 2.9\n")
     elif damage == "gain_other_sweep":

@@ -11,7 +11,7 @@ from .spice import need
 
 NOISE_FILES = ("drain", "gate", "sum", "quad")
 AC_COLUMNS = ("y11_re", "y11_im", "y21_re", "y21_im")
-OUTPUT_COLUMNS = ("y22_re", "y22_im")
+OUTPUT_COLUMNS = ("y12_re", "y12_im", "y22_re", "y22_im")
 SIZES = ("w", "l", "nf", "mult")
 
 # Rounding in wrdata lets a correlation of exactly 1 read slightly above it.
@@ -32,6 +32,7 @@ class TwoPort:
     s22: np.ndarray   # drain noise current (A^2/Hz)
     s12: np.ndarray   # mean of i_gate conj(i_drain) (A^2/Hz)
     y22: np.ndarray = None
+    y12: np.ndarray = None
 
 
 def column(path, names, table, name):
@@ -72,7 +73,7 @@ def read_two_port(folder, echoed, prefix="two_port"):
         return names, table
 
     path = folder / f"{prefix}_output.txt"
-    y22_re, y22_im = (column(path, *same_sweep(path), name) for name in OUTPUT_COLUMNS)
+    y12_re, y12_im, y22_re, y22_im = (column(path, *same_sweep(path), name) for name in OUTPUT_COLUMNS)
 
     powers = {}
     for name in NOISE_FILES:
@@ -86,7 +87,7 @@ def read_two_port(folder, echoed, prefix="two_port"):
     s12 = cross_spectrum(freq, *(powers[name] for name in NOISE_FILES), gain, inductance)
     if np.any(np.abs(s12) ** 2 > powers["gate"] * powers["drain"] * (1 + CORRELATION_TOLERANCE) ** 2):
         raise InputError(f"{folder}: gate and drain noise correlate above 1, so the sense files do not belong together")
-    return TwoPort(freq, y11_re + 1j * y11_im, y21_re + 1j * y21_im, powers["gate"], powers["drain"], s12, y22_re + 1j * y22_im)
+    return TwoPort(freq, y11_re + 1j * y11_im, y21_re + 1j * y21_im, powers["gate"], powers["drain"], s12, y22_re + 1j * y22_im, y12_re + 1j * y12_im)
 
 
 def check_copy(echoed):
@@ -177,3 +178,20 @@ def cascode_noise(m1, m2, node_capacitance):
 def drain_current_noise(m1, m2, node_capacitance, power):
     """A noise current at d2 (A^2/Hz) referred to M1's gate (V^2/Hz)."""
     return power / np.abs(m1.y21 * cascode_gain(m1, m2, node_capacitance)) ** 2
+
+
+# FOLLOWER
+def follower_noise(follower, node, out_gain, sfg_gain):
+    """Follower and sink noise at M1's gate (V^2/Hz), M1's gate held.
+
+    follower is the two-port from the follower's gate to its output, node the
+    whole admittance of sfg in the amplifier, out_gain v(out) / v(sfg) and
+    sfg_gain |v(sfg) / v(g)|, all on the two-port's sweep. The noise is
+    referred to a current into sfg, whose source admittance is node less the
+    follower's own input admittance at its load.
+    """
+    if follower.y12 is None:
+        raise InputError("the follower's two-port has no reverse admittance")
+    drive = (node - follower.y12 * out_gain) / follower.y21
+    power = np.abs(drive) ** 2 * follower.s22 + follower.s11 - 2 * (drive * np.conj(follower.s12)).real
+    return power / (np.abs(node) ** 2 * sfg_gain ** 2)

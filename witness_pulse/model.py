@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .device import cascode_gain, cascode_noise, device_figures, drain_current_noise, m1_device, read_two_port
+from .device import cascode_gain, cascode_noise, device_figures, drain_current_noise, follower_noise, m1_device, read_two_port
 from .match import FLATNESS_LIMIT, NOISE_TERMS, SPOT, Core, Network, Rest, best_match, coil_flatness, flatness, gain, pulse_shares, pulse_weighted
 from .pulse import noise_figures, read_noise
 from .readers import InputError, read_columns, require_increasing
@@ -92,7 +92,7 @@ def instance_geometry(netlist, block, instance):
 
 
 CORE_FIGURES = ["la", "cin", "gin", "gain_gate", "cdc", "coil_q", "g_rf", "c_rf", "cin_held", "gin_held"]
-OPERATING_POINT = ["m1_vg", "m1_vd", "m2_vg", "m2_vd", "follower_vg", "sink_vg"]
+OPERATING_POINT = ["m1_vg", "m1_vd", "m2_vg", "m2_vd", "follower_vg", "follower_vs", "sink_vg"]
 
 # Holding M1's drain must take off at least this share of Cin. A drain node
 # that does not exist in the netlist leaves Cin as it was.
@@ -163,10 +163,10 @@ def instance_sizes(netlist, block, instance, names):
 
 def block_params(values):
     """Sizes from the lna_core schematic and voltages of the core view for the block decks."""
-    vg, vd, m2_vg, m2_vd, follower_vg, sink_vg = need(values, OPERATING_POINT, "core_view")
-    if not (0 < vg and 0 < vd < m2_vd and 0 < sink_vg and vd < m2_vg and 0 < follower_vg):
+    vg, vd, m2_vg, m2_vd, follower_vg, follower_vs, sink_vg = need(values, OPERATING_POINT, "core_view")
+    if not (0 < vg and 0 < vd < m2_vd and 0 < sink_vg and vd < m2_vg and 0 < follower_vs < follower_vg):
         raise InputError(f"core_view puts M1 at vg {vg:g} V and vd {vd:g} V, M2 at vg {m2_vg:g} V and vd {m2_vd:g} V, "
-                         f"the follower's gate at {follower_vg:g} V and the sink's at {sink_vg:g} V")
+                         f"the follower at vg {follower_vg:g} V and vs {follower_vs:g} V and the sink's gate at {sink_vg:g} V")
     m2 = instance_sizes(SCHEMATIC, "lna_core", "xm2", ["w", "l", "ng"])
     load = instance_sizes(SCHEMATIC, "lna_core", "xrl", ["w", "l"])
     follower = instance_sizes(SCHEMATIC, "lna_core", "xmsf", ["w", "l", "ng"])
@@ -176,7 +176,7 @@ def block_params(values):
         "cascode_noise": {**{f"m2_{key}": value for key, value in m2.items()}, "casg_dc": m2_vg, "gate_dc": vd, "drain_dc": m2_vd},
         "load_noise": {"rl_w": load["w"], "rl_l": load["l"], "drain_dc": m2_vd},
         "follower_noise": {**{f"sf_{key}": value for key, value in follower.items()},
-                           **{f"sink_{key}": value for key, value in sink.items()}, "gate_dc": follower_vg, "sink_dc": sink_vg},
+                           **{f"sink_{key}": value for key, value in sink.items()}, "gate_dc": follower_vg, "drain_dc": follower_vs, "sink_dc": sink_vg},
     }
 
 
@@ -213,18 +213,20 @@ def core_from_folder(folder, logs, temp_c, netlist):
     path = folder / "load_noise.txt"
     freq, (load,) = read_band(path, ["onoise_spectrum"])
     on_sweep(m1.freq, freq, path)
-    path = folder / "follower_noise.txt"
-    freq, (follower,) = read_band(path, ["inoise_spectrum"])
-    on_sweep(m1.freq, freq, path)
+    follower = read_two_port(folder / "follower", logs["follower_noise"])
+    on_sweep(m1.freq, follower.freq, folder / "follower")
     path = folder / "core_gain.txt"
-    freq, (gate_gain, follower_gain) = read_band(path, ["gate_gain", "follower_gain"])
+    freq, (gate_gain, follower_gain, out_re, out_im) = read_band(path, ["gate_gain", "follower_gain", "out_re", "out_im"])
     on_sweep(m1.freq, freq, path)
+    path = folder / "follower_node.txt"
+    node_freq, (node_re, node_im) = read_band(path, ["sfg_re", "sfg_im"])
+    on_sweep(m1.freq, node_freq, path)
 
     rest = Rest(
         freq=m1.freq,
         load=drain_current_noise(m1, m2, d1, load ** 2),
         cascode=cascode_noise(m1, m2, d1),
-        follower=follower ** 2 / follower_gain ** 2,
+        follower=follower_noise(follower, node_re + 1j * node_im, out_re + 1j * out_im, follower_gain),
     )
     core, net = core_and_network(logs["core_view"], cm, temp_c, device, rest, gate_wiring(netlist), (freq, gate_gain))
     return core, net, abs(np.interp(SPOT, m1.freq, cascode_gain(m1, m2, d1)))
@@ -235,17 +237,18 @@ def extract_core(header, netlist, folder, temp_c):
     folder = Path(folder)
     logs = {"gate_mim": run_bench("gate_mim", header, None, folder), "core_view": run_bench("core_view", header, netlist, folder)}
     params = block_params(logs["core_view"])
-    (folder / "cascode").mkdir(exist_ok=True)
+    for block in ("cascode", "follower"):
+        (folder / block).mkdir(exist_ok=True)
     logs["m1_noise"] = run_bench("m1_noise", header, None, folder, params["m1_noise"])
     logs["cascode_noise"] = run_bench("cascode_noise", header, None, folder / "cascode", params["cascode_noise"])
     logs["load_noise"] = run_bench("load_noise", header, netlist, folder, params["load_noise"])
-    logs["follower_noise"] = run_bench("follower_noise", header, None, folder, params["follower_noise"])
+    logs["follower_noise"] = run_bench("follower_noise", header, None, folder / "follower", params["follower_noise"])
     return core_from_folder(folder, logs, temp_c, netlist)
 
 
 TEMPERATURE = re.compile(r"^\.temp\s+(\S+)\s*$", re.I | re.M)
 LOGS = {"gate_mim": "gate_mim.log", "core_view": "core_view.log", "m1_noise": "m1_noise.log",
-        "cascode_noise": "cascode/cascode_noise.log", "load_noise": "load_noise.log", "follower_noise": "follower_noise.log"}
+        "cascode_noise": "cascode/cascode_noise.log", "load_noise": "load_noise.log", "follower_noise": "follower/follower_noise.log"}
 
 
 def core_from_logs(folder):
