@@ -479,6 +479,26 @@ M1's values are taken at 4 GHz, with gamma and delta against gm.
   bound (Cb = Cgs with the gate wiring). The extracted F_p fell 0.07 dB at
   ss_hot, and the flatness at ff_cold rose from 1.74 to 2.53 dB (limit
   3 dB), because the input resonance moved down.
+- **Model agreement by construction.** The core view took the whole top
+  level's input noise at 4 GHz from a .noise run and gave the model all of it
+  but M1's part as the load, cascode and follower term. At band centre the
+  model then carried the circuit's own drain-side noise, and its 0.004 to
+  0.010 dB agreement could not show an error in the gate-noise part or a
+  circuit change that moves the noise at 4 GHz. The model now reads no noise
+  of the top level. Each part of that term comes from a block run at the
+  corner, at the voltages the core view reads from the amplifier's operating
+  point (table below), and the top level's .noise is only the figure the
+  model is compared with.
+- **Follower term 20 % low with its gate held.** The first cut drove the
+  follower's gate straight from a source and referred its noise by the gain
+  from M1's gate to sfg. That leaves out the noise current the follower
+  pushes back into its gate through Cgs, which the source impedance at sfg
+  (Cc in series with the load at d2) turns into a voltage. The model read
+  0.073, 0.104, 0.101 and 0.060 dB below the transistors at tt, ss_hot,
+  ss_cold and ff_cold. The follower and its sink now run as a two-port from
+  sfg to the output, and the core view measures the whole admittance of sfg
+  (a current into sfg with M1's gate and rf_in held) and v(out) / v(sfg).
+  The error is now 0.011, 0.010, 0.010 and 0.018 dB.
 - **Plot names after reset.** After ``reset`` ngspice numbered the next plots
   from ac2, op2 and noise2, so names fixed in the deck pointed at the wrong
   analysis. The two-port deck writes each noise run with ``setplot previous``
@@ -487,6 +507,152 @@ M1's values are taken at 4 GHz, with gamma and delta against gm.
   such as xwp.xcore.d1 that the netlist lacks makes a new floating node. The
   run gave singular-matrix warnings and a different operating point, and no
   error. The model stops when holding M1's drain takes less than 1 % off Cin.
+
+Noise terms of the model
+------------------------
+
+The model adds the noise of each part at the source's port. M1 is the
+two-port described above. The other parts of the core come from their own
+block runs at the corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Block run
+     - Referred to M1's gate through
+   * - Load (RL and Lpk)
+     - ``benches/load_noise.sp``: xrl and the Lpk coil from d2 to vdd, d2
+       held at its voltage in the amplifier, short-circuit noise current at d2
+     - M1's y21 and the cascode's current gain
+   * - Cascode (M2)
+     - ``benches/cascode_noise.sp``: a copy of xm2 as a common-gate
+       two-port from its source to its drain, gate and both ports at their
+       voltages in the amplifier
+     - the same, with M2's source-port noise entering as M1's drain current
+       does, and d1 loaded by M1's output admittance and its wiring
+   * - Follower and sink
+     - ``benches/follower_noise.sp``: copies of xmsf and xms as a two-port
+       from sfg to the output, the sink's gate held at its voltage
+     - the whole admittance of sfg and the gain from M1's gate to sfg, both
+       from the core view
+
+The cascode passes 0.94, 0.93, 0.93 and 0.95 of M1's drain current to d2 at
+tt, ss_hot, ss_cold and ff_cold. At tt the blocks give 0.30, 0.12 and
+0.30 nV/rtHz at the gate for load, cascode and follower. A .noise run of
+the top level at tt with its per-device contributions (La 3.9 nH, a copy of
+the core view's deck, outside the bench) gave 0.31 for RL and Lpk, 0.11 for
+M2 and 0.29 for the follower and sink, plus 0.08 nV/rtHz from the
+reference's output mirror for the sink, which the follower run leaves out.
+
+The share of F_p that each term carries is weighted across the band as F_p
+weights F, so the shares add up to F_p. Figures from the model bench at La
+3.6 nH (``signoff sim signoff/witness-pulse.toml model``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt (% of F_p)
+     - ss_hot (% of F_p)
+   * - Source
+     - 62.5
+     - 53.6
+   * - La loss
+     - 12.4
+     - 12.8
+   * - M1 drain noise
+     - 11.0
+     - 13.9
+   * - M1 gate noise with its correlation
+     - 0.4
+     - 0.5
+   * - Rg
+     - 0.6
+     - 0.7
+   * - Load
+     - 5.4
+     - 7.4
+   * - Cascode
+     - 0.9
+     - 1.5
+   * - Follower and sink
+     - 5.3
+     - 8.2
+   * - Attenuator, switched off
+     - 1.3
+     - 1.5
+   * - F_p, model (transistors)
+     - 2.044 dB (2.055 dB)
+     - 2.708 dB (2.718 dB)
+
+- M1's gate noise with its correlation carries under 0.5 % of F_p, about
+  0.02 dB, so the comparison with the transistors cannot check it closely.
+  Its form is held by the unit tests of the model.
+- The load, cascode and follower terms together carry a little more than M1's
+  drain noise, so a 20 % error in the load or the follower moves F_p by 0.05
+  to 0.07 dB.
+
+Match against flatness
+----------------------
+
+- **Flatness with little room against La.** The re-centring to La of
+  3.9 nH bought about 0.07 dB of F_p at ss_hot and cost about 0.8 dB of
+  flatness. Flatness rises about 0.07 dB for each 1 % of La at ff_cold
+  (2.17, 2.53 and 2.85 dB at 3.7, 3.9 and 4.095 nH), so a coil 5 % high
+  reached 2.85 dB there on the capacitance-only extraction, and wiring
+  resistance adds to it. La was chosen again by the F_p minimum
+  subject to flatness. The model's search (``best_match`` with a flatness
+  limit) keeps the worse flatness with La 5 % low and 5 % high within
+  2.5 dB, taking the gain over the band from the core view's gate-to-output
+  gain. One La must serve every corner, and ff_cold sets its ceiling.
+- **Model flatness low at ff_cold.** The model's flatness reads 1.72 dB at
+  ff_cold against 1.99 dB on the transistors (1.82 against 1.79 dB at tt),
+  so the choice was made on transistors with the ac and noise benches
+  (``--at la=...``) and the model's own optimum was taken only as a guide.
+  The model puts the constrained optimum at 3.79, 3.94, 3.91 and 3.51 nH at
+  tt, ss_hot, ss_cold and ff_cold, and La of 3.6 nH 0.007, 0.030, 0.026 and
+  0.005 dB above it.
+
+La is now 3.6 nH, and Cm stays at 4 by 4 um, because the F_p minimum has
+Cb on its bound. The trade on the extracted core, from ``signoff sim`` of
+the noise and ac benches with ``--at la=...`` at each corner (3.9 nH is the
+old design and 4.095 nH 5 % above it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - La (nH)
+     - F_p tt / ss_hot / ss_cold / ff_cold (dB)
+     - Flatness tt / ss_hot / ss_cold / ff_cold (dB)
+     - Gain at 4 GHz, tt / ss_hot / ss_cold / ff_cold (dB)
+   * - 3.42
+     - 2.063 / 2.740 / 2.160 / 1.617
+     - 1.48 / 1.33 / 1.38 / 1.66
+     - 16.13 / 14.60 / 14.49 / 17.27
+   * - 3.6
+     - 2.055 / 2.718 / 2.142 / 1.618
+     - 1.79 / 1.63 / 1.68 / 1.99
+     - 16.23 / 14.74 / 14.62 / 17.35
+   * - 3.78
+     - 2.054 / 2.704 / 2.132 / 1.623
+     - 2.12 / 1.95 / 2.00 / 2.32
+     - 16.31 / 14.85 / 14.73 / 17.39
+   * - 3.9
+     - 2.056 / 2.699 / 2.128 / 1.629
+     - 2.33 / 2.16 / 2.21 / 2.53
+     - 16.34 / 14.91 / 14.78 / 17.40
+   * - 4.095
+     - 2.066 / 2.699 / 2.130 / 1.643
+     - 2.67 / 2.51 / 2.56 / 2.85
+     - 16.36 / 14.97 / 14.83 / 17.38
+
+- Against 3.9 nH, La of 3.6 nH costs 0.019 dB of F_p at ss_hot, the worst
+  corner, and about 0.16 dB of gain at ss_hot and ss_cold. It gains 0.54 dB of
+  flatness at ff_cold, and with La 5 % high the worst flatness is 2.32 dB
+  (ff_cold) against 2.85 dB.
+- The own row flatness_coil holds the flatness with La at 3.42 and 3.78 nH
+  at every corner to the 3.0 dB of the flatness row.
 
 Mode controller
 ---------------

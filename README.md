@@ -15,7 +15,7 @@ witness-pulse is a 3.1 to 5 GHz impulse-radio UWB low-noise amplifier on IHP SG1
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions, every figure over the corners with its curves, the test-mode timing and the tester procedure.
 
-La (3.9 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by minimising F_p in the noise model (`witness_pulse/match.py`), which counts drain noise, induced gate noise and its correlation, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
+La (3.6 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by the F_p minimum of the noise model (`witness_pulse/match.py`) subject to flatness, so that the flatness holds with La 5 % off either way. The model counts M1's drain noise, induced gate noise and its correlation, the load, the cascode, the follower, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
 
 The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 sits on the vss strap as five rows of 1.6 um fingers, with the cascode and RL stacked above it, so its current runs straight from pk to vss through wide collectors. The mirror's six fingers are three diode pairs inside M1's rows around the array's centre, the cascode-gate sink sits beside the array, and the sink diode sits between dummies beside the sink. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
 
@@ -58,7 +58,7 @@ The figures come from `signoff run` on each configuration of this revision, the 
 | Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 374 mV | 210 mV (ss_hot) | at least 50 mV |
 | Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.20 V (ss_hot) | at least 0.15 V |
 
-signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner. It puts the drawn match 0.013 to 0.022 dB above the F_p minimum at the four corners, after La was moved from 3.0 to 3.9 nH and Cm from 8 by 8 to 4 by 4 um to follow that minimum (design notes). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.20 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`).
+signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner, and the load, cascode and follower noise from block runs at the amplifier's operating point. It reads no noise of the top level. It puts the drawn match 0.005 to 0.030 dB above the F_p minimum kept to 2.5 dB of flatness with La 5 % off, after La was moved from 3.9 to 3.6 nH (design notes, section Match against flatness). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.20 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`).
 
 The drawn core holds 418 fF of wiring capacitance in all (64 fF on g) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
 
