@@ -211,9 +211,10 @@ def pulse_shares(core, net, f_peak=4e9, points=191):
     return {name: scale * np.trapezoid(energy * value / terms["source"] / factor ** 2, freq) for name, value in terms.items()}
 
 
-# Flatness allowed to the model's match with La 5 % off either way. The
-# flatness row allows 3.0 dB, and wiring resistance, which the capacitance-only
-# extraction leaves out, added about 0.5 dB at a fast, cold corner.
+# Flatness allowed to the model's match with La 5 % off either way, against
+# 3.0 dB in the flatness row. The room is for wiring resistance, which the
+# capacitance-only extraction leaves out and which took a fast, cold corner
+# with wcs passives and La 5 % high to 3.02 dB.
 FLATNESS_LIMIT = 2.5  # dB
 LA_SPREAD = 0.05
 LA_STEP = 0.02  # nH
@@ -263,8 +264,8 @@ def best_match(core, net, f_peak=4e9, flatness_limit=None):
             la = low
         return [la, cb], objective([la, cb])
 
-    trials = [found for found in map(constrained, np.linspace(bounds[1][0], bounds[1][0] + CB_REACH, 21)) if found]
+    trials = [result for result in map(constrained, np.linspace(bounds[1][0], bounds[1][0] + CB_REACH, 21)) if result]
     if not trials:
         raise RuntimeError(f"no match keeps the flatness within {flatness_limit:g} dB with La {LA_SPREAD:.0%} off")
-    x, value = min(trials, key=lambda found: found[1])
+    x, value = min(trials, key=lambda result: result[1])
     return trial(x), value
