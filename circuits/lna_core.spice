@@ -3,7 +3,7 @@
 * INPUT DEVICE AND CASCODE
 xm1 d1 g vss vss sg13_lv_nmos w=160u l=0.13u ng=100            ; 5 mA, Cgs near 0.3 pF so the L-match can step the gate up; fingers of 1.6 um as Mb
 xm2 d2 casg d1 vss sg13_lv_nmos w=320u l=0.13u ng=64      ; twice M1's width: lower Vdsat and Vgs leave the drain stack room at 1.08 V
-xrl d2 pk vss rppd w=20u l=5u b=0                              ; 69 ohm: I*RL 0.45 V at ff, 85 C, 1.08 V leaves M1 and M2 near 0.1 V each
+xrl d2 pk vss rppd w=20u l=5u b=0                              ; 69 ohm: I*RL 0.39 V at ff, 85 C, 1.08 V leaves M1 and M2 near 0.1 V each
 
 * GATE BIAS
 xmb iref_core iref_core vss vss sg13_lv_nmos w=9.6u l=0.13u ng=6  ; six fingers of M1 spread through its array, 330 uA to about 5 mA
@@ -12,11 +12,14 @@ xrg g iref_core vss rhigh w=0.5u l=7u b=0                      ; 19 kohm, far ab
 xcm g vss cap_cmim w=4u l=4u                                   ; 27 fF, brings Cb to the F_p minimum with the drawn gate strap
 
 * CASCODE GATE
-* The gate hangs from vdd rather than from a PMOS mirror, which had no room at
-* 1.08 V. M2's margin then does not move with the supply, and M1 gains what the
-* supply adds.
-xmcs casg iref_core vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2   ; two fingers of M1: about 130 uA that follows the core current
-xrcas vdd casg vss rppd w=1u l=4.6u b=0                        ; 1.2 kohm: cascode gate about 0.17 V under vdd, so I*RL and the gate drop track
+* The gate is taken from a replica of the drain stack. xm1r shares the gate of
+* the diode xm2r and runs in triode under it, so M1's drain follows the replica
+* and M2 takes most of what the supply adds. The stack is fed from vdd through
+* an rppd because a PMOS leg at casg would have 0.13 to 0.19 V at 1.08 V against
+* a saturation voltage of 0.14 to 0.21 V.
+xm2r casg casg r1 vss sg13_lv_nmos w=9.6u l=0.13u ng=6         ; six fingers at about twice M2's density: Vgs near M2's plus 30 to 80 mV
+xm1r r1 casg vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1          ; one finger of M1 drawn in its array: r1 at 0.25 to 0.39 V
+xrcas vdd casg vss rppd w=1u l=2.8u b=0                         ; 0.8 kohm: 0.17 to 0.40 mA into the replica
 xcasc casg vss cap_cmim w=20u l=20u                            ; cascode gate AC ground
 
 * OUTPUT FOLLOWER

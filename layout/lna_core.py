@@ -20,7 +20,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # DEVICE SIZES
 INPUT_FINGERS = 100           # xm1
 INPUT_ROWS = 5
-FINGER = 1.6                  # xm1, xmb, xmcs and the dummies of xmcs
+FINGER = 1.6                  # xm1, xmb, the replica xm1r and xm2r and its dummies
 LENGTH = 0.13
 CASCODE_FINGERS = 64          # xm2
 CASCODE_FINGER = 5.0
@@ -31,13 +31,13 @@ SINK_ROWS = 3
 SINK_FINGER = 3.0             # xms, xmsd and their dummies
 SINK_LENGTH = 0.5
 MIRROR = ((0, (4,)), (2, (10,)), (4, (16,)))  # xmb: rows and first fingers of its pairs
-CASG_SINK = 2                 # xmcs
+REPLICA = (1, 6)              # fingers of xm1r and xm2r
 DIODE_FINGERS = 1             # xmsd
 INVERTER_P = 1.0
 INVERTER_N = 0.5
 PARK = 2.0                    # xmoff_b, xmoff_s
 RL = (20.0, 5.0)              # rppd w, l
-RCAS = (1.0, 4.6)             # rppd
+RCAS = (1.0, 2.8)             # rppd
 RG = (0.5, 7.0)               # rhigh
 RSF = (0.5, 15.0)             # rhigh
 CB = CASC = 20.0              # cmim sides
@@ -467,7 +467,7 @@ rect("tm1", d2_pad[2] - 1.0, d2_pad[1], cc.box("tm1").left + 1.0, d2_pad[3])
 # CASCODE GATE
 # casg, M2's gate to xcasc above RL: a bar of 0.76 um fed from the right end, 2 ohm with its 64
 # poly contacts, the riser on Metal1 to Metal4, 0.3 ohm, and the pad, 0.5 ohm. xrcas hangs from
-# the vdd strap onto the pad, and xmcs, beside the array on the vss strap, reaches the foot of the
+# the vdd strap onto the pad, and the replica, beside the array on the vss strap, reaches the foot of the
 # riser on Metal5.
 casc = mim(CASC, casg_riser[0] - 1.2 - CASC, pk[1] + 1.2)
 casc_pad = (casg_riser[0], casc.box("tm1").bottom + 0.4, casg_riser[1] + 0.5, casc.box("tm1").bottom + 5.4)
@@ -493,7 +493,7 @@ rect("m5", cascode_tap.left, cb.box("m5").top - 0.6, cascode_tap.right, cascode_
 rect("m5", cascode_tap.left, cb.box("m5").top - 0.6, cb.box("m5").left + 0.5, cb.box("m5").top)
 
 # IREF_CORE
-# xmoff_b and xmcs sit on the vss strap right of the mirror riser. iref_core runs on Metal3 over
+# xmoff_b and the replica sit on the vss strap right of the mirror riser. iref_core runs on Metal3 over
 # them to the top plate of xcb, and leaves the cell on Metal5 at the bottom edge.
 iref_core_route = (lines[0][1] + 3.7, lines[0][1] + 4.9)
 stack("m2", "m3", iref_core_bus[0], iref_core_route[0], iref_core_bus[1], iref_core_route[1])
@@ -513,15 +513,28 @@ bar = park_b.bar("far")
 stack("m1", "m4", iref_core_port[1] + 0.4, bar[0] - 0.17, iref_core_port[1] + 1.0, bar[1] + 0.17)
 rect("m4", iref_core_port[1] + 0.4, enable[0], iref_core_port[1] + 1.0, bar[1] + 0.17)
 
-casg_sink = matched_row(park_b.x + park_b.width + 1.6, row_y, FINGER, LENGTH, CASG_SINK, diode=False)
-sink_bar = casg_sink[1].bar("far")
-rect("m1", casg_sink[0].x - 0.8, sink_bar[0], casg_sink[1].centres[0], sink_bar[1])
-stack("m1", "m3", casg_sink[0].x - 0.8, sink_bar[0] - 0.17, casg_sink[0].x - 0.2, iref_core_route[1])
-casg_bus = casg_sink[1].bus("far")
-rect("m2", casg_sink[1].x, casg_bus[0], casg_sink[-1].x + 0.8, casg_bus[1])
-stack("m2", "m5", casg_sink[-1].x, casg_bus[0], casg_sink[-1].x + 0.8, casg_bus[1])
-rect("m5", casg_sink[-1].x, casg_bus[0], casg_sink[-1].x + 0.8, casg_foot + 0.6)
-rect("m5", casg_sink[-1].x, casg_foot, casg_riser[1], casg_foot + 0.6)
+# REPLICA
+# xm1r and xm2r in one line between dummies, all gates on one far bar. xm1r's source lands on the
+# vss strap, its drain and xm2r's sources meet on a Metal2 bus, r1, and xm2r's drains turn up on
+# Metal1 into the bar. casg, 0.28 mA at tt: the bar, 0.3 ohm, and the Metal5 run up to the riser's
+# foot, 2.6 ohm, about 1 mV.
+pitch = LENGTH + 0.38
+replica_x = park_b.x + park_b.width + 1.6
+input_x = replica_x + pitch + 0.9
+cascode_x = input_x + REPLICA[0] * pitch + 0.6
+dummy_x = cascode_x + REPLICA[1] * pitch + 0.6
+casg_exit = (dummy_x + pitch + 0.7, dummy_x + pitch + 1.3)
+for x in (replica_x, dummy_x):
+    Row(x, row_y, FINGER, LENGTH, 1, False, ["near", "near"], ("near",), x, x + pitch + 0.3, [("near", 0), ("near", 1)])
+replica_input = Row(input_x, row_y, FINGER, LENGTH, REPLICA[0], False, ["near", "far"], ("far",), input_x, casg_exit[1])
+replica_cascode = Row(cascode_x, row_y, FINGER, LENGTH, REPLICA[1], False,
+                      ["far" if k % 2 == 0 else "diode" for k in range(REPLICA[1] + 1)], ("far",), cascode_x, casg_exit[1])
+r1 = replica_cascode.bus("far")
+rect("m2", replica_input.strip(1)[0], r1[0], replica_cascode.strip(REPLICA[1])[1], r1[1])
+replica_bar = replica_cascode.bar("far")
+stack("m1", "m5", casg_exit[0], replica_bar[0] - 0.17, casg_exit[1], replica_bar[1] + 0.17)
+rect("m5", casg_exit[0], replica_bar[0] - 0.17, casg_exit[1], casg_foot + 0.6)
+rect("m5", casg_exit[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 via("m4", casg_riser[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 
 # FOLLOWER AND SINK
