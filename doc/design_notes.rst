@@ -39,9 +39,9 @@ Amplifier core
   the cascode gate through Rc, which sat at 0.95 to 1.0 V, so at 1.08 V the
   mirror ran 17 to 77 mV below its saturation voltage (46.8 uA instead of
   about 55 uA at ss_hot). The core current fell at ss_hot (3.76 mA) where
-  constant gm would raise it. The cascode gate now hangs from vdd through
-  xrcas, pulled down by xmcs, a two-finger copy of M1's mirror, and the core
-  mirror feeds Mb alone. Its margin is now 0.21 V at ss_hot, and the core
+  constant gm would raise it. The cascode gate was moved onto xrcas from
+  vdd, pulled down by xmcs, a two-finger copy of M1's mirror (since replaced
+  by a replica, see the next notes), and the core mirror feeds Mb alone. Its margin is now 0.21 V at ss_hot, and the core
   current rises hot as intended (4.15 mA at ss_hot, 6.28 mA at ff, 85 C,
   1.08 V). The headroom bench holds every conducting PMOS output mirror of
   the reference at 50 mV or more (row mirror_margin).
@@ -50,6 +50,15 @@ Amplifier core
   gains about 6 % of current for each 0.1 V of its drain, so every millivolt
   given to d1 came back as I*RL. The stack was re-budgeted (below) and paid
   for with RL (78 to 69 ohm), a wider M2 and the tt current held at 4.9 mA.
+- **M1 at 41 mV in the seeds at ss, 85 C, 1.08 V with bcs passives.** The
+  cascode gate hung from vdd through xrcas, so it followed the supply and not
+  M1's saturation voltage. The bcs rppd raises the core current to 5.1 mA and
+  M1's saturation voltage by 14 mV against ss_hot, while the gate stayed put,
+  and M1 kept 69 mV on the nominal die. At ff, 85 C, 1.32 V the same gate rose
+  with the supply and left M2 84 mV (54 mV least of 20 seeds). The gate is now
+  taken from a replica of the stack (Drain stack at 1.08 V), and both
+  crossings are corners of the schematic configuration, with the seed row
+  run at all three crossings at 85 C with bcs passives.
 - **Test-mode error of 0.21 dB at tt after the re-bias.** The tester's
   constants (A, the resistance at tt, the slope and the mode offset) were
   taken from the first schematic and the procedure keeps them. With La at
@@ -70,48 +79,185 @@ Drain stack at 1.08 V
 ---------------------
 
 The stack from vdd to vss is Lpk's resistance, RL, M2 and M1. The cascode
-gate sits vx below vdd, so M1 keeps vdd - vx - Vgs2 and M2 keeps the rest,
-less I*RL. Figures are from the headroom bench and a probe deck on the
-schematic, with the core current restored.
+gate is set by a replica of the lower half of the stack. xm2r, a diode of six
+1.6 um fingers, sits on xm1r, one finger of M1 whose gate is tied to casg, and
+xrcas feeds the pair from vdd. xm1r runs in triode under a gate one Vgs above
+its drain, so v(r1) grows with the replica current and with the on-resistance
+of the kit's NMOS, and casg sits about one Vgs of M2 above it (xm2r runs at
+about twice M2's current density). M1 keeps 87 to 105 mV at the three corners
+at 1.08 V and 85 C and 130 mV at ss_cold, and M2 takes the rest.
+
+A PMOS leg of the reference cannot feed the replica. casg sits 0.13 to 0.19 V
+under vdd at 1.08 V, while the reference's output mirrors need 0.14 to 0.21 V
+of saturation voltage. The rppd feed costs supply tracking, because its
+current rises about 57 % from 1.08 to 1.32 V and the replica's drop grows with
+it.
+
+The budget below is for the nominal die on the schematic, from the headroom
+bench and a probe deck at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - ss_hot
-     - ff, 85 C, 1.08 V, bcs
+     - ff_hot_low (ff, 85 C, 1.08 V, bcs)
+     - ss_bcs_hot (ss, 85 C, 1.08 V, bcs)
+     - ff_hot_high (ff, 85 C, 1.32 V, bcs)
    * - M1 current
-     - 4.15 mA
-     - 6.28 mA
+     - 4.16 mA
+     - 6.29 mA
+     - 5.18 mA
+     - 6.91 mA
    * - I*RL (pk to d2)
      - 0.31 V
      - 0.39 V
+     - 0.32 V
+     - 0.43 V
    * - Drain d2
      - 0.74 V
      - 0.65 V
+     - 0.73 V
+     - 0.85 V
+   * - Cascode gate casg
+     - 0.93 V
+     - 0.90 V
+     - 0.94 V
+     - 1.03 V
    * - Cascode source d1
      - 0.32 V
      - 0.35 V
+     - 0.32 V
+     - 0.47 V
    * - Saturation voltage of M1 and M2
      - 0.22 and 0.18 V
      - 0.25 and 0.21 V
+     - 0.23 and 0.19 V
+     - 0.25 and 0.21 V
    * - Margin of M1 and M2
-     - 0.10 and 0.25 V
+     - 0.10 and 0.24 V
      - 0.10 and 0.10 V
+     - 0.09 and 0.23 V
+     - 0.22 and 0.17 V
 
-- With RL at 78 ohm and M2 at M1's width, the crossing left 0.09 V for both
+The margins of the replica and of the gate hung from vdd through xrcas and
+pulled down by a two-finger copy of Mb are compared below. Each pair is the
+nominal die and the least of 20 seeds, in mV, from
+``signoff sim signoff/witness-pulse-schematic.toml headroom --samples 20`` on
+both schematics at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1, gate from vdd
+     - M1, replica
+     - M2, gate from vdd
+     - M2, replica
+   * - tt
+     - 220, 189
+     - 172, 153
+     - 232, 202
+     - 293, 265
+   * - ss_hot
+     - 101, 72
+     - 105, 87
+     - 250, 226
+     - 245, 220
+   * - ss_cold
+     - 153, 123
+     - 130, 112
+     - 360, 335
+     - 388, 363
+   * - ff_cold
+     - 347, 314
+     - 239, 219
+     - 208, 174
+     - 344, 313
+   * - ff_hot_low
+     - 96, 67
+     - 98, 80
+     - 100, 75
+     - 98, 72
+   * - ss_bcs_hot
+     - 69, 41
+     - 87, 69
+     - 250, 229
+     - 226, 203
+   * - ff_hot_high
+     - 284, 253
+     - 217, 198
+     - 84, 54
+     - 173, 144
+
+- At ff, 85 C with bcs passives, M2 kept 100, 91 and 84 mV at 1.08, 1.2 and
+  1.32 V with the gate from vdd, and keeps 98, 133 and 173 mV with the
+  replica. M1 still gains 120 mV over the same step (98 to 217 mV), because
+  the replica current follows the supply.
+- Over the 20 seeds the sigma of M1's margin fell from 15 to 10 mV at
+  ss_bcs_hot, and that of M2's rose from 10 to 14 mV at ff_hot_low.
+- The reference's mirror margins do not change, because the replica draws
+  nothing from the reference (170 mV least, at ss_bcs_hot).
+- With core_en low, xmoff_b parks Mb but not the replica, which keeps
+  drawing 0.17 to 0.40 mA through xrcas. The supply current with the core
+  off is 0.71 mA at tt against 0.43 mA with the gate from vdd (probe deck,
+  schematic). No row bounds it.
+- With RL at 78 ohm and M2 at M1's width, ff_hot_low left 0.09 V for both
   margins together (0.03 and 0.06 V). M2 at twice M1's width takes 35 mV off
   its saturation voltage and 55 mV off its Vgs, and RL at 69 ohm takes
   0.05 V off I*RL, which gave 0.2 V for both.
 - The drain swings about 0.2 V peak at the 1 dB point, so the cascode leaves
   its margin at large signal first. The input P1dB at tt moved from -17.6 to
-  -16.1 dBm on the schematic.
-- The cost is gain. RL at 69 ohm cost about 0.5 dB, and the 4 GHz gain at
-  ss_hot is 15.6 dB on the schematic against 16.4 dB before, while the
-  restored ss_hot current won back part of it.
-- Over 20 seeds at the crossing the smaller margin spans 67 to 109 mV (row
-  cascode_margin_seeds). The cascode sink has two fingers so that its own
-  offset moves vx less.
+  -16.1 dBm on the schematic when RL was cut.
+
+The replica costs a little at tt on the extracted core, because M1's drain
+sits 48 mV lower there and M1 loses 0.14 mA through DIBL (4.87 to 4.73 mA on
+the schematic). The figures come from ``signoff sim
+signoff/witness-pulse.toml`` on the merged extraction of each drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench and corner
+     - Gate from vdd
+     - Replica
+   * - Gain at 4 GHz
+     - ac, tt
+     - 16.34 dB
+     - 16.25 dB
+   * - Gain at 4 GHz
+     - ac, ss_hot
+     - 14.91 dB
+     - 14.97 dB
+   * - Gain at 4 GHz
+     - ac, ss_cold
+     - 14.78 dB
+     - 14.71 dB
+   * - Least gain at 4 GHz of 20 seeds
+     - ac, ss_cold
+     - 14.15 dB
+     - 14.38 dB
+   * - Flatness
+     - ac, tt
+     - 2.33 dB
+     - 2.37 dB
+   * - Flatness
+     - ac, ss_hot
+     - 2.16 dB
+     - 2.21 dB
+   * - F_p
+     - noise, tt
+     - 2.06 dB
+     - 2.09 dB
+   * - F_p
+     - noise, ss_hot
+     - 2.70 dB
+     - 2.69 dB
+   * - Supply power
+     - power, tt
+     - 10.24 mW
+     - 10.25 mW
 
 Reference
 ---------
@@ -265,7 +411,8 @@ Drawn core
   across g. The pad now has about 50 cuts a level and 12 TopVia1.
 - **iref_core wiring moved the gain.** With 0.5 um Metal1 lines out of the
   array and a 0.6 um Metal3 route to xcb, shorting iref_core's wiring moved the
-  gain by 0.02 dB at ss_hot, because xmcs copies iref_core into casg. The
+  gain by 0.02 dB at ss_hot, because xmcs, the cascode sink of that
+  drawing, copied iref_core into casg. The
   riser and the route are now 0.8 and 1.2 um wide on two metals, and the effect
   is below 0.001 dB.
 - **Core starved while the reference lagged.** The core with xmb as six

@@ -17,7 +17,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating
 
 La (3.9 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by minimising F_p in the noise model (`witness_pulse/match.py`), which counts drain noise, induced gate noise and its correlation, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
 
-The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 sits on the vss strap as five rows of 1.6 um fingers, with the cascode and RL stacked above it, so its current runs straight from pk to vss through wide collectors. The mirror's six fingers are three diode pairs inside M1's rows around the array's centre, the cascode-gate sink sits beside the array, and the sink diode sits between dummies beside the sink. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
+The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 sits on the vss strap as five rows of 1.6 um fingers, with the cascode and RL stacked above it, so its current runs straight from pk to vss through wide collectors. The mirror's six fingers are three diode pairs inside M1's rows around the array's centre, the replica that sets the cascode gate sits between dummies on the vss strap 11 um right of the array, and the sink diode sits between dummies beside the sink. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
 
 ![Drawn core, 98 by 67 um](doc/plots/lna_core_layout.png)
 
@@ -53,10 +53,10 @@ The figures come from `signoff run` on each configuration of this revision, the 
 | Worst setup and hold slack, slow and fast corners, 5 % derate | flow | routed | 0.120 ns | | at least 0 |
 | Routing DRC, antenna and layout DRC violations | flow | routed | 0 | | 0 |
 | Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 8.55 dB | 6.73 dB (ss_cold) | at least 4.2 dB |
-| Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 220 mV | 96 mV (ff_hot_low) | at least 50 mV |
-| Smaller cascode margin, 20 seeds at ff_hot_low | headroom (witness-pulse-schematic) | schematic | 67 mV least | | at least 50 mV |
-| Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 374 mV | 210 mV (ss_hot) | at least 50 mV |
-| Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.20 V (ss_hot) | at least 0.15 V |
+| Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 172 mV | 87 mV (ss_bcs_hot) | at least 50 mV |
+| Smaller cascode margin, 20 seeds at ff_hot_low, ss_bcs_hot and ff_hot_high | headroom (witness-pulse-schematic) | schematic | 69 mV least (ss_bcs_hot) | | at least 50 mV |
+| Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 374 mV | 170 mV (ss_bcs_hot) | at least 50 mV |
+| Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.16 V (ss_bcs_hot) | at least 0.15 V |
 
 signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner. It puts the drawn match 0.013 to 0.022 dB above the F_p minimum at the four corners, after La was moved from 3.0 to 3.9 nH and Cm from 8 by 8 to 4 by 4 um to follow that minimum (design notes). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.20 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`).
 
@@ -91,7 +91,7 @@ A clean-clone `.ci/run` of this revision with an empty HOME took 12 min 36 s on 
 | compression | 4 | 30 s |
 | pulse | 4 | 21 s |
 | model | 4 | about 20 s |
-| noise, ac (with 20 seeds at ss_hot), startup, stability, power, logic, core_gain, headroom (with 20 seeds at ff_hot_low) | 4 to 24 each | a few seconds |
+| noise, ac (with 20 seeds at ss_hot), startup, stability, power, logic, core_gain, headroom (with 20 seeds at three crossings) | 4 to 24 each | a few seconds |
 
 The test-mode runs take most of the time, because the tone levels run with the trapezoidal rule at a fine step. Each run steps the tone through its four levels in one transient at 3 ps, in place of five transients at 2 ps, which moved no error figure by more than 0.0033 dB. Timed with `signoff sim` on this machine, two runs in parallel on the extracted core before the re-bias, a run took:
 
@@ -120,7 +120,7 @@ make datasheet  # doc/datasheet.rst and its curves, from the runs that make test
 |---|---|---|
 | signoff/witness-pulse.toml | models | every row of the specification on the whole amplifier, with the extracted core |
 | signoff/lna_core.toml | analog | DRC, LVS and extraction of the drawn core, its gate-to-output gain, and the planted layout fault |
-| signoff/witness-pulse-schematic.toml | models | saturation margins of M1 and M2 (also over 20 seeds at the ff, 85 C, 1.08 V crossing ff_hot_low), the reference's PMOS mirrors and the sink headroom, read by device probes on the schematic |
+| signoff/witness-pulse-schematic.toml | models | saturation margins of M1 and M2 (also over 20 seeds at the crossings of 85 C and bcs passives: ff at 1.08 V, ss at 1.08 V and ff at 1.32 V), the reference's PMOS mirrors and the sink headroom, read by device probes on the schematic |
 
 The machine also needs ngspice 45 with the kit's OSDI models, Icarus Verilog with the libvvp that ngspice's d_cosim loads, xschem 3.4 for the top level's netlist, KLayout and its Python module (in `$PYTHON_EXE`), Magic and netgen for signoff's extraction and LVS, OpenROAD, Yosys with read_slang and the OpenROAD flow scripts (under `$FLOW_HOME`, by default /opt/orfs/flow) for the controller's flow, and Python 3.11 or newer. `.ci/run` checks for them and installs the Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) into `build/venv`.
 
