@@ -36,6 +36,7 @@ DIODE_FINGERS = 1             # xmsd
 INVERTER_P = 1.0
 INVERTER_N = 0.5
 PARK = 2.0                    # xmoff_b, xmoff_s
+REPLICA_ROW = 2               # xm1r ends this row of M1, level with the middle pair of xmb
 RL = (20.0, 5.0)              # rppd w, l
 RCAS = (1.0, 2.8)             # rppd
 RG = (0.5, 7.0)               # rhigh
@@ -191,10 +192,13 @@ class Row:
     Each index in diodes starts a pair of fingers that is a diode of its own inside the row: the
     pair's shared drain strip turns up on Metal1 into a gate bar of its own on the far side, its
     gates get no contact on the near side, and the poly bars leave it out.
+
+    A tail is a last finger with a gate of its own: its far gate bar is cut from the row's, it
+    gets no contact on the near side, and its drain strip is left to the caller.
     """
 
     def __init__(self, x, y, finger, length, fingers, flip=False, strips=None, bars=("near", "far"),
-                 bar_left=None, bar_right=None, ties=(), gaps=(GAP, GAP), diodes=(), reach=None):
+                 bar_left=None, bar_right=None, ties=(), gaps=(GAP, GAP), diodes=(), reach=None, tail=False):
         self.x, self.y, self.finger, self.length, self.fingers, self.flip = x, y, finger, length, fingers, flip
         self.gaps = dict(zip(("near", "far"), gaps))
         self.pitch = length + 0.38
@@ -206,6 +210,8 @@ class Row:
         strips = list(strips or ["near" if k % 2 == 0 else "far" for k in range(fingers + 1)])
         for j in diodes:
             strips[j + 1] = "diode"
+        if tail:
+            strips[fingers] = None
         near_reach, far_reach = reach or ((finger - 0.2) / 2,) * 2
         for k, side in enumerate(strips):
             if side is None:
@@ -225,30 +231,36 @@ class Row:
         # gate bars
         self.centres = [x + 0.34 + j * self.pitch + length / 2 for j in range(fingers)]
         paired = {i for j in diodes for i in (j, j + 1)}
+        own = {fingers - 1} if tail else set()
         runs, run = [], []
         for j in range(fingers):
-            if j in paired:
+            if j in paired | own:
                 runs, run = runs + [run] if run else runs, []
             else:
                 run.append(j)
         runs += [run] if run else []
         left = self.centres[0] - 0.15 if bar_left is None else bar_left
         right = self.centres[-1] + 0.15 if bar_right is None else bar_right
+        if tail:
+            right = self.centres[-2] + 0.15
         for side in bars:
             spans = [(self.centres[r[0]] - 0.15, self.centres[r[-1]] + 0.15) for r in runs]
             if side == "far":
                 spans += [(self.centres[j] - 0.15, self.centres[j + 1] + 0.15) for j in diodes]
+                spans += [(self.centres[j] - 0.15, self.centres[j] + 0.15) for j in own]
             low, high = self.beyond(side, 0.1, 0.5)
             for span in spans:
                 rect("poly", span[0], low, span[1], high)
             low, high = self.beyond(side, 0.27, 0.43)
             for j, centre in enumerate(self.centres):
-                if side == "far" or j not in paired:
+                if side == "far" or j not in paired | own:
                     rect("cont", centre - 0.08, low, centre + 0.08, high)
             low, high = self.bar(side)
-            if side == "near" or not diodes:
+            if side == "near" or not (diodes or tail):
                 rect("m1", left, low, right, high)
                 continue
+            for j in own:
+                rect("m1", self.centres[j] - 0.15, low, self.centres[j] + 0.15, high)
             for r in runs:
                 rect("m1", left if r[0] == 0 else self.centres[r[0]] - 0.15, low,
                      right if r[-1] == fingers - 1 else self.centres[r[-1]] + 0.15, high)
@@ -280,14 +292,17 @@ class Row:
         return self.beyond(side, 0.22, self.gaps[side] - 0.07)
 
 
-def array(x, y, finger, length, per_row, rows, bars=("near",), bar_left=None, gap=GAP, diodes=(), reach=None):
+def array(x, y, finger, length, per_row, rows, bars=("near",), bar_left=None, gap=GAP, diodes=(), reach=None,
+          tail=None):
     """Rows that share their buses, every other one flipped, with the source bus at the bottom.
 
-    diodes maps a row to the diode pairs drawn in it, each as extra fingers.
+    diodes maps a row to the diode pairs drawn in it, each as extra fingers, and tail names the row
+    that ends in a tail finger.
     """
     pitch = finger + 2 * gap + BUS
-    return [Row(x, y + r * pitch, finger, length, per_row + 2 * len(dict(diodes).get(r, ())), r % 2 == 1,
-                bars=bars, bar_left=bar_left, gaps=(gap, gap), diodes=dict(diodes).get(r, ()), reach=reach)
+    return [Row(x, y + r * pitch, finger, length, per_row + 2 * len(dict(diodes).get(r, ())) + (r == tail),
+                r % 2 == 1, bars=bars, bar_left=bar_left, gaps=(gap, gap), diodes=dict(diodes).get(r, ()),
+                reach=reach, tail=r == tail)
             for r in range(rows)]
 
 
@@ -356,7 +371,7 @@ source_collector = (0.3, 0.3 + SOURCE_COLLECTOR)
 input_gate_spine = (source_collector[1] + 0.3, source_collector[1] + 0.3 + INPUT_GATE_SPINE)
 x1 = input_gate_spine[1] + 0.4
 inputs = array(x1, STRAP + INPUT_GAP, FINGER, LENGTH, INPUT_FINGERS // INPUT_ROWS, INPUT_ROWS, ("near", "far"),
-               input_gate_spine[0], INPUT_GAP, MIRROR, INPUT_REACH)
+               input_gate_spine[0], INPUT_GAP, MIRROR, INPUT_REACH, REPLICA_ROW)
 input_width = max(row.width for row in inputs)
 input_right = x1 + input_width - 0.045
 input_sources = buses(inputs, "near")[1:]
@@ -514,27 +529,45 @@ stack("m1", "m4", iref_core_port[1] + 0.4, bar[0] - 0.17, iref_core_port[1] + 1.
 rect("m4", iref_core_port[1] + 0.4, enable[0], iref_core_port[1] + 1.0, bar[1] + 0.17)
 
 # REPLICA
-# xm1r and xm2r in one line between dummies, all gates on one far bar. xm1r's source lands on the
-# vss strap, its drain and xm2r's sources meet on a Metal2 bus, r1, and xm2r's drains turn up on
-# Metal1 into the bar. casg, 0.28 mA at tt: the bar, 0.3 ohm, and the Metal5 run up to the riser's
-# foot, 2.6 ohm, about 1 mV.
+# xm1r is the last finger of M1's middle row. Its gate and drain leave the row on Metal1 at the far
+# bar and at mid-finger, under the drain collector, and rise in the gap before the iref_core riser.
+# xm2r sits between dummies on the vss strap, its drains turned up on Metal1 into its gate bar.
+# casg to xm1r's gate: Metal5 over to the replica's exit, no current. r1, 0.28 mA at tt: Metal1
+# under the collector, 0.4 ohm, the stack in the gap, 2.7 ohm, Metal4 over and down, 1.4 ohm, and
+# the stack along xm2r's source bus, 3 ohm, about 2 mV.
+# casg from xm2r: the bar, 0.3 ohm, and the Metal5 run up to the riser's foot, 2.6 ohm.
+replica_row = inputs[REPLICA_ROW]
 pitch = LENGTH + 0.38
 replica_x = park_b.x + park_b.width + 1.6
-input_x = replica_x + pitch + 0.9
-cascode_x = input_x + REPLICA[0] * pitch + 0.6
+cascode_x = replica_x + pitch + 0.9
 dummy_x = cascode_x + REPLICA[1] * pitch + 0.6
 casg_exit = (dummy_x + pitch + 0.7, dummy_x + pitch + 1.3)
 for x in (replica_x, dummy_x):
     Row(x, row_y, FINGER, LENGTH, 1, False, ["near", "near"], ("near",), x, x + pitch + 0.3, [("near", 0), ("near", 1)])
-replica_input = Row(input_x, row_y, FINGER, LENGTH, REPLICA[0], False, ["near", "far"], ("far",), input_x, casg_exit[1])
 replica_cascode = Row(cascode_x, row_y, FINGER, LENGTH, REPLICA[1], False,
                       ["far" if k % 2 == 0 else "diode" for k in range(REPLICA[1] + 1)], ("far",), cascode_x, casg_exit[1])
-r1 = replica_cascode.bus("far")
-rect("m2", replica_input.strip(1)[0], r1[0], replica_cascode.strip(REPLICA[1])[1], r1[1])
 replica_bar = replica_cascode.bar("far")
 stack("m1", "m5", casg_exit[0], replica_bar[0] - 0.17, casg_exit[1], replica_bar[1] + 0.17)
 rect("m5", casg_exit[0], replica_bar[0] - 0.17, casg_exit[1], casg_foot + 0.6)
 rect("m5", casg_exit[0], casg_foot, casg_riser[1], casg_foot + 0.6)
+
+gap = (drain_collector[1] + 0.4, iref_core_bus[0] - 0.4)
+tail_bar = replica_row.bar("far")
+rect("m1", replica_row.centres[-1] - 0.15, tail_bar[0], gap[1], tail_bar[1])
+stack("m1", "m5", gap[1] - 0.6, tail_bar[0], gap[1], tail_bar[1])
+rect("m5", gap[1] - 0.6, tail_bar[0], casg_exit[1], tail_bar[1])
+
+left, right = replica_row.strip(replica_row.fingers)
+r1_line = tuple(sorted((replica_row.at(0.2), replica_row.at(1.4))))
+r1_riser = (cascode_x + 0.9, cascode_x + 2.1)
+r1 = replica_cascode.bus("far")
+rect("m1", left, replica_row.at(0), right, replica_row.at(FINGER))
+rect("m1", left, r1_line[0], gap[1], r1_line[1])
+stack("m1", "m4", gap[0], rg_high.top + 0.5, gap[1], r1_line[1])
+rect("m4", gap[0], r1_line[0], r1_riser[1], r1_line[1])
+rect("m4", r1_riser[0], r1[0], r1_riser[1], r1_line[1])
+rect("m2", replica_cascode.strip(0)[0], r1[0], replica_cascode.strip(REPLICA[1])[1], r1[1])
+stack("m2", "m4", replica_cascode.strip(0)[0], r1[0], replica_cascode.strip(REPLICA[1])[1], r1[1])
 via("m4", casg_riser[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 
 # FOLLOWER AND SINK
