@@ -210,10 +210,11 @@ both schematics at every corner.
   its margin at large signal first. The input P1dB at tt moved from -17.6 to
   -16.1 dBm on the schematic when RL was cut.
 
-The replica costs a little at tt on the extracted core, because M1's drain
-sits 48 mV lower there and M1 loses 0.14 mA through DIBL (4.87 to 4.73 mA on
-the schematic). The figures come from ``signoff sim
-signoff/witness-pulse.toml`` on the merged extraction of each drawing.
+The replica costs a little on the extracted core, because M1's drain sits
+48 mV lower at tt and M1 loses 0.14 mA through DIBL (4.87 to 4.73 mA on the
+schematic). The figures come from ``signoff sim signoff/witness-pulse.toml``
+and from the core's own configuration, on the merged extraction of each
+drawing.
 
 .. list-table::
    :header-rows: 1
@@ -234,18 +235,26 @@ signoff/witness-pulse.toml`` on the merged extraction of each drawing.
      - ac, ss_cold
      - 14.78 dB
      - 14.71 dB
+   * - Gain at 4 GHz
+     - ac, ff_cold
+     - 17.40 dB
+     - 17.28 dB
    * - Least gain at 4 GHz of 20 seeds
      - ac, ss_cold
      - 14.15 dB
-     - 14.38 dB
+     - 14.07 dB
    * - Flatness
      - ac, tt
      - 2.33 dB
-     - 2.37 dB
+     - 2.36 dB
    * - Flatness
      - ac, ss_hot
      - 2.16 dB
      - 2.21 dB
+   * - Flatness
+     - ac, ff_cold
+     - 2.53 dB
+     - 2.55 dB
    * - F_p
      - noise, tt
      - 2.06 dB
@@ -254,10 +263,34 @@ signoff/witness-pulse.toml`` on the merged extraction of each drawing.
      - noise, ss_hot
      - 2.70 dB
      - 2.69 dB
+   * - F_p
+     - noise, ss_cold
+     - 2.13 dB
+     - 2.16 dB
+   * - F_p
+     - noise, ff_cold
+     - 1.63 dB
+     - 1.68 dB
    * - Supply power
      - power, tt
      - 10.24 mW
      - 10.25 mW
+   * - Core gain, gate to output
+     - core_gain, tt
+     - 8.55 dB
+     - 8.31 dB
+   * - Core gain, gate to output
+     - core_gain, ss_cold
+     - 6.73 dB
+     - 6.58 dB
+
+xm1r is drawn as the last finger of M1's middle row, level with the middle
+pair of Mb, so it shares M1's source strip, finger width and surroundings.
+Its gate and drain leave the row on Metal1 under the drain collector. xm2r
+sits between dummies on the vss strap right of the array, where the cascode
+sink was. The replica current crosses about 7 ohm of wiring from xm2r to
+xm1r, which lifts casg by about 2 mV at tt in the drawn core. The
+capacitance-only extraction that the benches simulate does not carry it.
 
 Reference
 ---------
