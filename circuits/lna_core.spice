@@ -13,10 +13,12 @@ xcm g vss cap_cmim w=4u l=4u                                   ; 27 fF, brings C
 
 * CASCODE GATE
 * The gate is taken from a replica of the drain stack. xm1r shares the gate of
-* the diode xm2r and runs in triode under it, so M1's drain follows the replica
-* and M2 takes most of what the supply adds. The stack is fed from vdd through
-* an rppd because a PMOS leg at casg would have 0.13 to 0.19 V at 1.08 V against
-* a saturation voltage of 0.14 to 0.21 V.
+* the diode xm2r and runs in triode under it, so casg sits one Vgs of M2 above a
+* triode drop that follows the kit's NMOS over process and temperature, and M1
+* keeps 87 to 105 mV at 1.08 V and 85 C. The replica current rises with vdd, so
+* M1 still takes about half of a supply rise. A PMOS leg of the reference cannot
+* feed casg, which sits 0.13 to 0.19 V under vdd at 1.08 V against a saturation
+* voltage of 0.14 to 0.21 V.
 xm2r casg casg r1 vss sg13_lv_nmos w=9.6u l=0.13u ng=6         ; six fingers at about twice M2's density: Vgs near M2's plus 30 to 80 mV
 xm1r r1 casg vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1          ; one finger of M1 drawn in its array: r1 at 0.25 to 0.39 V
 xrcas vdd casg vss rppd w=1u l=2.8u b=0                         ; 0.8 kohm: 0.17 to 0.40 mA into the replica
