@@ -271,6 +271,22 @@ drawing.
      - noise, ff_cold
      - 1.63 dB
      - 1.68 dB
+   * - Input P1dB at 4 GHz
+     - compression, tt
+     - -16.19 dBm
+     - -16.25 dBm
+   * - Input P1dB at 4 GHz
+     - compression, ss_cold
+     - -17.28 dBm
+     - -17.57 dBm
+   * - Model F_p less transistor F_p
+     - model, tt
+     - 0.004 dB
+     - 0.019 dB
+   * - Model F_p less transistor F_p
+     - model, ss_cold
+     - 0.010 dB
+     - 0.019 dB
    * - Supply power
      - power, tt
      - 10.24 mW
@@ -291,6 +307,12 @@ sits between dummies on the vss strap right of the array, where the cascode
 sink was. The replica current crosses about 7 ohm of wiring from xm2r to
 xm1r, which lifts casg by about 2 mV at tt in the drawn core. The
 capacitance-only extraction that the benches simulate does not carry it.
+
+The stability factor stays at 1.15 or more and the model's F_p within
+0.029 dB of the transistors' at the four corners (stability and model
+benches on the extracted core). The test-mode, pulse and start-up benches of
+the amplifier were not run at every corner with the replica, and only the
+start-up bench was run at ss_cold, with and without its planted fault.
 
 Reference
 ---------
