@@ -310,9 +310,11 @@ capacitance-only extraction that the benches simulate does not carry it.
 
 The stability factor stays at 1.15 or more and the model's F_p within
 0.029 dB of the transistors' at the four corners (stability and model
-benches on the extracted core). The test-mode, pulse and start-up benches of
-the amplifier were not run at every corner with the replica, and only the
-start-up bench was run at ss_cold, with and without its planted fault.
+benches on the extracted core). At tt and ss_cold the pulse gain is 16.22
+and 14.58 dB and the test-mode error 0.21 and 0.12 dB on the nominal die.
+The test-mode bench was not run at ss_hot or ff_cold or over its seeds, the
+pulse bench not at ss_hot or ff_cold, and the start-up bench only at
+ss_cold, where it still fails with its planted fault.
 
 Reference
 ---------
