@@ -12,15 +12,16 @@ xrg g iref_core vss rhigh w=0.5u l=7u b=0                      ; 19 kohm, far ab
 xcm g vss cap_cmim w=4u l=4u                                   ; 27 fF, brings Cb to the F_p minimum with the drawn gate strap
 
 * CASCODE GATE
-* The gate is taken from a replica of the drain stack. xm1r shares the gate of
-* the diode xm2r and runs in triode under it, so casg sits one Vgs of M2 above a
-* triode drop that follows the kit's NMOS over process and temperature, and M1
-* keeps 87 to 105 mV at 1.08 V and 85 C. The replica current rises with vdd, so
-* M1 still takes about half of a supply rise. A PMOS leg of the reference cannot
-* feed casg, which sits 0.13 to 0.19 V under vdd at 1.08 V against a saturation
-* voltage of 0.14 to 0.21 V.
+* The gate is taken from a replica of the drain stack. xm1r takes the gate of
+* the diode xm2r through xrr and runs in triode under it, so casg sits one Vgs
+* of M2 above a triode drop that follows the kit's NMOS over process and
+* temperature, and M1 keeps 87 to 105 mV at 1.08 V and 85 C. The replica
+* current rises with vdd, so M1 still takes about half of a supply rise. A PMOS
+* leg of the reference cannot feed casg, which sits 0.13 to 0.19 V under vdd at
+* 1.08 V against a saturation voltage of 0.14 to 0.21 V.
 xm2r casg casg r1 vss sg13_lv_nmos w=9.6u l=0.13u ng=6         ; six fingers at about twice M2's density: Vgs near M2's plus 30 to 80 mV
-xm1r r1 casg vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1          ; one finger of M1 drawn in its array: r1 at 0.25 to 0.39 V
+xm1r r1 casg_r vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1        ; one finger of M1 drawn in its array: r1 at 0.25 to 0.39 V
+xrr casg casg_r vss rhigh w=0.5u l=10u b=0                      ; 27 kohm, so that xmoff_r can turn the replica off
 xrcas vdd casg vss rppd w=1u l=2.8u b=0                         ; 0.8 kohm: 0.17 to 0.40 mA into the replica
 xcasc casg vss cap_cmim w=20u l=20u                            ; cascode gate AC ground
 
@@ -37,4 +38,5 @@ xmi_p enb core_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; minimum inver
 xmi_n enb core_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; minimum inverter
 xmoff_b iref_core enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; parks the core bias at vss when off
 xmoff_s iref_sf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; parks the sink bias at vss when off
+xmoff_r casg_r enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; parks xm1r's gate, so the replica draws only what xrr passes when off
 .ends lna_core

@@ -41,6 +41,7 @@ RL = (20.0, 5.0)              # rppd w, l
 RCAS = (1.0, 2.8)             # rppd
 RG = (0.5, 7.0)               # rhigh
 RSF = (0.5, 15.0)             # rhigh
+RR = (0.5, 10.0)              # rhigh
 CB = CASC = 20.0              # cmim sides
 CM = 4.0
 CC = 25.0
@@ -532,9 +533,9 @@ rect("m4", iref_core_port[1] + 0.4, enable[0], iref_core_port[1] + 1.0, bar[1] +
 # xm1r is the last finger of M1's middle row. Its gate and drain leave the row on Metal1 at the far
 # bar and at mid-finger, under the drain collector, and rise in the gap before the iref_core riser.
 # xm2r sits between dummies on the vss strap, its drains turned up on Metal1 into its gate bar.
-# casg to xm1r's gate: Metal5 over to the replica's exit, no current. r1, 0.28 mA at tt: Metal1
-# under the collector, 0.4 ohm, the stack in the gap, 2.7 ohm, Metal4 over and down, 1.4 ohm, and
-# the stack along xm2r's source bus, 3 ohm, about 2 mV.
+# xm1r's gate runs on Metal4 to xmoff_r and xrr, and xrr reaches casg on Metal5, with no current.
+# r1, 0.28 mA at tt: Metal1 under the collector, 0.4 ohm, the stack in the gap, 2.7 ohm, Metal4
+# over and down, 1.4 ohm, and the stack along xm2r's source bus, 3 ohm, about 2 mV.
 # casg from xm2r: the bar, 0.3 ohm, and the Metal5 run up to the riser's foot, 2.6 ohm.
 replica_row = inputs[REPLICA_ROW]
 pitch = LENGTH + 0.38
@@ -554,8 +555,28 @@ rect("m5", casg_exit[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 gap = (drain_collector[1] + 0.4, iref_core_bus[0] - 0.4)
 tail_bar = replica_row.bar("far")
 rect("m1", replica_row.centres[-1] - 0.15, tail_bar[0], gap[1], tail_bar[1])
-stack("m1", "m5", gap[1] - 0.6, tail_bar[0], gap[1], tail_bar[1])
-rect("m5", gap[1] - 0.6, tail_bar[0], casg_exit[1], tail_bar[1])
+stack("m1", "m4", gap[1] - 0.6, tail_bar[0], gap[1], tail_bar[1])
+
+# xrr lies above the replica, and xmoff_r sits on the vss strap with its gate on the enable line.
+park_r = Row(casg_exit[1] + 1.3, row_y, PARK, LENGTH, 1, strips=["near", "far"], bars=("far",),
+             bar_left=casg_exit[1] + 0.4)
+bar = park_r.bar("far")
+stack("m1", "m4", casg_exit[1] + 0.4, bar[0] - 0.17, casg_exit[1] + 1.0, bar[1] + 0.17)
+rect("m4", casg_exit[1] + 0.4, enable[0], casg_exit[1] + 1.0, bar[1] + 0.17)
+left, right = park_r.strip(1)
+park_drain = (left - 0.1, left + 0.5)
+stack("m2", "m4", park_drain[0], park_r.bus("far")[0], park_drain[1], park_r.bus("far")[1])
+rect("m2", left, park_r.bus("far")[0], right, park_r.bus("far")[1])
+rect("m4", gap[1] - 0.6, tail_bar[0], park_drain[1], tail_bar[1])
+rect("m4", park_drain[0], park_r.bus("far")[0], park_drain[1], tail_bar[1])
+rr = resistor("rhigh", RR, iref_core_bus[1] + 0.45 + RR[1] + 0.41, tail_bar[1] + 3.9, rotation=90)
+rr_low, rr_high = sorted(heads(rr), key=lambda box: box.left)
+rr_pad = (rr_low.bottom - 0.1, rr_low.top + 0.1)
+rect("m1", rr_low.left, rr_pad[0], rr_low.left + 1.0, rr_pad[1])
+stack("m1", "m4", rr_low.left + 0.4, rr_pad[0], rr_low.left + 1.0, rr_pad[1])
+rect("m4", rr_low.left + 0.4, tail_bar[0], rr_low.left + 1.0, rr_pad[1])
+rect("m1", rr_high.left, rr_pad[0], casg_exit[1], rr_pad[1])
+stack("m1", "m5", casg_exit[0], rr_pad[0], casg_exit[1], rr_pad[1])
 
 left, right = replica_row.strip(replica_row.fingers)
 r1_line = tuple(sorted((replica_row.at(0.2), replica_row.at(1.4))))
