@@ -80,10 +80,11 @@ Drain stack at 1.08 V
 
 The stack from vdd to vss is Lpk's resistance, RL, M2 and M1. The cascode
 gate is set by a replica of the lower half of the stack. xm2r, a diode of six
-1.6 um fingers, sits on xm1r, one finger of M1 whose gate is tied to casg, and
-xrcas feeds the pair from vdd. xm1r runs in triode under a gate one Vgs above
-its drain, so v(r1) grows with the replica current and with the on-resistance
-of the kit's NMOS, and casg sits about one Vgs of M2 above it (xm2r runs at
+1.6 um fingers, sits on xm1r, one finger of M1, and xrcas feeds the pair from
+vdd. xm1r's gate is tied to casg through xrr, so that xmoff_r can park it
+when the core is off. xm1r runs in triode under a gate one Vgs above its
+drain, so v(r1) grows with the replica current and with the on-resistance of
+the kit's NMOS, and casg sits about one Vgs of M2 above it (xm2r runs at
 about twice M2's current density). M1 keeps 87 to 105 mV at the three corners
 at 1.08 V and 85 C and 130 mV at ss_cold, and M2 takes the rest.
 
@@ -156,52 +157,53 @@ both schematics at every corner.
      - M2, replica
    * - tt
      - 220, 189
-     - 172, 153
+     - 172, 149
      - 232, 202
-     - 293, 265
+     - 293, 259
    * - ss_hot
      - 101, 72
-     - 105, 87
+     - 105, 82
      - 250, 226
-     - 245, 220
+     - 245, 216
    * - ss_cold
      - 153, 123
-     - 130, 112
+     - 130, 109
      - 360, 335
-     - 388, 363
+     - 388, 358
    * - ff_cold
      - 347, 314
-     - 239, 219
+     - 239, 216
      - 208, 174
-     - 344, 313
+     - 344, 306
    * - ff_hot_low
      - 96, 67
-     - 98, 80
+     - 98, 75
      - 100, 75
-     - 98, 72
+     - 98, 68
    * - ss_bcs_hot
      - 69, 41
-     - 87, 69
+     - 87, 64
      - 250, 229
-     - 226, 203
+     - 226, 199
    * - ff_hot_high
      - 284, 253
-     - 217, 198
+     - 217, 194
      - 84, 54
-     - 173, 144
+     - 173, 139
 
 - At ff, 85 C with bcs passives, M2 kept 100, 91 and 84 mV at 1.08, 1.2 and
   1.32 V with the gate from vdd, and keeps 98, 133 and 173 mV with the
   replica. M1 still gains 120 mV over the same step (98 to 217 mV), because
   the replica current follows the supply.
-- Over the 20 seeds the sigma of M1's margin fell from 15 to 10 mV at
-  ss_bcs_hot, and that of M2's rose from 10 to 14 mV at ff_hot_low.
+- Over the 20 seeds the sigma of M1's margin fell from 15 to 8 mV at
+  ss_bcs_hot, and that of M2's rose from 10 to 13 mV at ff_hot_low.
 - The reference's mirror margins do not change, because the replica draws
   nothing from the reference (170 mV least, at ss_bcs_hot).
-- With core_en low, xmoff_b parks Mb but not the replica, which keeps
-  drawing 0.17 to 0.40 mA through xrcas. The supply current with the core
-  off is 0.71 mA at tt against 0.43 mA with the gate from vdd (probe deck,
-  schematic). No row bounds it.
+- With core_en low, xmoff_r pulls xm1r's gate to vss and the replica stops.
+  Only xrr's current remains, and the supply current with the core off is
+  0.47 mA at tt against 0.43 mA with the gate from vdd (probe deck,
+  schematic). Without the park the replica drew 0.17 to 0.40 mA through
+  xrcas with the core off (0.71 mA in all at tt). No row bounds it.
 - With RL at 78 ohm and M2 at M1's width, ff_hot_low left 0.09 V for both
   margins together (0.03 and 0.06 V). M2 at twice M1's width takes 35 mV off
   its saturation voltage and 55 mV off its Vgs, and RL at 69 ohm takes
@@ -226,39 +228,39 @@ drawing.
    * - Gain at 4 GHz
      - ac, tt
      - 16.34 dB
-     - 16.25 dB
+     - 16.22 dB
    * - Gain at 4 GHz
      - ac, ss_hot
      - 14.91 dB
-     - 14.97 dB
+     - 14.96 dB
    * - Gain at 4 GHz
      - ac, ss_cold
      - 14.78 dB
-     - 14.71 dB
+     - 14.70 dB
    * - Gain at 4 GHz
      - ac, ff_cold
      - 17.40 dB
-     - 17.28 dB
+     - 17.21 dB
    * - Least gain at 4 GHz of 20 seeds
      - ac, ss_cold
      - 14.15 dB
-     - 14.07 dB
+     - 13.95 dB
    * - Flatness
      - ac, tt
      - 2.33 dB
-     - 2.36 dB
+     - 2.33 dB
    * - Flatness
      - ac, ss_hot
      - 2.16 dB
-     - 2.21 dB
+     - 2.19 dB
    * - Flatness
      - ac, ff_cold
      - 2.53 dB
-     - 2.55 dB
+     - 2.50 dB
    * - F_p
      - noise, tt
      - 2.06 dB
-     - 2.09 dB
+     - 2.10 dB
    * - F_p
      - noise, ss_hot
      - 2.70 dB
@@ -274,19 +276,19 @@ drawing.
    * - Input P1dB at 4 GHz
      - compression, tt
      - -16.19 dBm
-     - -16.25 dBm
+     - -16.13 dBm
    * - Input P1dB at 4 GHz
      - compression, ss_cold
      - -17.28 dBm
-     - -17.57 dBm
+     - -17.50 dBm
    * - Model F_p less transistor F_p
      - model, tt
      - 0.004 dB
-     - 0.019 dB
+     - 0.017 dB
    * - Model F_p less transistor F_p
      - model, ss_cold
      - 0.010 dB
-     - 0.019 dB
+     - 0.018 dB
    * - Supply power
      - power, tt
      - 10.24 mW
@@ -309,9 +311,9 @@ xm1r, which lifts casg by about 2 mV at tt in the drawn core. The
 capacitance-only extraction that the benches simulate does not carry it.
 
 The stability factor stays at 1.15 or more and the model's F_p within
-0.029 dB of the transistors' at the four corners (stability and model
-benches on the extracted core). At tt and ss_cold the pulse gain is 16.22
-and 14.58 dB and the test-mode error 0.21 and 0.12 dB on the nominal die.
+0.028 dB of the transistors' at the four corners (stability and model
+benches on the extracted core). At tt and ss_cold the pulse gain is 16.19
+and 14.57 dB and the test-mode error 0.20 and 0.12 dB on the nominal die.
 The test-mode bench was not run at ss_hot or ff_cold or over its seeds, the
 pulse bench not at ss_hot or ff_cold, and the start-up bench only at
 ss_cold, where it still fails with its planted fault.

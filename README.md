@@ -54,13 +54,13 @@ The figures come from `signoff run` on each configuration of this revision, the 
 | Routing DRC, antenna and layout DRC violations | flow | routed | 0 | | 0 |
 | Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 8.31 dB | 6.58 dB (ss_cold) | at least 4.2 dB |
 | Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 172 mV | 87 mV (ss_bcs_hot) | at least 50 mV |
-| Smaller cascode margin, 20 seeds at ff_hot_low, ss_bcs_hot and ff_hot_high | headroom (witness-pulse-schematic) | schematic | 69 mV least (ss_bcs_hot) | | at least 50 mV |
+| Smaller cascode margin, 20 seeds at ff_hot_low, ss_bcs_hot and ff_hot_high | headroom (witness-pulse-schematic) | schematic | 64 mV least (ss_bcs_hot) | | at least 50 mV |
 | Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 374 mV | 170 mV (ss_bcs_hot) | at least 50 mV |
 | Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.16 V (ss_bcs_hot) | at least 0.15 V |
 
 signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner. It puts the drawn match 0.013 to 0.022 dB above the F_p minimum at the four corners, after La was moved from 3.0 to 3.9 nH and Cm from 8 by 8 to 4 by 4 um to follow that minimum (design notes). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.20 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`).
 
-The drawn core holds 427 fF of wiring capacitance in all (64 fF on g) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
+The drawn core holds 432 fF of wiring capacitance in all (64 fF on g) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
 
 The settling figure is 0 because the reference is within 1 % of its final current before the supply ramp ends. The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
 
