@@ -316,7 +316,7 @@ benches on the extracted core). At tt and ss_cold the pulse gain is 16.19
 and 14.57 dB and the test-mode error 0.20 and 0.12 dB on the nominal die.
 The test-mode bench was not run at ss_hot or ff_cold or over its seeds, the
 pulse bench not at ss_hot or ff_cold, and the start-up bench only at
-ss_cold, where it still fails with its planted fault.
+ss_cold, where it passes and still fails with its planted fault.
 
 Reference
 ---------
