@@ -20,7 +20,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # DEVICE SIZES
 INPUT_FINGERS = 100           # xm1
 INPUT_ROWS = 5
-FINGER = 1.6                  # xm1, xmb, xmcs and the dummies of xmcs
+FINGER = 1.6                  # xm1, xmb, the replica xm1r and xm2r and its dummies
 LENGTH = 0.13
 CASCODE_FINGERS = 64          # xm2
 CASCODE_FINGER = 5.0
@@ -31,15 +31,17 @@ SINK_ROWS = 3
 SINK_FINGER = 3.0             # xms, xmsd and their dummies
 SINK_LENGTH = 0.5
 MIRROR = ((0, (4,)), (2, (10,)), (4, (16,)))  # xmb: rows and first fingers of its pairs
-CASG_SINK = 2                 # xmcs
+REPLICA = (1, 6)              # fingers of xm1r and xm2r
 DIODE_FINGERS = 1             # xmsd
 INVERTER_P = 1.0
 INVERTER_N = 0.5
 PARK = 2.0                    # xmoff_b, xmoff_s
+REPLICA_ROW = 2               # xm1r ends this row of M1, level with the middle pair of xmb
 RL = (20.0, 5.0)              # rppd w, l
-RCAS = (1.0, 4.6)             # rppd
+RCAS = (1.0, 2.8)             # rppd
 RG = (0.5, 7.0)               # rhigh
 RSF = (0.5, 15.0)             # rhigh
+RR = (0.5, 10.0)              # rhigh
 CB = CASC = 20.0              # cmim sides
 CM = 4.0
 CC = 25.0
@@ -191,10 +193,13 @@ class Row:
     Each index in diodes starts a pair of fingers that is a diode of its own inside the row: the
     pair's shared drain strip turns up on Metal1 into a gate bar of its own on the far side, its
     gates get no contact on the near side, and the poly bars leave it out.
+
+    A tail is a last finger with a gate of its own: its far gate bar is cut from the row's, it
+    gets no contact on the near side, and its drain strip is left to the caller.
     """
 
     def __init__(self, x, y, finger, length, fingers, flip=False, strips=None, bars=("near", "far"),
-                 bar_left=None, bar_right=None, ties=(), gaps=(GAP, GAP), diodes=(), reach=None):
+                 bar_left=None, bar_right=None, ties=(), gaps=(GAP, GAP), diodes=(), reach=None, tail=False):
         self.x, self.y, self.finger, self.length, self.fingers, self.flip = x, y, finger, length, fingers, flip
         self.gaps = dict(zip(("near", "far"), gaps))
         self.pitch = length + 0.38
@@ -206,6 +211,8 @@ class Row:
         strips = list(strips or ["near" if k % 2 == 0 else "far" for k in range(fingers + 1)])
         for j in diodes:
             strips[j + 1] = "diode"
+        if tail:
+            strips[fingers] = None
         near_reach, far_reach = reach or ((finger - 0.2) / 2,) * 2
         for k, side in enumerate(strips):
             if side is None:
@@ -225,30 +232,36 @@ class Row:
         # gate bars
         self.centres = [x + 0.34 + j * self.pitch + length / 2 for j in range(fingers)]
         paired = {i for j in diodes for i in (j, j + 1)}
+        own = {fingers - 1} if tail else set()
         runs, run = [], []
         for j in range(fingers):
-            if j in paired:
+            if j in paired | own:
                 runs, run = runs + [run] if run else runs, []
             else:
                 run.append(j)
         runs += [run] if run else []
         left = self.centres[0] - 0.15 if bar_left is None else bar_left
         right = self.centres[-1] + 0.15 if bar_right is None else bar_right
+        if tail:
+            right = self.centres[-2] + 0.15
         for side in bars:
             spans = [(self.centres[r[0]] - 0.15, self.centres[r[-1]] + 0.15) for r in runs]
             if side == "far":
                 spans += [(self.centres[j] - 0.15, self.centres[j + 1] + 0.15) for j in diodes]
+                spans += [(self.centres[j] - 0.15, self.centres[j] + 0.15) for j in own]
             low, high = self.beyond(side, 0.1, 0.5)
             for span in spans:
                 rect("poly", span[0], low, span[1], high)
             low, high = self.beyond(side, 0.27, 0.43)
             for j, centre in enumerate(self.centres):
-                if side == "far" or j not in paired:
+                if side == "far" or j not in paired | own:
                     rect("cont", centre - 0.08, low, centre + 0.08, high)
             low, high = self.bar(side)
-            if side == "near" or not diodes:
+            if side == "near" or not (diodes or tail):
                 rect("m1", left, low, right, high)
                 continue
+            for j in own:
+                rect("m1", self.centres[j] - 0.15, low, self.centres[j] + 0.15, high)
             for r in runs:
                 rect("m1", left if r[0] == 0 else self.centres[r[0]] - 0.15, low,
                      right if r[-1] == fingers - 1 else self.centres[r[-1]] + 0.15, high)
@@ -280,14 +293,17 @@ class Row:
         return self.beyond(side, 0.22, self.gaps[side] - 0.07)
 
 
-def array(x, y, finger, length, per_row, rows, bars=("near",), bar_left=None, gap=GAP, diodes=(), reach=None):
+def array(x, y, finger, length, per_row, rows, bars=("near",), bar_left=None, gap=GAP, diodes=(), reach=None,
+          tail=None):
     """Rows that share their buses, every other one flipped, with the source bus at the bottom.
 
-    diodes maps a row to the diode pairs drawn in it, each as extra fingers.
+    diodes maps a row to the diode pairs drawn in it, each as extra fingers, and tail names the row
+    that ends in a tail finger.
     """
     pitch = finger + 2 * gap + BUS
-    return [Row(x, y + r * pitch, finger, length, per_row + 2 * len(dict(diodes).get(r, ())), r % 2 == 1,
-                bars=bars, bar_left=bar_left, gaps=(gap, gap), diodes=dict(diodes).get(r, ()), reach=reach)
+    return [Row(x, y + r * pitch, finger, length, per_row + 2 * len(dict(diodes).get(r, ())) + (r == tail),
+                r % 2 == 1, bars=bars, bar_left=bar_left, gaps=(gap, gap), diodes=dict(diodes).get(r, ()),
+                reach=reach, tail=r == tail)
             for r in range(rows)]
 
 
@@ -356,7 +372,7 @@ source_collector = (0.3, 0.3 + SOURCE_COLLECTOR)
 input_gate_spine = (source_collector[1] + 0.3, source_collector[1] + 0.3 + INPUT_GATE_SPINE)
 x1 = input_gate_spine[1] + 0.4
 inputs = array(x1, STRAP + INPUT_GAP, FINGER, LENGTH, INPUT_FINGERS // INPUT_ROWS, INPUT_ROWS, ("near", "far"),
-               input_gate_spine[0], INPUT_GAP, MIRROR, INPUT_REACH)
+               input_gate_spine[0], INPUT_GAP, MIRROR, INPUT_REACH, REPLICA_ROW)
 input_width = max(row.width for row in inputs)
 input_right = x1 + input_width - 0.045
 input_sources = buses(inputs, "near")[1:]
@@ -467,7 +483,7 @@ rect("tm1", d2_pad[2] - 1.0, d2_pad[1], cc.box("tm1").left + 1.0, d2_pad[3])
 # CASCODE GATE
 # casg, M2's gate to xcasc above RL: a bar of 0.76 um fed from the right end, 2 ohm with its 64
 # poly contacts, the riser on Metal1 to Metal4, 0.3 ohm, and the pad, 0.5 ohm. xrcas hangs from
-# the vdd strap onto the pad, and xmcs, beside the array on the vss strap, reaches the foot of the
+# the vdd strap onto the pad, and the replica, beside the array on the vss strap, reaches the foot of the
 # riser on Metal5.
 casc = mim(CASC, casg_riser[0] - 1.2 - CASC, pk[1] + 1.2)
 casc_pad = (casg_riser[0], casc.box("tm1").bottom + 0.4, casg_riser[1] + 0.5, casc.box("tm1").bottom + 5.4)
@@ -493,7 +509,7 @@ rect("m5", cascode_tap.left, cb.box("m5").top - 0.6, cascode_tap.right, cascode_
 rect("m5", cascode_tap.left, cb.box("m5").top - 0.6, cb.box("m5").left + 0.5, cb.box("m5").top)
 
 # IREF_CORE
-# xmoff_b and xmcs sit on the vss strap right of the mirror riser. iref_core runs on Metal3 over
+# xmoff_b and the replica sit on the vss strap right of the mirror riser. iref_core runs on Metal3 over
 # them to the top plate of xcb, and leaves the cell on Metal5 at the bottom edge.
 iref_core_route = (lines[0][1] + 3.7, lines[0][1] + 4.9)
 stack("m2", "m3", iref_core_bus[0], iref_core_route[0], iref_core_bus[1], iref_core_route[1])
@@ -513,15 +529,66 @@ bar = park_b.bar("far")
 stack("m1", "m4", iref_core_port[1] + 0.4, bar[0] - 0.17, iref_core_port[1] + 1.0, bar[1] + 0.17)
 rect("m4", iref_core_port[1] + 0.4, enable[0], iref_core_port[1] + 1.0, bar[1] + 0.17)
 
-casg_sink = matched_row(park_b.x + park_b.width + 1.6, row_y, FINGER, LENGTH, CASG_SINK, diode=False)
-sink_bar = casg_sink[1].bar("far")
-rect("m1", casg_sink[0].x - 0.8, sink_bar[0], casg_sink[1].centres[0], sink_bar[1])
-stack("m1", "m3", casg_sink[0].x - 0.8, sink_bar[0] - 0.17, casg_sink[0].x - 0.2, iref_core_route[1])
-casg_bus = casg_sink[1].bus("far")
-rect("m2", casg_sink[1].x, casg_bus[0], casg_sink[-1].x + 0.8, casg_bus[1])
-stack("m2", "m5", casg_sink[-1].x, casg_bus[0], casg_sink[-1].x + 0.8, casg_bus[1])
-rect("m5", casg_sink[-1].x, casg_bus[0], casg_sink[-1].x + 0.8, casg_foot + 0.6)
-rect("m5", casg_sink[-1].x, casg_foot, casg_riser[1], casg_foot + 0.6)
+# REPLICA
+# xm1r is the last finger of M1's middle row. Its gate and drain leave the row on Metal1 at the far
+# bar and at mid-finger, under the drain collector, and rise in the gap before the iref_core riser.
+# xm2r sits between dummies on the vss strap, its drains turned up on Metal1 into its gate bar.
+# xm1r's gate runs on Metal4 to xmoff_r and xrr, and xrr reaches casg on Metal5, with no current.
+# r1, 0.28 mA at tt: Metal1 under the collector, 0.4 ohm, the stack in the gap, 2.7 ohm, Metal4
+# over and down, 1.4 ohm, and the stack along xm2r's source bus, 3 ohm, about 2 mV.
+# casg from xm2r: the bar, 0.3 ohm, and the Metal5 run up to the riser's foot, 2.6 ohm.
+replica_row = inputs[REPLICA_ROW]
+pitch = LENGTH + 0.38
+replica_x = park_b.x + park_b.width + 1.6
+cascode_x = replica_x + pitch + 0.9
+dummy_x = cascode_x + REPLICA[1] * pitch + 0.6
+casg_exit = (dummy_x + pitch + 0.7, dummy_x + pitch + 1.3)
+for x in (replica_x, dummy_x):
+    Row(x, row_y, FINGER, LENGTH, 1, False, ["near", "near"], ("near",), x, x + pitch + 0.3, [("near", 0), ("near", 1)])
+replica_cascode = Row(cascode_x, row_y, FINGER, LENGTH, REPLICA[1], False,
+                      ["far" if k % 2 == 0 else "diode" for k in range(REPLICA[1] + 1)], ("far",), cascode_x, casg_exit[1])
+replica_bar = replica_cascode.bar("far")
+stack("m1", "m5", casg_exit[0], replica_bar[0] - 0.17, casg_exit[1], replica_bar[1] + 0.17)
+rect("m5", casg_exit[0], replica_bar[0] - 0.17, casg_exit[1], casg_foot + 0.6)
+rect("m5", casg_exit[0], casg_foot, casg_riser[1], casg_foot + 0.6)
+
+gap = (drain_collector[1] + 0.4, iref_core_bus[0] - 0.4)
+tail_bar = replica_row.bar("far")
+rect("m1", replica_row.centres[-1] - 0.15, tail_bar[0], gap[1], tail_bar[1])
+stack("m1", "m4", gap[1] - 0.6, tail_bar[0], gap[1], tail_bar[1])
+
+# xrr lies above the replica, and xmoff_r sits on the vss strap with its gate on the enable line.
+park_r = Row(casg_exit[1] + 1.3, row_y, PARK, LENGTH, 1, strips=["near", "far"], bars=("far",),
+             bar_left=casg_exit[1] + 0.4)
+bar = park_r.bar("far")
+stack("m1", "m4", casg_exit[1] + 0.4, bar[0] - 0.17, casg_exit[1] + 1.0, bar[1] + 0.17)
+rect("m4", casg_exit[1] + 0.4, enable[0], casg_exit[1] + 1.0, bar[1] + 0.17)
+left, right = park_r.strip(1)
+park_drain = (left - 0.1, left + 0.5)
+stack("m2", "m4", park_drain[0], park_r.bus("far")[0], park_drain[1], park_r.bus("far")[1])
+rect("m2", left, park_r.bus("far")[0], right, park_r.bus("far")[1])
+rect("m4", gap[1] - 0.6, tail_bar[0], park_drain[1], tail_bar[1])
+rect("m4", park_drain[0], park_r.bus("far")[0], park_drain[1], tail_bar[1])
+rr = resistor("rhigh", RR, iref_core_bus[1] + 0.45 + RR[1] + 0.41, tail_bar[1] + 3.9, rotation=90)
+rr_low, rr_high = sorted(heads(rr), key=lambda box: box.left)
+rr_pad = (rr_low.bottom - 0.1, rr_low.top + 0.1)
+rect("m1", rr_low.left, rr_pad[0], rr_low.left + 1.0, rr_pad[1])
+stack("m1", "m4", rr_low.left + 0.4, rr_pad[0], rr_low.left + 1.0, rr_pad[1])
+rect("m4", rr_low.left + 0.4, tail_bar[0], rr_low.left + 1.0, rr_pad[1])
+rect("m1", rr_high.left, rr_pad[0], casg_exit[1], rr_pad[1])
+stack("m1", "m5", casg_exit[0], rr_pad[0], casg_exit[1], rr_pad[1])
+
+left, right = replica_row.strip(replica_row.fingers)
+r1_line = tuple(sorted((replica_row.at(0.2), replica_row.at(1.4))))
+r1_riser = (cascode_x + 0.9, cascode_x + 2.1)
+r1 = replica_cascode.bus("far")
+rect("m1", left, replica_row.at(0), right, replica_row.at(FINGER))
+rect("m1", left, r1_line[0], gap[1], r1_line[1])
+stack("m1", "m4", gap[0], rg_high.top + 0.5, gap[1], r1_line[1])
+rect("m4", gap[0], r1_line[0], r1_riser[1], r1_line[1])
+rect("m4", r1_riser[0], r1[0], r1_riser[1], r1_line[1])
+rect("m2", replica_cascode.strip(0)[0], r1[0], replica_cascode.strip(REPLICA[1])[1], r1[1])
+stack("m2", "m4", replica_cascode.strip(0)[0], r1[0], replica_cascode.strip(REPLICA[1])[1], r1[1])
 via("m4", casg_riser[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 
 # FOLLOWER AND SINK
