@@ -266,3 +266,99 @@ the extracted core unless the row says schematic.
        crossing. The crossing is a corner of the schematic configuration.
      - Rows cascode_margin and cascode_margin_seeds at ff_hot_low in
        ``signoff/witness-pulse-schematic.toml``, run by CI.
+
+Review of the repaired amplifier
+================================
+
+A second review read the repaired circuits, benches, layout script, model,
+datasheet generator and design notes, and ran single benches at one corner.
+It found the six cases below. They were repaired without easing any row.
+Figures are from the amplifier's configuration on the extracted core unless
+the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The cascode gate hung from vdd through an rppd, so it followed the
+       supply and not M1's saturation voltage, and the seed row on the
+       cascode margin ran only at ff, 85 C, 1.08 V. At ss, 85 C, 1.08 V with
+       bcs passives M1 kept 69 mV nominal and 41 mV least over 20 seeds
+       (schematic). At ff, 85 C, 1.32 V with bcs passives M2 kept 84 mV
+       nominal and 54 mV least.
+     - medium
+     - The cascode gate comes from a replica of the drain stack: a diode at
+       about twice M2's current density (xm2r) on one finger of M1 (xm1r)
+       that takes the diode's gate and runs in triode, drawn as the last
+       finger of M1's middle row. M1 keeps 87 to 105 mV at 1.08 V and 85 C
+       over process, and M2 takes most of a supply rise. The replica is fed
+       from vdd through 0.8 kohm, because no PMOS leg has room at casg at
+       1.08 V, so M1 still gains about half of a supply rise.
+     - Rows cascode_margin and cascode_margin_seeds at ff_hot_low,
+       ss_bcs_hot and ff_hot_high in ``signoff/witness-pulse-schematic.toml``,
+       run by CI.
+   * - 21
+     - Flatness had little room against La. La at 3.9 nH sat at the
+       device-noise minimum, and flatness at ff_cold reached 2.85 dB with La
+       5 % high, before any wiring resistance.
+     - medium
+     - The model's match search keeps the worse flatness with La 5 % low and
+       5 % high within 2.5 dB, with the gain over the band from the core
+       view. La is now 3.6 nH. It costs 0.019 dB of F_p at ss_hot and gives
+       back 0.54 dB of flatness at ff_cold (design notes, Match against
+       flatness).
+     - Row flatness_coil (La at 3.42 and 3.78 nH, every corner). ``make rc``
+       runs the same at ff_cold and at ff_cold_wcs with wiring resistance
+       (``doc/rc.rst``).
+   * - 22
+     - The noise model took the whole top level's noise at 4 GHz from a
+       .noise run and added back all but M1's part, so its agreement with
+       the transistors held by construction and could not catch an error in
+       the gate noise or in the rest of the circuit.
+     - medium
+     - The rest term comes from block runs at the corner: RL and Lpk with d2
+       held, M2 as a common-gate two-port at its own bias, and the follower
+       with its sink as a two-port from its gate. The model reads no
+       top-level noise run. The design notes give each term's share of F_p
+       at tt and ss_hot.
+     - Rows model_fp and model_fp_close on the model bench, and unit tests in
+       which a changed term moves F_p by its share.
+   * - 23
+     - The tester's constants were those of the first schematic, so the
+       estimate read 0.09 to 0.25 dB low at every corner. det_out stepped
+       3.8 mV at V1 at tt and 1.9 mV at ss_hot, below the 5 mV set for the
+       detectors. gain_seeds ran only at ss_hot, while ss_cold has the least
+       gain and the widest spread.
+     - low
+     - The attenuator is re-sized to A = 0.40 with a 50 ohm Thevenin
+       resistance and V1 is 30 mV. ``make tester-constants`` takes A, the
+       resistance at tt, the slope and the mode offset from the design at tt
+       and writes the one file that the tester, the test-error model and the
+       datasheet read.
+     - Rows test_error_tt (at most 0.05 dB at tt) and det_out_step (at least
+       5 mV at every corner); gain_seeds at ss_cold and ss_hot.
+   * - 24
+     - The datasheet gave the integrator the old match (La 3.0 nH and 20 fF
+       of gate wiring) from fixed text in its generator.
+     - medium
+     - The generator reads La, Lpk and the DC block from the netlist's .param
+       values and the gate wiring and match from the model run, and stops if
+       the model simulated another La.
+     - ``make datasheet``, and a unit test of the reader on a netlist with
+       other values.
+   * - 25
+     - The supply rejection was stated nowhere, while RL and the follower's
+       gate bias hang from vdd and the output follows the supply at every
+       frequency up to the band.
+     - low
+     - A supply bench gives the transfer from vdd to out from 1 MHz to
+       10 GHz and the flat supply noise density that raises F_p by 0.1 dB.
+       The datasheet gives both and the design notes name the paths.
+     - Bench supply, printed at every corner with no row, and the
+       datasheet's supply section.
