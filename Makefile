@@ -4,7 +4,7 @@ CONFIG := signoff/witness-pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise compression power startup stability supply testmode pulse model
 
-.PHONY: all build netlist venv rtl gds merged results unit signoff test clean plots crossings rc datasheet tester-constants
+.PHONY: all build netlist venv rtl gds merged results unit signoff supply test clean plots crossings rc datasheet tester-constants
 
 all: results
 
@@ -62,7 +62,12 @@ unit: build
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit signoff
+# The supply bench has no row, and signoff run leaves out a bench that no row
+# uses, so make test prints its figures at the four corners with signoff sim.
+supply: build
+	signoff sim $(CONFIG) supply --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/signoff/witness-pulse-supply
+
+test: unit signoff supply
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -221,8 +221,8 @@ def printed(paths, names=None):
     return figures
 
 
-def bench_logs(runs, bench, where):
-    folder = runs / "witness-pulse" / "spec" / bench / where
+def bench_logs(runs, bench, where, run="witness-pulse"):
+    folder = runs / run / "spec" / bench / where
     return [folder / "post.log", folder / "command.log", folder / "run.log", folder / f"{bench}.txt"]
 
 
@@ -452,12 +452,14 @@ def match_figures(runs):
 
 SUPPLY_POINTS = [1e6, 1e7, 1e8, 1e9, 4e9]
 SUPPLY_CURVES = ["tt", "ss_hot"]
+# make supply runs the bench with signoff sim, because no row uses it
+SUPPLY_RUN = "witness-pulse-supply"
 
 
 def supply_curve(runs, plots):
     figure, axis = plt.subplots(figsize=(5.2, 3.0))
     for corner in SUPPLY_CURVES:
-        frequency, level, _ = read_curve(runs / "witness-pulse/spec/supply" / corner / "supply.txt")
+        frequency, level, _ = read_curve(runs / SUPPLY_RUN / "spec/supply" / corner / "supply.txt")
         axis.semilogx(frequency, level, label=corner)
     axis.axvspan(3.1e9, 5e9, color="0.85", zorder=0, label="3.1 to 5 GHz")
     label(axis, "frequency (Hz)", "vdd to out (dB)")
@@ -465,10 +467,11 @@ def supply_curve(runs, plots):
 
 
 def supply_rows(runs):
-    figures = corner_figures(runs, "supply", ["supply_noise_nv", "supply_band_max_db", "supply_input_max_db"])
+    names = ["supply_noise_nv", "supply_band_max_db", "supply_input_max_db"]
+    figures = {corner: printed(bench_logs(runs, "supply", corner, SUPPLY_RUN), names) for corner in CORNERS}
     rows = []
     for corner in CORNERS:
-        frequency, level, _ = read_curve(runs / "witness-pulse/spec/supply" / corner / "supply.txt")
+        frequency, level, _ = read_curve(runs / SUPPLY_RUN / "spec/supply" / corner / "supply.txt")
         points = transfer_at(frequency, level, SUPPLY_POINTS)
         figure = figures[corner]
         rows.append([corner, *(f"{value:.1f}" for value in points), f"{figure['supply_band_max_db']:.1f}",

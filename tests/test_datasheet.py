@@ -69,7 +69,7 @@ def test_model_run_on_another_la_fails():
 # SUPPLY
 
 def supply_run(runs, corner, level_db, density_nv):
-    folder = runs / "witness-pulse/spec/supply" / corner
+    folder = runs / datasheet.SUPPLY_RUN / "spec/supply" / corner
     folder.mkdir(parents=True)
     frequency = [1e6, 1e7, 1e8, 1e9, 1e10]
     (folder / "supply.txt").write_text("frequency supply_db supply_deg\n"
