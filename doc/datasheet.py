@@ -579,10 +579,13 @@ def compose(runs, plots):
                          step=(testmode["tt"]["ref_off"] - testmode["tt"]["ref_3"]) * 1e3))
     add(rst_table(["Constant", "Value", "Source"], [
         ["A", f"{constants['att_ratio']:.4f}", "open-circuit ratio of the attenuator at tt"],
-        ["r_nominal", f"{constants['r_nominal']:g} ohm", "DC resistance of test_in in test mode at tt"],
-        ["slope", f"{constants['slope_db_per_pct']:g} dB/%", "fall of the 4 GHz gain per percent of source resistance at tt"],
-        ["mode offset", f"{constants['mode_offset_db']:g} dB", "small-signal estimate less the AC gain at tt"],
+        ["r_nominal", f"{constants['r_nominal']:.1f} ohm", "DC resistance of test_in in test mode at tt"],
+        ["slope", f"{constants['slope_db_per_pct']:.4f} dB/%", "fall of the 4 GHz gain per percent of source resistance at tt"],
+        ["mode offset", f"{constants['mode_offset_db']:.3f} dB", "small-signal estimate less the AC gain at tt"],
     ], [20, 20, 60]))
+    add("``make tester-constants`` takes the constants from the small-signal runs of the design at tt and writes\n"
+        "them to ``witness_pulse/tester_constants.txt``, the file the tester reads. They are taken again after\n"
+        "every design change, and the row test_error_tt fails while they are stale.\n")
     add(ANTENNA.format(tt=antenna["tt"]["signed_error_db"], span=span((antenna[corner]["signed_error_db"] for corner in CORNERS))))
 
     add("Supply requirement\n------------------\n")
