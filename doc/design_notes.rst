@@ -318,6 +318,15 @@ The test-mode bench was not run at ss_hot or ff_cold or over its seeds, the
 pulse bench not at ss_hot or ff_cold, and the start-up bench only at
 ss_cold, where it passes and still fails with its planted fault.
 
+The full run of the repaired design (replica, La 3.6 nH and the re-sized
+attenuator, ``make signoff``) ran every bench at every corner. The gain
+spread over 20 seeds grew with the replica: the sigma is 0.26 dB at tt
+(``signoff sim ... ac --corner tt``, 0.20 dB before), 0.22 dB at ss_hot
+and 0.38 dB at ss_cold (0.31 dB before), and the least gain of the seeds
+is 13.76 dB at ss_cold against the 12 dB of the gain row. Which device of
+the replica carries the added spread was not isolated. xm1r is a single
+finger, so its offset moves casg and, through M1's drain, the core current.
+
 Reference
 ---------
 

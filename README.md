@@ -31,23 +31,25 @@ The figures come from `signoff run` on each configuration of this revision, the 
 
 | Figure | Bench | Netlist | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| F_p, 3.1 to 5 GHz | noise | extracted | 2.06 dB | 2.70 dB (ss_hot) | at most 5.0 dB (stretch 4.0) |
-| Gain at 4 GHz into 150 fF | ac | extracted | 16.34 dB | 14.78 dB (ss_cold) | at least 12 dB |
-| Gain at 4 GHz, 20 mismatch seeds at ss_hot | ac | extracted | 14.64 dB least | | at least 12 dB |
-| Flatness, 3.1 to 5 GHz | ac | extracted | 2.33 dB | 2.53 dB (ff_cold) | at most 3 dB |
-| Input P1dB at 4 GHz | compression | extracted | -16.2 dBm | -17.3 dBm (ss_cold) | at least -25 dBm |
-| Test-mode gain error | testmode | extracted | 0.21 dB | 0.21 dB (tt) | at most 1.5 dB |
-| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.28 dB worst | | at most 1.5 dB |
-| Sigma of the signed test-mode error, 20 seeds | testmode | extracted | 0.038 dB | | at most 0.5 dB |
-| Sigma of the signed test-mode error, predicted | model | model | 0.032 dB | | at most 0.5 dB |
-| Predicted over measured sigma (goal) | model, testmode | model, extracted | 0.85 | | 0.76 to 1.46 |
-| Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.45 dB | 3.74 dB (ss_hot) | stretch, at most 1.5 dB, missed |
+| F_p, 3.1 to 5 GHz | noise | extracted | 2.09 dB | 2.71 dB (ss_hot) | at most 5.0 dB (stretch 4.0) |
+| Gain at 4 GHz into 150 fF | ac | extracted | 16.10 dB | 14.54 dB (ss_cold) | at least 12 dB |
+| Gain at 4 GHz, 20 mismatch seeds at ss_cold and ss_hot | ac | extracted | 13.76 dB least (ss_cold), 14.41 dB (ss_hot) | | at least 12 dB |
+| Flatness, 3.1 to 5 GHz | ac | extracted | 1.79 dB | 1.94 dB (ff_cold) | at most 3 dB |
+| Flatness with La 5 % low and 5 % high (own row flatness_coil) | ac | extracted | 1.46 and 2.12 dB | 2.28 dB (ff_cold, La 3.78 nH) | at most 3 dB |
+| Input P1dB at 4 GHz | compression | extracted | -16.0 dBm | -17.4 dBm (ss_cold) | at least -25 dBm |
+| Test-mode gain error | testmode | extracted | 0.002 dB | 0.137 dB (ss_hot) | at most 1.5 dB, own row at tt at most 0.05 dB |
+| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.090 dB worst | | at most 1.5 dB |
+| det_out step at V1 (own row det_out_step) | testmode | extracted | 12.1 mV | 6.4 mV (ss_hot) | at least 5 mV |
+| Sigma of the signed test-mode error, 20 seeds | testmode | extracted | 0.039 dB | | at most 0.5 dB |
+| Sigma of the signed test-mode error, predicted | model | model | 0.031 dB | | at most 0.5 dB |
+| Predicted over measured sigma (goal) | model, testmode | model, extracted | 0.78 | | 0.76 to 1.46 |
+| Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.96 dB | 4.39 dB (ss_hot) | stretch, at most 1.5 dB, missed |
 | Reference settling after a 10 us ramp | startup | extracted | 0 us | 0 us | at most 2 us |
-| Supply power, test circuit off | power | extracted | 10.24 mW | | at most 12 mW |
-| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.30 dB | 14.67 dB (ss_cold) | at least 12 dB |
+| Supply power, test circuit off | power | extracted | 10.25 mW | | at most 12 mW |
+| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.06 dB | 14.36 dB (ss_cold) | at least 12 dB |
 | Edwards-Sinsky mu, 10 MHz to 30 GHz | stability | extracted | 1.18 | 1.15 (ss_cold) | at least 1 |
-| Model F_p against transistor F_p | model | extracted | 0.004 dB | 0.010 dB (ss_cold) | at most 0.5 dB, own row at most 0.15 dB |
-| Detectors unsettled at test_ready | pulse | extracted | 0.4 uV | 1.5 uV (ss_cold) | at most 50 uV |
+| Model F_p against transistor F_p | model | model, extracted | 0.025 dB | 0.038 dB (ff_cold) | at most 0.5 dB, own row at most 0.15 dB |
+| Detectors unsettled at test_ready | pulse | extracted | 0.4 uV | 1.4 uV (ss_cold) | at most 50 uV |
 | Failed checks of the controller's testbench | logic | RTL | 0 | | 0 |
 | Unknown outputs after reset | logic | RTL | 0 | | 0 |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | flow | routed | 0.120 ns | | at least 0 |
@@ -58,9 +60,11 @@ The figures come from `signoff run` on each configuration of this revision, the 
 | Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 374 mV | 170 mV (ss_bcs_hot) | at least 50 mV |
 | Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.16 V (ss_bcs_hot) | at least 0.15 V |
 
-signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner, and the load, cascode and follower noise from block runs at the amplifier's operating point. It reads no noise of the top level. It puts the drawn match 0.005 to 0.030 dB above the F_p minimum kept to 2.5 dB of flatness with La 5 % off, after La was moved from 3.9 to 3.6 nH (design notes, section Match against flatness). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.20 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`).
+signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner, and the load, cascode and follower noise from block runs at the amplifier's operating point. It reads no noise of the top level. It puts the drawn match 0.006 to 0.029 dB above the F_p minimum kept to 2.5 dB of flatness with La 5 % off, after La was moved from 3.9 to 3.6 nH (design notes, section Match against flatness). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.26 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`, 0.20 dB before the replica bias), and the run at ss_cold 0.38 dB (design notes, Drain stack at 1.08 V).
 
 The drawn core holds 432 fF of wiring capacitance in all (64 fF on g) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
+
+The supply bench has no row, and `signoff run` leaves out a bench that no row uses, so `make test` runs it at the four corners with `signoff sim` (`make supply`, its figures in build/signoff/witness-pulse-supply). On the extracted core the transfer from vdd to out is -4.7 dB at 4 GHz at tt and at most -2.8 dB anywhere from 3.1 to 5 GHz at the four corners, and a flat 0.79 nV/rtHz on vdd in the band (ss_cold, the least of the four) raises F_p by 0.1 dB. The datasheet gives the curves and the design notes name the paths (section Supply).
 
 The settling figure is 0 because the reference is within 1 % of its final current before the supply ramp ends. The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
 
@@ -77,21 +81,22 @@ Four planted faults, each a patch in tests/faults/ that signoff applies to a cop
 | la_unit | La typed on its instance as 3p in place of the parameter la, which the noise model reads | model_fp |
 | attach_count | the controller's attach count one cycle long | logic_bench |
 
-Any row not met or part not built is listed in `signoff/pending`, which CI prints. Every row of the three configurations is met. The list holds one own target outside CI: with wiring resistance the core raises F_p by 0.118 dB at ss_hot against a goal of 0.1 dB (`doc/rc.rst`).
+Any row not met or part not built is listed in `signoff/pending`, which CI prints. Every row of the three configurations is met. The list holds an own target outside CI, the rise of F_p with wiring resistance at ss_hot against a goal of 0.1 dB (`doc/rc.rst`), and a 'tool:' row for the supply bench, which signoff does not run because no row uses it.
 
 ## Run times
 
-A clean-clone `.ci/run` of this revision with an empty HOME took 12 min 36 s on 8 cores, and every configuration ended SIGNOFF PASS. The run that made the figures above (`make signoff` on 8 cores) took 10 min 20 s: 10 s for the drawn core's configuration (DRC, LVS and its planted fault included), 2 s for the schematic configuration and 10 min 8 s for the amplifier's (576 s of benches and 32 s for its three planted faults). `.ci/run` adds the build and the unit tests. The longest run of each bench in it was:
+A clean-clone `.ci/run` of this revision with an empty HOME took CI_TIME on 8 cores, and every configuration ended SIGNOFF PASS. The run that made the figures above (`make signoff` on 8 cores) took 11 min 23 s, of which the amplifier's configuration took 628 s of benches and 40 s for its three planted faults. The drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The longest run of each bench in it was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| testmode | 24 (4 corners and 20 seeds at tt) | 163 s |
-| testmode_antenna | 4 | 136 s |
+| testmode | 24 (4 corners and 20 seeds at tt) | 159 s |
+| testmode_antenna | 4 | 146 s |
 | flow | 1 | about 64 s |
-| compression | 4 | 30 s |
+| compression | 4 | 36 s |
 | pulse | 4 | 21 s |
-| model | 4 | about 20 s |
-| noise, ac (with 20 seeds at ss_hot), startup, stability, power, logic, core_gain, headroom (with 20 seeds at three crossings) | 4 to 24 each | a few seconds |
+| model | 4 | about 19 s |
+| supply (signoff sim) | 4 | about 4 s |
+| noise, ac (with La 5 % off, and 20 seeds at ss_cold and ss_hot), startup, stability, power, logic, core_gain, headroom (with 20 seeds at three crossings) | 1 to 60 each | a few seconds |
 
 The test-mode runs take most of the time, because the tone levels run with the trapezoidal rule at a fine step. Each run steps the tone through its four levels in one transient at 3 ps, in place of five transients at 2 ps, which moved no error figure by more than 0.0033 dB. Timed with `signoff sim` on this machine, two runs in parallel on the extracted core before the re-bias, a run took:
 
@@ -110,6 +115,8 @@ make build      # top-level netlist from the schematic, venv, controller for d_c
 make test       # unit tests, then signoff run on every configuration in signoff/ (what CI runs)
 make crossings  # short benches at the crossings, outside CI; writes doc/crossings.rst
 make rc         # noise and ac on the core extracted with wiring resistance, outside CI; writes doc/rc.rst
+make supply     # supply bench at the four corners with signoff sim (part of make test)
+make tester-constants  # the tester's constants from the design at tt, outside CI; writes witness_pulse/tester_constants.txt
 make plots      # curves at tt and the picture of the drawn core
 make datasheet  # doc/datasheet.rst and its curves, from the runs that make test leaves in build/signoff
 ```
@@ -126,11 +133,13 @@ The machine also needs ngspice 45 with the kit's OSDI models, Icarus Verilog wit
 
 ## Test mode
 
-In test mode rf_in must be left unterminated, as at wafer sort before the antenna is attached. The attenuator stands in for the antenna with an open-circuit ratio A of 0.251 and a Thevenin resistance of 49.9 ohm at tt, so both detectors see about the same amplitude for a nominal die. The tester procedure, with its constants, waits and conditions, is in the datasheet, and `witness_pulse/tester.py` runs it on each sample of the test-mode bench. The constants were taken from the schematic at tt before the core was drawn and before the bias and the match were changed, and the tester keeps them, so the estimate now reads 0.11 to 0.21 dB low at the corners. The extracted gain is about 1.7 dB below the 18 dB the attenuator was sized for, so det_out reads 3.8 mV at V1 at tt, against 5.5 mV on det_ref.
+In test mode rf_in must be left unterminated, as at wafer sort before the antenna is attached. The attenuator stands in for the antenna with an open-circuit ratio A of 0.40 and a Thevenin resistance of 50 ohm at tt, and the tone's level V1 is 30 mV. A is above the 2 over the gain that would give both detectors the same amplitude, so that det_out steps at least 5 mV at V1 at ss_hot, where heat flattens the detector law (6.4 mV there, 12.1 mV at tt, row det_out_step). The tester procedure, with its waits and conditions, is in the datasheet, and `witness_pulse/tester.py` runs it on each sample of the test-mode bench.
 
-A 50 ohm antenna on rf_in shares the attenuator's output with the core's input. In the bench testmode_antenna it made the estimate read 3.25 dB low at tt and up to 3.60 dB low at ss_hot, so the procedure holds only with rf_in open. That figure is a stretch row, printed and gating nothing.
+The tester's constants (A, the resistance at tt, the slope and the mode offset) live in `witness_pulse/tester_constants.txt`, which `make tester-constants` writes from the small-signal decks of the test-error model run on the design at tt (`sweeps/tester-constants.toml`), naming itself on the file's first line. The tester, the test-error model and the datasheet read that file. The command is run after every design change, outside CI, and the row test_error_tt (at most 0.05 dB at tt) fails when the constants go stale. With the constants of this revision the estimate reads 0.002 dB off at tt and at most 0.137 dB off at the corners.
 
-The model bench predicts the signed test-mode error (estimate less AC gain) as the sum of its terms: detector mismatch over the detector law, the attenuator's ratio against the constant A, the residual of the resistance correction, the change of the mode offset with the corner, and the loading. Each term comes from small decks of the blocks at the same corner (benches/testerror_*.sp), and the sigmas from the kit's mismatch coefficients, stepped device by device. At tt it predicts -0.049 dB with a sigma of 0.032 dB, against -0.050 dB on the nominal sample and a sigma of 0.024 dB over the 20 seeds. The goal test_sigma_ratio holds the ratio of the two sigmas between 0.76 and 1.46, the 95 % range of a 20-sample sigma. The model's mean lies within 0.003 dB of the transistor run at every corner.
+A 50 ohm antenna on rf_in shares the attenuator's output with the core's input. In the bench testmode_antenna it made the estimate read 3.96 dB low at tt and up to 4.39 dB low at ss_hot, so the procedure holds only with rf_in open. That figure is a stretch row, printed and gating nothing.
+
+The model bench predicts the signed test-mode error (estimate less AC gain) as the sum of its terms: detector mismatch over the detector law, the attenuator's ratio against the constant A, the residual of the resistance correction, the change of the mode offset with the corner, and the loading. Each term comes from small decks of the blocks at the same corner (benches/testerror_*.sp), and the sigmas from the kit's mismatch coefficients, stepped device by device. At tt it predicts +0.005 dB with a sigma of 0.031 dB, against -0.002 dB on the nominal sample and a sigma of 0.039 dB over the 20 seeds. The goal test_sigma_ratio holds the ratio of the two sigmas between 0.76 and 1.46, the 95 % range of a 20-sample sigma, and it is 0.78 in this run. The model's mean lies within 0.01 dB of the transistor run at every corner.
 
 ## Mode controller
 
