@@ -23,7 +23,9 @@ cload out 0 150f
 op
 let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 print iref_ua
-sp dec 40 10meg 30g
+* 200 points a decade, because a 40-point sweep stepped over a notch of mu
+* near 330 MHz that the replica's gate loop made at ff_wcs_cold.
+sp dec 200 10meg 30g
 let Rbase = 50
 wrs2p stability.s2p
 .endc

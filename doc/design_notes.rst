@@ -318,6 +318,20 @@ The test-mode bench was not run at ss_hot or ff_cold or over its seeds, the
 pulse bench not at ss_hot or ff_cold, and the start-up bench only at
 ss_cold, where it passes and still fails with its planted fault.
 
+- **Stability factor 0.94 at ff, -20 C, 1.32 V with wcs passives.** The
+  crossings run (``make crossings``, extracted core) found mu at 0.937 near
+  335 MHz, where it had been 1.18 before the replica. xrr (27 kohm) and the
+  few fF on xm1r's gate put a second pole into the replica's loop near the
+  pole of casg, so the loop rang, and the extracted wiring of casg_r to r1,
+  iref_core and g fed it to the input, which is nearly lossless there. With
+  those couplings taken out of the netlist the notch went away, and with a
+  few fF more on casg_r mu went negative. xcr, an nmos used as a gate
+  capacitor of about 90 fF on casg_r, moves xrr's pole far under casg's. The
+  least mu from 200 to 500 MHz is now 2.7 at the five crossings (a sweep of
+  1501 points, outside the project). The stability bench now sweeps 200
+  points a decade. At 40 points a decade it reads mu only every 6 % of
+  frequency, and a notch this narrow can fall between its points.
+
 The full run of the repaired design (replica, La 3.6 nH and the re-sized
 attenuator, ``make signoff``) ran every bench at every corner. The gain
 spread over 20 seeds grew with the replica: the sigma is 0.26 dB at tt

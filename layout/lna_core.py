@@ -42,6 +42,7 @@ RCAS = (1.0, 2.8)             # rppd
 RG = (0.5, 7.0)               # rhigh
 RSF = (0.5, 15.0)             # rhigh
 RR = (0.5, 10.0)              # rhigh
+XCR = (3.0, 2.0)              # nmos w, l: gate capacitance on casg_r
 CB = CASC = 20.0              # cmim sides
 CM = 4.0
 CC = 25.0
@@ -569,6 +570,14 @@ stack("m2", "m4", park_drain[0], park_r.bus("far")[0], park_drain[1], park_r.bus
 rect("m2", left, park_r.bus("far")[0], right, park_r.bus("far")[1])
 rect("m4", gap[1] - 0.6, tail_bar[0], park_drain[1], tail_bar[1])
 rect("m4", park_drain[0], park_r.bus("far")[0], park_drain[1], tail_bar[1])
+
+# xcr sits on the vss strap right of xmoff_r, with both strips on the strap, and its gate bar
+# joins the casg_r riser on Metal4.
+cap_r = Row(park_r.x + park_r.width + 1.6, row_y, XCR[0], XCR[1], 1, strips=["near", "near"], bars=("far",),
+            bar_left=park_r.x + park_r.width + 0.7)
+bar = cap_r.bar("far")
+stack("m1", "m4", cap_r.x - 0.9, bar[0] - 0.17, cap_r.x - 0.3, bar[1] + 0.17)
+rect("m4", park_drain[0], bar[0] - 0.17, cap_r.x - 0.3, bar[1] + 0.17)
 rr = resistor("rhigh", RR, iref_core_bus[1] + 0.45 + RR[1] + 0.41, tail_bar[1] + 3.9, rotation=90)
 rr_low, rr_high = sorted(heads(rr), key=lambda box: box.left)
 rr_pad = (rr_low.bottom - 0.1, rr_low.top + 0.1)
