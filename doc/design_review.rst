@@ -299,7 +299,9 @@ the row says schematic.
        finger of M1's middle row. M1 keeps 87 to 105 mV at 1.08 V and 85 C
        over process, and M2 takes most of a supply rise. The replica is fed
        from vdd through 0.8 kohm, because no PMOS leg has room at casg at
-       1.08 V, so M1 still gains about half of a supply rise.
+       1.08 V, so M1 still gains about half of a supply rise. A gate
+       capacitor on xm1r's gate keeps the replica's loop from ringing near
+       330 MHz, which took mu to 0.94 at ff_wcs_cold (design notes).
      - Rows cascode_margin and cascode_margin_seeds at ff_hot_low,
        ss_bcs_hot and ff_hot_high in ``signoff/witness-pulse-schematic.toml``,
        run by CI.

@@ -17,7 +17,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating
 
 La (3.6 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by the F_p minimum of the noise model (`witness_pulse/match.py`) subject to flatness, so that the flatness holds with La 5 % off either way. The model counts M1's drain noise, induced gate noise and its correlation, the load, the cascode, the follower, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
 
-The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 sits on the vss strap as five rows of 1.6 um fingers, with the cascode and RL stacked above it, so its current runs straight from pk to vss through wide collectors. The mirror's six fingers are three diode pairs inside M1's rows around the array's centre, the replica that sets the cascode gate has its lower device as the last finger of M1's middle row and its diode between dummies on the vss strap right of the array, and the sink diode sits between dummies beside the sink. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
+The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 sits on the vss strap as five rows of 1.6 um fingers, with the cascode and RL stacked above it, so its current runs straight from pk to vss through wide collectors. The mirror's six fingers are three diode pairs inside M1's rows around the array's centre, the replica that sets the cascode gate has its lower device as the last finger of M1's middle row and its diode between dummies on the vss strap right of the array beside the gate capacitor that damps its loop, and the sink diode sits between dummies beside the sink. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
 
 ![Drawn core, 98 by 67 um](doc/plots/lna_core_layout.png)
 
