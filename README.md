@@ -33,30 +33,30 @@ The figures come from `signoff run` on each configuration of this revision, the 
 |---|---|---|---|---|---|
 | F_p, 3.1 to 5 GHz | noise | extracted | 2.09 dB | 2.71 dB (ss_hot) | at most 5.0 dB (stretch 4.0) |
 | Gain at 4 GHz into 150 fF | ac | extracted | 16.10 dB | 14.54 dB (ss_cold) | at least 12 dB |
-| Gain at 4 GHz, 20 mismatch seeds at ss_cold and ss_hot | ac | extracted | 13.76 dB least (ss_cold), 14.41 dB (ss_hot) | | at least 12 dB |
-| Flatness, 3.1 to 5 GHz | ac | extracted | 1.79 dB | 1.94 dB (ff_cold) | at most 3 dB |
-| Flatness with La 5 % low and 5 % high (own row flatness_coil) | ac | extracted | 1.46 and 2.12 dB | 2.28 dB (ff_cold, La 3.78 nH) | at most 3 dB |
+| Gain at 4 GHz, 20 mismatch seeds at ss_cold and ss_hot | ac | extracted | 13.98 dB least (ss_cold), 14.52 dB (ss_hot) | | at least 12 dB |
+| Flatness, 3.1 to 5 GHz | ac | extracted | 1.78 dB | 1.93 dB (ff_cold) | at most 3 dB |
+| Flatness with La 5 % low and 5 % high (own row flatness_coil) | ac | extracted | 1.46 and 2.11 dB | 2.27 dB (ff_cold, La 3.78 nH) | at most 3 dB |
 | Input P1dB at 4 GHz | compression | extracted | -16.0 dBm | -17.4 dBm (ss_cold) | at least -25 dBm |
 | Test-mode gain error | testmode | extracted | 0.002 dB | 0.137 dB (ss_hot) | at most 1.5 dB, own row at tt at most 0.05 dB |
-| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.090 dB worst | | at most 1.5 dB |
+| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.071 dB worst | | at most 1.5 dB |
 | det_out step at V1 (own row det_out_step) | testmode | extracted | 12.1 mV | 6.4 mV (ss_hot) | at least 5 mV |
-| Sigma of the signed test-mode error, 20 seeds | testmode | extracted | 0.039 dB | | at most 0.5 dB |
+| Sigma of the signed test-mode error, 20 seeds | testmode | extracted | 0.034 dB | | at most 0.5 dB |
 | Sigma of the signed test-mode error, predicted | model | model | 0.031 dB | | at most 0.5 dB |
-| Predicted over measured sigma (goal) | model, testmode | model, extracted | 0.78 | | 0.76 to 1.46 |
-| Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.96 dB | 4.39 dB (ss_hot) | stretch, at most 1.5 dB, missed |
+| Predicted over measured sigma (goal) | model, testmode | model, extracted | 0.91 | | 0.76 to 1.46 |
+| Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.97 dB | 4.40 dB (ss_hot) | stretch, at most 1.5 dB, missed |
 | Reference settling after a 10 us ramp | startup | extracted | 0 us | 0 us | at most 2 us |
 | Supply power, test circuit off | power | extracted | 10.25 mW | | at most 12 mW |
-| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.06 dB | 14.36 dB (ss_cold) | at least 12 dB |
+| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.07 dB | 14.48 dB (ss_cold) | at least 12 dB |
 | Edwards-Sinsky mu, 10 MHz to 30 GHz | stability | extracted | 1.18 | 1.15 (ss_cold) | at least 1 |
-| Model F_p against transistor F_p | model | model, extracted | 0.025 dB | 0.038 dB (ff_cold) | at most 0.5 dB, own row at most 0.15 dB |
+| Model F_p against transistor F_p | model | model, extracted | 0.024 dB | 0.037 dB (ff_cold) | at most 0.5 dB, own row at most 0.15 dB |
 | Detectors unsettled at test_ready | pulse | extracted | 0.4 uV | 1.4 uV (ss_cold) | at most 50 uV |
 | Failed checks of the controller's testbench | logic | RTL | 0 | | 0 |
 | Unknown outputs after reset | logic | RTL | 0 | | 0 |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | flow | routed | 0.120 ns | | at least 0 |
 | Routing DRC, antenna and layout DRC violations | flow | routed | 0 | | 0 |
-| Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 8.31 dB | 6.58 dB (ss_cold) | at least 4.2 dB |
+| Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 8.32 dB | 6.59 dB (ss_cold) | at least 4.2 dB |
 | Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 172 mV | 87 mV (ss_bcs_hot) | at least 50 mV |
-| Smaller cascode margin, 20 seeds at ff_hot_low, ss_bcs_hot and ff_hot_high | headroom (witness-pulse-schematic) | schematic | 64 mV least (ss_bcs_hot) | | at least 50 mV |
+| Smaller cascode margin, 20 seeds at ff_hot_low, ss_bcs_hot and ff_hot_high | headroom (witness-pulse-schematic) | schematic | 68 mV least (ss_bcs_hot) | | at least 50 mV |
 | Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 374 mV | 170 mV (ss_bcs_hot) | at least 50 mV |
 | Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.16 V (ss_bcs_hot) | at least 0.15 V |
 
@@ -85,16 +85,16 @@ Any row not met or part not built is listed in `signoff/pending`, which CI print
 
 ## Run times
 
-A clean-clone `.ci/run` of this revision with an empty HOME took CI_TIME on 8 cores, and every configuration ended SIGNOFF PASS. The run that made the figures above (`make signoff` on 8 cores) took 11 min 23 s, of which the amplifier's configuration took 628 s of benches and 40 s for its three planted faults. The drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The longest run of each bench in it was:
+A clean-clone `.ci/run` of this revision with an empty HOME took CI_TIME on 8 cores, and every configuration ended SIGNOFF PASS. The run that made the figures above (`make signoff` on 8 cores) took 11 min 4 s, of which the amplifier's configuration took 612 s of benches and 36 s for its three planted faults. The drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The longest run of each bench in it was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| testmode | 24 (4 corners and 20 seeds at tt) | 159 s |
-| testmode_antenna | 4 | 146 s |
-| flow | 1 | about 64 s |
-| compression | 4 | 36 s |
-| pulse | 4 | 21 s |
-| model | 4 | about 19 s |
+| testmode | 24 (4 corners and 20 seeds at tt) | 148 s |
+| testmode_antenna | 4 | 144 s |
+| flow | 1 | about 66 s |
+| compression | 4 | 44 s |
+| pulse | 4 | 20 s |
+| model | 4 | about 16 s |
 | supply (signoff sim) | 4 | about 4 s |
 | noise, ac (with La 5 % off, and 20 seeds at ss_cold and ss_hot), startup, stability, power, logic, core_gain, headroom (with 20 seeds at three crossings) | 1 to 60 each | a few seconds |
 
@@ -137,9 +137,9 @@ In test mode rf_in must be left unterminated, as at wafer sort before the antenn
 
 The tester's constants (A, the resistance at tt, the slope and the mode offset) live in `witness_pulse/tester_constants.txt`, which `make tester-constants` writes from the small-signal decks of the test-error model run on the design at tt (`sweeps/tester-constants.toml`), naming itself on the file's first line. The tester, the test-error model and the datasheet read that file. The command is run after every design change, outside CI, and the row test_error_tt (at most 0.05 dB at tt) fails when the constants go stale. With the constants of this revision the estimate reads 0.002 dB off at tt and at most 0.137 dB off at the corners.
 
-A 50 ohm antenna on rf_in shares the attenuator's output with the core's input. In the bench testmode_antenna it made the estimate read 3.96 dB low at tt and up to 4.39 dB low at ss_hot, so the procedure holds only with rf_in open. That figure is a stretch row, printed and gating nothing.
+A 50 ohm antenna on rf_in shares the attenuator's output with the core's input. In the bench testmode_antenna it made the estimate read 3.97 dB low at tt and up to 4.40 dB low at ss_hot, so the procedure holds only with rf_in open. That figure is a stretch row, printed and gating nothing.
 
-The model bench predicts the signed test-mode error (estimate less AC gain) as the sum of its terms: detector mismatch over the detector law, the attenuator's ratio against the constant A, the residual of the resistance correction, the change of the mode offset with the corner, and the loading. Each term comes from small decks of the blocks at the same corner (benches/testerror_*.sp), and the sigmas from the kit's mismatch coefficients, stepped device by device. At tt it predicts +0.005 dB with a sigma of 0.031 dB, against -0.002 dB on the nominal sample and a sigma of 0.039 dB over the 20 seeds. The goal test_sigma_ratio holds the ratio of the two sigmas between 0.76 and 1.46, the 95 % range of a 20-sample sigma, and it is 0.78 in this run. The model's mean lies within 0.01 dB of the transistor run at every corner.
+The model bench predicts the signed test-mode error (estimate less AC gain) as the sum of its terms: detector mismatch over the detector law, the attenuator's ratio against the constant A, the residual of the resistance correction, the change of the mode offset with the corner, and the loading. Each term comes from small decks of the blocks at the same corner (benches/testerror_*.sp), and the sigmas from the kit's mismatch coefficients, stepped device by device. At tt it predicts +0.005 dB with a sigma of 0.031 dB, against -0.002 dB on the nominal sample and a sigma of 0.034 dB over the 20 seeds. The goal test_sigma_ratio holds the ratio of the two sigmas between 0.76 and 1.46, the 95 % range of a 20-sample sigma, and it is 0.91 in this run. The model's mean lies within 0.01 dB of the transistor run at every corner.
 
 ## Mode controller
 
