@@ -332,14 +332,16 @@ ss_cold, where it passes and still fails with its planted fault.
   points a decade. At 40 points a decade it reads mu only every 6 % of
   frequency, and a notch this narrow can fall between its points.
 
-The full run of the repaired design (replica, La 3.6 nH and the re-sized
-attenuator, ``make signoff``) ran every bench at every corner. The gain
-spread over 20 seeds grew with the replica: the sigma is 0.26 dB at tt
-(``signoff sim ... ac --corner tt``, 0.20 dB before), 0.22 dB at ss_hot
-and 0.38 dB at ss_cold (0.31 dB before), and the least gain of the seeds
-is 13.76 dB at ss_cold against the 12 dB of the gain row. Which device of
-the replica carries the added spread was not isolated. xm1r is a single
-finger, so its offset moves casg and, through M1's drain, the core current.
+The full run of the repaired design (replica with its gate capacitor, La
+3.6 nH and the re-sized attenuator, ``make signoff``) ran every bench at
+every corner. The gain sigma over 20 seeds is 0.22 dB at tt (``signoff sim
+... ac --corner tt``), 0.17 dB at ss_hot and 0.33 dB at ss_cold, and the
+least gain of the seeds is 13.98 dB at ss_cold against the 12 dB of the gain
+row. Before the replica it was 0.20 dB at tt and 0.31 dB at ss_cold. A run
+without the gate capacitor, whose seeds drew other values because the core
+had one device less, gave 0.26 and 0.38 dB. The sigma of 20 samples lies
+within about 30 % of the true one, so these runs show no change of the
+spread.
 
 Reference
 ---------
@@ -542,17 +544,18 @@ at every frequency up to the band. The bench supply gives the transfer from
 the vdd pin to out in normal mode (50 ohm on rf_in, 150 fF on out, vdd through
 0.2 ohm), and the flat density on vdd that raises F_p by 0.1 dB once it is
 referred to the input through that transfer and the signal gain. The figures
-below are from ``signoff sim signoff/witness-pulse.toml supply --corner X`` on
-the extracted core:
+below are from ``make supply`` (``signoff sim`` of the bench at the four
+corners) on the extracted core of the repaired design, with the replica bias
+and La of 3.6 nH:
 
 ========  ======  =======  ========  ======  ======  =========  ================
 Corner    1 MHz   10 MHz   100 MHz   1 GHz   4 GHz   Worst in   Density for
           (dB)    (dB)     (dB)      (dB)    (dB)    band (dB)  0.1 dB (nV/rtHz)
 ========  ======  =======  ========  ======  ======  =========  ================
-tt        -1.16   -3.25    -3.46     -2.77   -4.79   -2.96      0.94
-ss_hot    -1.34   -3.57    -3.46     -2.76   -5.02   -3.27      0.89
-ss_cold   -1.41   -3.14    -3.25     -2.81   -4.89   -3.23      0.80
-ff_cold   -1.02   -2.97    -3.49     -2.80   -4.60   -2.68      0.99
+tt        -1.14   -2.54    -3.65     -2.97   -4.75   -3.10      0.93
+ss_hot    -1.29   -2.83    -3.88     -2.91   -5.04   -3.39      0.89
+ss_cold   -1.35   -2.53    -3.59     -2.95   -4.87   -3.33      0.79
+ff_cold   -1.01   -2.31    -3.41     -3.04   -4.49   -2.84      0.96
 ========  ======  =======  ========  ======  ======  =========  ================
 
 As a check of the referral, a noise run of a copy of the tt deck (not kept)
@@ -560,8 +563,9 @@ put the tt density of 0.941 nV/rtHz on the supply source, as a controlled
 source driven by the thermal noise of a 1 kohm resistor. F_p rose from 2.056
 to 2.155 dB, by 0.099 dB against the 0.1 dB that the bench solves for.
 
-To find the nodes that carry the supply, we ran a copy of the tt deck (not
-kept) with vsup quiet and a 0 V source carrying the AC drive in series with
+To find the nodes that carry the supply, we ran a copy of the tt deck on the
+design before the replica bias and at La of 3.9 nH (not kept, and not run
+again since) with vsup quiet and a 0 V source carrying the AC drive in series with
 one group of vdd connections at a time. The contributions below, in volts at
 out per volt on vdd, add up (as phasors) to the bench's transfer within
 0.02 dB at every frequency:
@@ -590,8 +594,10 @@ Extracted wiring from out to vdd (20 fF)    0.000  0.000   0.000    0.003  0.014
   follower drain at 4 GHz).
 
 The schematic core (the same command with ``--schematic``) gives -2.87 dB at
-4 GHz against -4.79 dB extracted at tt, so only the extracted figures are
-quoted. Nothing in the core was changed
+4 GHz against -4.79 dB extracted at tt (design before the replica), so only
+the extracted figures are quoted. The replica's feed from vdd, which took
+the place of the 1.2 kohm cascode-gate resistor, moved the transfer by at
+most 0.4 dB at the points of the table. Nothing in the core was changed
 for supply rejection. The datasheet states the transfer and the allowed
 density, because the decoupling and the package are outside the design.
 

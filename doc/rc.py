@@ -138,7 +138,7 @@ def build(rc_run, cap_run):
     missed += coil_missed
     text += [
         "",
-        "Flatness is least at the fast, cold corners, and moves about 0.17 dB for each 1 % of La.",
+        "Flatness is least at the fast, cold corners, and moves about 0.07 dB for each 1 % of La.",
         f"There the ac bench also runs with La 5 % off either way (row {COIL_ROW}), with bcs",
         f"passives (ff_cold) and with wcs passives (ff_cold_wcs). The limit is the specification's",
         f"{FLATNESS_LIMIT:g} dB. The amplifier's configuration has no ff_cold_wcs corner, so that",

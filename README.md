@@ -60,9 +60,9 @@ The figures come from `signoff run` on each configuration of this revision, the 
 | Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 374 mV | 170 mV (ss_bcs_hot) | at least 50 mV |
 | Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.16 V (ss_bcs_hot) | at least 0.15 V |
 
-signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner, and the load, cascode and follower noise from block runs at the amplifier's operating point. It reads no noise of the top level. It puts the drawn match 0.006 to 0.029 dB above the F_p minimum kept to 2.5 dB of flatness with La 5 % off, after La was moved from 3.9 to 3.6 nH (design notes, section Match against flatness). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.26 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`, 0.20 dB before the replica bias), and the run at ss_cold 0.38 dB (design notes, Drain stack at 1.08 V).
+signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner, and the load, cascode and follower noise from block runs at the amplifier's operating point. It reads no noise of the top level. It puts the drawn match 0.006 to 0.029 dB above the F_p minimum kept to 2.5 dB of flatness with La 5 % off, after La was moved from 3.9 to 3.6 nH (design notes, section Match against flatness). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.22 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`), and the run at ss_cold 0.33 dB.
 
-The drawn core holds 432 fF of wiring capacitance in all (64 fF on g) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
+The drawn core holds 432 fF of wiring capacitance in all (64 fF on g) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. There F_p rises 0.091 dB at tt and 0.110 dB at ss_hot, the gain falls 0.17 and 0.18 dB, and the flatness is at most 2.46 dB, reached at ff with wcs passives, cold, and La 5 % high. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
 
 The supply bench has no row, and `signoff run` leaves out a bench that no row uses, so `make test` runs it at the four corners with `signoff sim` (`make supply`, its figures in build/signoff/witness-pulse-supply). On the extracted core the transfer from vdd to out is -4.7 dB at 4 GHz at tt and at most -2.8 dB anywhere from 3.1 to 5 GHz at the four corners, and a flat 0.79 nV/rtHz on vdd in the band (ss_cold, the least of the four) raises F_p by 0.1 dB. The datasheet gives the curves and the design notes name the paths (section Supply).
 
