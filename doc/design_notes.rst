@@ -595,9 +595,10 @@ Extracted wiring from out to vdd (20 fF)    0.000  0.000   0.000    0.003  0.014
 
 The schematic core (the same command with ``--schematic``) gives -2.87 dB at
 4 GHz against -4.79 dB extracted at tt (design before the replica), so only
-the extracted figures are quoted. The replica's feed from vdd, which took
-the place of the 1.2 kohm cascode-gate resistor, moved the transfer by at
-most 0.4 dB at the points of the table. Nothing in the core was changed
+the extracted figures are quoted. Against that design the transfer moved by
+0.7 dB at 10 MHz, where the replica's 0.8 kohm feed from vdd took the place
+of the 1.2 kohm cascode-gate resistor, and by at most 0.2 dB at the other
+points of the table. Nothing in the core was changed
 for supply rejection. The datasheet states the transfer and the allowed
 density, because the decoupling and the package are outside the design.
 
