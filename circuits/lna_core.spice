@@ -22,7 +22,7 @@ xcm g vss cap_cmim w=4u l=4u                                   ; 27 fF, brings C
 xm2r casg casg r1 vss sg13_lv_nmos w=9.6u l=0.13u ng=6         ; six fingers at about twice M2's density: Vgs near M2's plus 30 to 80 mV
 xm1r r1 casg_r vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1        ; one finger of M1 drawn in its array: r1 at 0.25 to 0.39 V
 xrr casg casg_r vss rhigh w=0.5u l=10u b=0                      ; 27 kohm, so that xmoff_r can turn the replica off
-xcr vss casg_r vss vss sg13_lv_nmos w=3u l=2u ng=1            ; about 90 fF: xrr's pole on xm1r's gate sits far under casg's, so the replica loop cannot ring
+xcr vss casg_r vss vss sg13_lv_nmos w=3u l=2u ng=1            ; about 90 fF: xrr's pole on xm1r's gate sits far under casg's, so the replica loop does not ring
 xrcas vdd casg vss rppd w=1u l=2.8u b=0                         ; 0.8 kohm: 0.17 to 0.40 mA into the replica
 xcasc casg vss cap_cmim w=20u l=20u                            ; cascode gate AC ground
 
@@ -35,7 +35,7 @@ xmsd iref_sf iref_sf vss vss sg13_lv_nmos w=3u l=0.5u ng=1     ; sink mirror dio
 xcs iref_sf vss cap_cmim w=10u l=10u                           ; sink gate AC ground
 
 * ENABLE
-xmi_p enb core_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; minimum inverter, drives two small gates
+xmi_p enb core_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; minimum inverter, drives three small gates
 xmi_n enb core_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; minimum inverter
 xmoff_b iref_core enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; parks the core bias at vss when off
 xmoff_s iref_sf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; parks the sink bias at vss when off
