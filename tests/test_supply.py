@@ -146,3 +146,10 @@ def test_transfer_between_points_is_read_in_log_frequency():
     assert transfer_at(frequency, level, [1e7, 1e9, 1e6]) == pytest.approx([-2.0, -6.0, 0.0])
     with pytest.raises(InputError, match="asked for"):
         transfer_at(frequency, level, [1e5])
+
+
+def test_band_file_without_vector_names_fails(tmp_path):
+    path = tmp_path / "supply_band.txt"
+    path.write_text("3.1e9 1e-9 5.0 0.5\n4e9 1e-9 5.0 0.5\n")
+    with pytest.raises(InputError, match="no header line"):
+        read_band(path)

@@ -7,7 +7,7 @@ import numpy as np
 from .device import cascode_gain, cascode_noise, device_figures, drain_current_noise, follower_noise, m1_device, read_two_port
 from .match import FLATNESS_LIMIT, NOISE_TERMS, SPOT, Core, Network, Rest, best_match, coil_flatness, flatness, gain, pulse_shares, pulse_weighted
 from .pulse import noise_figures, read_noise
-from .readers import InputError, read_columns, require_increasing
+from .readers import InputError, named_columns
 from .spice import ECHOED, need, run_deck
 from .testerror import detector_drive, error_figures, procedure_constants
 
@@ -180,19 +180,6 @@ def block_params(values):
     }
 
 
-def read_band(path, names):
-    """Columns of a wrdata file on its frequency sweep."""
-    columns, table = read_columns(path, "frequency")
-    freq = table[:, 0]
-    require_increasing(freq, f"{path}: frequency")
-    found = []
-    for name in names:
-        if name not in columns:
-            raise InputError(f"{path} has no column {name}")
-        found.append(table[:, columns.index(name)])
-    return freq, found
-
-
 def on_sweep(freq, other, path):
     if other.size != freq.size or not np.allclose(other, freq, rtol=1e-9, atol=0):
         raise InputError(f"{path}: frequencies differ from the two-port runs")
@@ -211,15 +198,15 @@ def core_from_folder(folder, logs, temp_c, netlist):
     d1 = net_wiring(netlist, "d1")
 
     path = folder / "load_noise.txt"
-    freq, (load,) = read_band(path, ["onoise_spectrum"])
+    freq, (load,) = named_columns(path, ["onoise_spectrum"])
     on_sweep(m1.freq, freq, path)
     follower = read_two_port(folder / "follower", logs["follower_noise"])
     on_sweep(m1.freq, follower.freq, folder / "follower")
     path = folder / "core_gain.txt"
-    freq, (gate_gain, follower_gain, out_re, out_im) = read_band(path, ["gate_gain", "follower_gain", "out_re", "out_im"])
+    freq, (gate_gain, follower_gain, out_re, out_im) = named_columns(path, ["gate_gain", "follower_gain", "out_re", "out_im"])
     on_sweep(m1.freq, freq, path)
     path = folder / "follower_node.txt"
-    node_freq, (node_re, node_im) = read_band(path, ["sfg_re", "sfg_im"])
+    node_freq, (node_re, node_im) = named_columns(path, ["sfg_re", "sfg_im"])
     on_sweep(m1.freq, node_freq, path)
 
     rest = Rest(

@@ -73,3 +73,16 @@ def require_increasing(values, what):
     if np.any(steps <= 0):
         index = int(np.argmax(steps <= 0)) + 1
         raise InputError(f"{what} does not increase at point {index + 1} ({values[index]:g})")
+
+
+def named_columns(path, names):
+    """Frequency and the named columns of a wrdata file written with wr_vecnames."""
+    header, table = read_columns(path, "frequency")
+    if header is None:
+        raise InputError(f"{path} has no header line of vector names")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise InputError(f"{path} has no column {', '.join(missing)}")
+    frequency = table[:, 0]
+    require_increasing(frequency, f"{path}: frequency")
+    return frequency, [table[:, header.index(name)] for name in names]

@@ -5,23 +5,11 @@ from scipy import optimize
 
 from .constants import BOLTZMANN, T0
 from .pulse import noise_figures, pulse_weighted_factor, spot_factor
-from .readers import InputError, read_columns, require_increasing
+from .readers import InputError, named_columns
 
 BAND_COLUMNS = ["inoise", "signal", "supply"]
 CURVE_COLUMNS = ["supply_db", "supply_deg"]
 FP_RISE_DB = 0.1
-
-
-def named_columns(path, names):
-    header, table = read_columns(path, "frequency")
-    if header is None:
-        raise InputError(f"{path} has no header line of vector names")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise InputError(f"{path} has no column {', '.join(missing)}")
-    frequency = table[:, 0]
-    require_increasing(frequency, f"{path}: frequency")
-    return frequency, [table[:, header.index(name)] for name in names]
 
 
 def read_band(path):
