@@ -12,7 +12,7 @@ import numpy as np
 
 from witness_pulse.compression import read_steps, step_amplitudes
 from witness_pulse.pulse import read_noise, spot_factor
-from witness_pulse.readers import InputError
+from witness_pulse.readers import InputError, spice_number
 from witness_pulse.runs import limit_text, list_table, load_config, read_values
 from witness_pulse.supply import read_curve, transfer_at
 from witness_pulse.tester import read_constants
@@ -381,18 +381,9 @@ def span(values, digits=2):
 
 # NETLIST AND MATCH
 
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
 PARAMETER = re.compile(r"(\w+)\s*=\s*([^\s=]+)")
 NETLIST_PARAMETERS = ["la", "lpk", "cdc_w", "cdc_l"]
 MODEL_MATCH = ["la_design_nh", "la_best_nh", "cb_design_pf", "cb_best_pf", "gate_wiring_ff", "fp_gap_db"]
-
-
-def spice_number(text, where):
-    found = SPICE_NUMBER.fullmatch(text.lower())
-    if not found:
-        raise InputError(f"{where}: {text} is not a number")
-    return float(found[1]) * SPICE_SCALE.get(found[2], 1.0)
 
 
 def netlist_parameters(path, names=NETLIST_PARAMETERS):

@@ -58,6 +58,12 @@ def test_spice_numbers(text, value):
     assert datasheet.spice_number(text, "here") == pytest.approx(value, rel=1e-12)
 
 
+@pytest.mark.parametrize("text", ["1x", "3.6x", "n3", ""])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(InputError, match="not a number"):
+        datasheet.spice_number(text, "here")
+
+
 def test_model_run_on_another_la_fails():
     parameters = datasheet.netlist_parameters(CASES / "netlist_other_match.spice")
     with pytest.raises(InputError, match="simulated La 3.9 nH"):

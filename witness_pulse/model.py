@@ -7,7 +7,7 @@ import numpy as np
 from .device import cascode_gain, cascode_noise, device_figures, drain_current_noise, follower_noise, m1_device, read_two_port
 from .match import FLATNESS_LIMIT, NOISE_TERMS, SPOT, Core, Network, Rest, best_match, coil_flatness, flatness, gain, pulse_shares, pulse_weighted
 from .pulse import noise_figures, read_noise
-from .readers import InputError, named_columns
+from .readers import InputError, named_columns, spice_number
 from .spice import ECHOED, need, run_deck
 from .testerror import detector_drive, error_figures, procedure_constants
 
@@ -24,7 +24,6 @@ MISMATCH_DEVICES = [
     ("beta_ref", "xp_det_a"),
 ]
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def subckt_lines(netlist, block):
@@ -63,11 +62,9 @@ def gate_wiring(netlist):
 
 
 def spice_value(text, netlist, what="a capacitance"):
-    number = text.lower()
-    scale = SCALE.get(number[-1], 1.0) if number[-1:].isalpha() else 1.0
     try:
-        return float(number[:-1] if scale != 1.0 else number) * scale
-    except ValueError:
+        return spice_number(text, netlist)
+    except InputError:
         raise InputError(f"{netlist}: {text} is not {what}") from None
 
 

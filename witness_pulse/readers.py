@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -86,3 +87,15 @@ def named_columns(path, names):
     frequency = table[:, 0]
     require_increasing(frequency, f"{path}: frequency")
     return frequency, [table[:, header.index(name)] for name in names]
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:(meg|[tgkmunpf])[a-z]*)?")
+
+
+def spice_number(text, where):
+    """A number as SPICE writes it, with a scale suffix that unit letters may follow (3.9nH)."""
+    found = SPICE_NUMBER.fullmatch(text.lower())
+    if not found:
+        raise InputError(f"{where}: {text} is not a number")
+    return float(found[1]) * SPICE_SCALE.get(found[2], 1.0)
