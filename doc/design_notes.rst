@@ -605,6 +605,11 @@ density, because the decoupling and the package are outside the design.
 Benches and tools
 -----------------
 
+- **make rc stopped on the pending list.** signoff reads signoff/pending in
+  every configuration it runs, and a key that begins with the name of that
+  configuration (rc:fp_ss_hot for sweeps/rc.toml) must name one of its
+  checks, so the run ended in SIGNOFF ERROR. The key is now
+  wiring_resistance:fp_ss_hot.
 - **Source resistor at the wrong temperature.** In ngspice 45 a resistor's
   ``temp`` sets its noise temperature as an offset from 300.15 K, whatever
   the circuit temperature, so ``temp=16.85`` gave 317 K. The noise bench
