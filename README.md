@@ -85,7 +85,7 @@ Any row not met or part not built is listed in `signoff/pending`, which CI print
 
 ## Run times
 
-A clean-clone `.ci/run` of this revision with an empty HOME took 11 min 1 s on 8 cores, and every configuration ended SIGNOFF PASS. The run that made the figures above (`make signoff` on 8 cores) took 11 min 4 s, of which the amplifier's configuration took 612 s of benches and 36 s for its three planted faults. The drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The longest run of each bench in it was:
+A clean-clone `.ci/run` of this revision with an empty HOME took 10 min 32 s on 8 cores, and every configuration ended SIGNOFF PASS. The run that made the figures above (`make signoff` on 8 cores) took 11 min 4 s, of which the amplifier's configuration took 612 s of benches and 36 s for its three planted faults. The drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The longest run of each bench in it was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
