@@ -12,7 +12,7 @@ rdet det_en 0 1k
 
 * BIAS AND LOADS
 * The detector on out stays biased off, as in normal mode.
-xref iref_core iref_sf iref_det_a iref_det_b det_en vdd 0 beta_ref
+xref iref_core iref_sf iref_det_a iref_det_b det_en act_b hold vdd 0 beta_ref
 xlpk pk vdd coil l={lpk}
 xdet out det_out iref_det_b vdd 0 env_detector
 cload out 0 150f
@@ -21,7 +21,7 @@ cload out 0 150f
 * The gate keeps its bias through the core's own Rg, so the drive is AC coupled.
 vgate src 0 dc 0 ac 1
 cgate src g 1n
-xdut g pk out iref_core iref_sf core_en vdd 0 lna_core
+xdut g pk out iref_core iref_sf core_en 0 0 act_b hold vdd 0 lna_core
 
 .control
 op

@@ -6,7 +6,7 @@
 * to the schematic size within 1 %.
 
 vsup vdd 0 {vdd}
-xcore g pk out iref_core iref_sf 0 vdd 0 lna_core
+xcore g pk out iref_core iref_sf 0 0 0 act_b hold vdd 0 lna_core
 
 .control
 op

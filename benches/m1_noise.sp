@@ -8,7 +8,7 @@
 * The core itself is disabled and shares no node with the copy.
 .param m1_w=1u m1_l=1u m1_ng=1 m1_m=1
 vsup vdd 0 {vdd}
-xcore g pk out iref_core iref_sf 0 vdd 0 lna_core
+xcore g pk out iref_core iref_sf 0 0 0 act_b hold vdd 0 lna_core
 xdev drain gate 0 0 sg13_lv_nmos w={m1_w} l={m1_l} ng={m1_ng} m={m1_m}
 
 .control

@@ -16,7 +16,7 @@ ratt att_en 0 1k
 vsig src 0 dc 0 ac 1
 rsig src rf_in 50 temp=-10.15
 rtest test_in 0 50
-xdut rf_in out test_in det_ref det_out core_en det_en att_en vdd 0 witness_pulse
+xdut rf_in out test_in det_ref det_out core_en det_en att_en 0 0 vdd 0 witness_pulse
 cload out 0 150f
 
 .control

@@ -42,7 +42,7 @@ vmark mark 0 pwl(0 0 {t_on} 0 {t_on + 1p} 1)
 rmark mark 0 1k
 rsig src rf_in 50
 rtest test_in 0 50
-xdut rf_in out test_in det_ref det_out core_en det_en att_en vdd 0 witness_pulse
+xdut rf_in out test_in det_ref det_out core_en det_en att_en 0 0 vdd 0 witness_pulse
 cload out 0 150f
 
 .control

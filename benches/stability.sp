@@ -16,7 +16,7 @@ vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
 cblock p2 out 10n
 rtest test_in 0 50
-xdut rf_in out test_in det_ref det_out core_en det_en att_en vdd 0 witness_pulse
+xdut rf_in out test_in det_ref det_out core_en det_en att_en 0 0 vdd 0 witness_pulse
 cload out 0 150f
 
 .control

@@ -8,7 +8,7 @@ rdet det_src det_en 1k
 * REFERENCE
 * The core and follower outputs sink into 0 V, which keeps their mirrors
 * saturated. Each detector current is read on its way into its detector.
-xref core_sink sf_sink ref_mirror out_mirror det_en vdd 0 beta_ref
+xref core_sink sf_sink ref_mirror out_mirror det_en 0 0 vdd 0 beta_ref
 vcore_sink core_sink 0 0
 vsf_sink sf_sink 0 0
 vref_sense ref_mirror ref_bias 0

@@ -22,7 +22,7 @@ rsig src rf_in {source_r + 1e12 * test_mode}
 * TESTER
 vtone tone 0 dc 0 ac 0
 rtone tone test_in 50
-xdut rf_in out test_in det_ref det_out core_en det_en att_en vdd 0 witness_pulse
+xdut rf_in out test_in det_ref det_out core_en det_en att_en 0 0 vdd 0 witness_pulse
 cload out 0 150f
 iprobe 0 out dc 0 ac 0
 

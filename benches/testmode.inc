@@ -25,7 +25,7 @@ vtone2 tone_2 tone_3 dc 0 sin(0 0 4g 170n)
 vtone3 tone_3 tone_4 dc 0 sin(0 0 4g 340n)
 vtone4 tone_4 0 dc 0 sin(0 0 4g 510n)
 rtone tone test_in 50
-xdut rf_in out test_in det_ref det_out core_en det_en att_en vdd 0 witness_pulse
+xdut rf_in out test_in det_ref det_out core_en det_en att_en 0 0 vdd 0 witness_pulse
 cload out 0 150f
 
 .control

@@ -1,4 +1,4 @@
-.subckt beta_ref iref_core iref_sf iref_det_a iref_det_b det_en vdd vss
+.subckt beta_ref iref_core iref_sf iref_det_a iref_det_b det_en act_b hold vdd vss
 
 * BETA MULTIPLIER
 * The NMOS pair has the length of the amplifier's input device, so that
@@ -22,8 +22,8 @@ xp_pullup su vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1   ; 0.2 to 0.5 uA
 xn_kick vgp su vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1     ; off below 10 nA when biased
 
 * OUTPUT MIRRORS
-xp_core iref_core vgp vdd vdd sg13_lv_pmos w=975u l=3u ng=65 ; 325 uA into six fingers of Mb, M1 near 5 mA
-xp_sf iref_sf vgp vdd vdd sg13_lv_pmos w=150u l=3u ng=10     ; 50 uA
+xp_core pcore gcore vdd vdd sg13_lv_pmos w=975u l=3u ng=65  ; 325 uA into six fingers of Mb, M1 near 5 mA
+xp_sf psf gsf vdd vdd sg13_lv_pmos w=150u l=3u ng=10       ; 50 uA
 
 * The detector mirrors keep the main W/L at a third of the length. Their gate
 * charge lands on vgp when det_en rises, and the small area holds that kick on
@@ -37,4 +37,22 @@ xn_inv den_b det_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; minimum inv
 xn_pass gdet det_en vgp vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; small gate, little charge on vgp
 xp_pass gdet den_b vgp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        ; completes the transmission gate near vgp
 xp_off gdet det_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; gate to vdd, off current below 10 nA
+
+* SLOT SWITCHES
+* Between slots the core and follower legs are opened at the drain, and their
+* gates are cut from vgp and float. A gate cut off keeps its charge, so the
+* legs come back to the same current when the slot opens, and the channel
+* charge of xp_core (about 2 pC) never kicks vgp, which recovers in 0.2 us.
+xi_act_p act act_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xi_act_n act act_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi_hold_p hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi_hold_n hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs_core_n pcore act iref_core vss sg13_lv_nmos w=40u l=0.13u ng=8   ; with xs_core_p near 50 ohm, 16 mV off the leg's margin
+xs_core_p pcore act_b iref_core vdd sg13_lv_pmos w=120u l=0.13u ng=24
+xs_sf_n psf act iref_sf vss sg13_lv_nmos w=4u l=0.13u ng=1
+xs_sf_p psf act_b iref_sf vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xg_core_n gcore hold_b vgp vss sg13_lv_nmos w=2u l=0.13u ng=1         ; 46 pF of gate behind it settles in about 0.1 us at power-up
+xg_core_p gcore hold vgp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xg_sf_n gsf hold_b vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xg_sf_p gsf hold vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends beta_ref

@@ -1,4 +1,4 @@
-.subckt lna_core g pk out iref_core iref_sf core_en vdd vss
+.subckt lna_core g pk out iref_core iref_sf core_en slot duty act_b hold vdd vss
 
 * INPUT DEVICE AND CASCODE
 xm1 d1 g vss vss sg13_lv_nmos w=160u l=0.13u ng=100            ; 5 mA, Cgs near 0.3 pF so the L-match can step the gate up; fingers of 1.6 um as Mb
@@ -8,7 +8,7 @@ xrl d2 pk vss rppd w=20u l=5u b=0                              ; 69 ohm: I*RL 0.
 * GATE BIAS
 xmb iref_core iref_core vss vss sg13_lv_nmos w=9.6u l=0.13u ng=6  ; six fingers of M1 spread through its array, 330 uA to about 5 mA
 xcb iref_core vss cap_cmim w=20u l=20u                         ; 0.6 pF shunts mirror noise off the gate
-xrg g iref_core vss rhigh w=0.5u l=7u b=0                      ; 19 kohm, far above the source seen at the gate
+xrg g gr vss rhigh w=0.5u l=7u b=0                      ; 19 kohm, far above the source seen at the gate
 xcm g vss cap_cmim w=4u l=4u                                   ; 27 fF, brings Cb to the F_p minimum with the drawn gate strap
 
 * CASCODE GATE
@@ -21,17 +21,17 @@ xcm g vss cap_cmim w=4u l=4u                                   ; 27 fF, brings C
 * 1.08 V against a saturation voltage of 0.14 to 0.21 V.
 xm2r casg casg r1 vss sg13_lv_nmos w=9.6u l=0.13u ng=6         ; six fingers at about twice M2's density: Vgs near M2's plus 30 to 80 mV
 xm1r r1 casg_r vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1        ; one finger of M1 drawn in its array: r1 at 0.25 to 0.39 V
-xrr casg casg_r vss rhigh w=0.5u l=10u b=0                      ; 27 kohm, so that xmoff_r can turn the replica off
+xrr casg rr vss rhigh w=0.5u l=10u b=0                      ; 27 kohm, so that xmoff_r can turn the replica off
 xcr vss casg_r vss vss sg13_lv_nmos w=3u l=2u ng=1            ; about 90 fF: xrr's pole on xm1r's gate sits far under casg's, so the replica loop does not ring
-xrcas vdd casg vss rppd w=1u l=2.8u b=0                         ; 0.8 kohm: 0.17 to 0.40 mA into the replica
+xrcas rtop casg vss rppd w=1u l=2.6u b=0                         ; 0.75 kohm and xmhr: 0.17 to 0.40 mA into the replica
 xcasc casg vss cap_cmim w=20u l=20u                            ; cascode gate AC ground
 
 * OUTPUT FOLLOWER
 xcc d2 sfg cap_cmim w=25u l=25u                                ; 0.94 pF, ten times the follower input
 xrsf vdd sfg vss rhigh w=0.5u l=15u b=0                        ; 40 kohm bias of the follower gate at vdd
-xmsf vdd sfg out vss sg13_lv_nmos w=160u l=0.13u ng=32         ; gm near 30 mS, pole into 150 fF near 25 GHz
+xmsf fd sfg out vss sg13_lv_nmos w=160u l=0.13u ng=32         ; gm near 30 mS, pole into 150 fF near 25 GHz
 xms out iref_sf vss vss sg13_lv_nmos w=180u l=0.5u ng=60       ; 1:60 sink of 3 um fingers as the diode's, long for low gds
-xmsd iref_sf iref_sf vss vss sg13_lv_nmos w=3u l=0.5u ng=1     ; sink mirror diode from 50 uA
+xmsd sd iref_sf vss vss sg13_lv_nmos w=3u l=0.5u ng=1     ; sink mirror diode from 50 uA
 xcs iref_sf vss cap_cmim w=10u l=10u                           ; sink gate AC ground
 
 * ENABLE
@@ -40,4 +40,55 @@ xmi_n enb core_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; minimum inver
 xmoff_b iref_core enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; parks the core bias at vss when off
 xmoff_s iref_sf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; parks the sink bias at vss when off
 xmoff_r casg_r enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; parks xm1r's gate, so the replica draws only what xrr passes when off
+
+* SLOT GATE
+* act = core_en and (slot or not duty). slot reaches the current switches
+* through three gates and no clock, so a slot of a few nanoseconds is obeyed.
+xsl_p slot_b slot vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsl_n slot_b slot vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrun_pa run duty vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrun_pb run slot_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrun_na run duty rn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrun_nb rn slot_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xact_pa act_n core_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xact_pb act_n run vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xact_na act_n core_en an vss sg13_lv_nmos w=2u l=0.13u ng=1
+xact_nb an run vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xac_p act act_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2            ; drives about 0.2 pF of NMOS switch gates
+xac_n act act_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xab_p act_b act vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12          ; drives about 0.5 pF of PMOS switch gates in 0.1 ns
+xab_n act_b act vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+
+* CURRENT SWITCHES
+* M1, Mb and the replica share the footer, so the mirror and the replica see
+* its drop as M1 does. The follower is switched at its drain, which has 0.4 V
+* to spare, and not at the sink, whose headroom is the smallest in the design.
+xmpd casg act_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1            ; casg to vss between slots, so M2 cuts M1's current
+xmrs rr hold casg_r vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; holds xm1r's gate while casg is low
+xmhr rtop act_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10         ; replica off, so casg floats on xcasc between slots
+xmhf fd act_b vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50          ; about 10 ohm under the follower's 3 mA
+xmsw_n iref_sf act sd vss sg13_lv_nmos w=10u l=0.13u ng=2        ; opens the sink diode, so iref_sf floats on xcs and xms between slots
+xmsw_p iref_sf act_b sd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+
+* HOLD
+* hold is high from the slot's end until t_d after the next slot opens. While
+* it is high the follower gate is clamped to vdd, its DC value, as d2 swings,
+* and M1's gate is cut from the mirror, which settles first.
+xrdl act_n dl vss rhigh w=0.5u l=3u b=0                         ; 20 kohm with xcdl: t_d near 1.4 ns
+xcdl dl vss cap_cmim w=8u l=8u                                  ; 0.1 pF
+xdl_p actd dl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdl_n actd dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlt_pa late_b act vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlt_pb late_b actd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlt_na late_b act ln vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlt_nb ln actd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xhd_pa hold_b core_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xhd_pb hold_b late_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xhd_na hold_b core_en hn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xhd_nb hn late_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xho_p hold hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xho_n hold hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmcl sfg hold_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1           ; sfg back within a few mV of vdd by the end of hold
+xmsg_n iref_core hold_b gr vss sg13_lv_nmos w=1u l=0.13u ng=1    ; in series with xrg, no current
+xmsg_p iref_core hold gr vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends lna_core

@@ -19,6 +19,8 @@ C {ipin.sym} -940 -380 0 0 {name=p2 lab=test_in}
 C {ipin.sym} -940 -340 0 0 {name=p3 lab=core_en}
 C {ipin.sym} -940 -300 0 0 {name=p4 lab=det_en}
 C {ipin.sym} -940 -260 0 0 {name=p5 lab=att_en}
+C {ipin.sym} -940 -220 0 0 {name=p11 lab=slot}
+C {ipin.sym} -940 -180 0 0 {name=p12 lab=duty}
 C {opin.sym} -800 -420 0 0 {name=p6 lab=out}
 C {opin.sym} -800 -380 0 0 {name=p7 lab=det_ref}
 C {opin.sym} -800 -340 0 0 {name=p8 lab=det_out}
@@ -37,7 +39,11 @@ C {lab_pin.sym} -220 -10 0 0 {name=l5 lab=iref_core}
 C {lab_pin.sym} -220 10 0 0 {name=l6 lab=iref_sf}
 C {lab_pin.sym} -220 30 0 0 {name=l7 lab=core_en}
 C {lab_pin.sym} -100 -80 1 0 {name=l8 lab=vdd}
-C {lab_pin.sym} -100 80 3 0 {name=l9 lab=vss}
+C {lab_pin.sym} -100 120 3 0 {name=l9 lab=vss}
+C {lab_pin.sym} -220 50 0 0 {name=l40 lab=slot}
+C {lab_pin.sym} -220 70 0 0 {name=l41 lab=duty}
+C {lab_pin.sym} 20 30 0 1 {name=l42 lab=act_b}
+C {lab_pin.sym} 20 50 0 1 {name=l43 lab=hold}
 C {lab_wire.sym} 60 -10 0 0 {name=l10 lab=pk}
 C {coil.sym} 100 -50 3 0 {name=xlpk l=\{lpk\}}
 C {lab_pin.sym} 100 -90 1 0 {name=l11 lab=vdd}
@@ -47,6 +53,8 @@ C {lab_pin.sym} 20 270 0 1 {name=l13 lab=iref_sf}
 C {lab_pin.sym} 20 290 0 1 {name=l14 lab=iref_det_a}
 C {lab_pin.sym} 20 310 0 1 {name=l15 lab=iref_det_b}
 C {lab_pin.sym} -220 280 0 0 {name=l16 lab=det_en}
+C {lab_pin.sym} -220 300 0 0 {name=l44 lab=act_b}
+C {lab_pin.sym} -220 320 0 0 {name=l45 lab=hold}
 C {lab_pin.sym} -100 200 1 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -100 360 3 0 {name=l18 lab=vss}
 C {attenuator.sym} -500 -300 0 0 {name=xatt}
