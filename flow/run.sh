@@ -21,6 +21,12 @@ figure() {
     echo "${lines##* = }"
 }
 
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+models=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+for file in sg13g2_stdcell.v sg13g2_udp.v; do
+    [ -s "$models/$file" ] || fail "no cell model $models/$file"
+done
+
 rm -rf "$work"
 mkdir -p "$work"
 
@@ -31,7 +37,7 @@ if ! make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" DESIGN_CONFIG=flow/con
     tail -n 30 "$work/flow.log" >&2
     fail "the OpenROAD flow stopped, see $work/flow.log"
 fi
-for file in 6_final.odb 6_final.spef 6_final.gds; do
+for file in 6_final.odb 6_final.spef 6_final.gds 6_final.v; do
     [ -s "$results/$file" ] || fail "the flow wrote no $results/$file"
 done
 
@@ -72,6 +78,24 @@ setup_fast=$(figure setup_fast_ns "$work/sta_fast.log")
 hold_fast=$(figure hold_fast_ns "$work/sta_fast.log")
 drv=$(( $(figure drv_slow "$work/sta_slow.log") + $(figure drv_fast "$work/sta_fast.log") ))
 
+# GATE-LEVEL RESET TEST
+# The logic bench's reset test runs on the routed netlist with the kit's
+# cell models, which are read as libraries so that only the cells in use are
+# elaborated. Icarus reports every ifnone edge path of the models as
+# unsupported. Such a path only sets a delay, and a run without -gspecify
+# has none, so these lines are expected. Any other message of that kind
+# fails the test.
+iverilog -g2012 -Wall -Wno-timescale -s mode_ctrl_reset_tb -o "$work/reset_gates.vvp" \
+    benches/logic/mode_ctrl_reset_tb.sv "$results/6_final.v" \
+    -l "$models/sg13g2_stdcell.v" -l "$models/sg13g2_udp.v" > "$work/reset_gates_build.log" 2>&1 \
+    || fail "Icarus could not compile the gate-level reset test, see $work/reset_gates_build.log"
+unsupported=$(grep -Ei "sorry|error" "$work/reset_gates_build.log" \
+    | grep -v "sorry: ifnone with an edge-sensitive path is not supported" || true)
+[ -z "$unsupported" ] || fail "Icarus left part of the gate-level reset test out, see $work/reset_gates_build.log"
+vvp -n "$work/reset_gates.vvp" > "$work/reset_gates.log" 2>&1 \
+    || fail "the gate-level reset test stopped, see $work/reset_gates.log"
+reset_gates=$(figure reset_unknowns "$work/reset_gates.log")
+
 # FIGURES
 echo "setup_slow_ns = $setup_slow"
 echo "hold_slow_ns = $hold_slow"
@@ -81,6 +105,7 @@ echo "route_drc = $route_drc"
 echo "antenna_nets = $antenna"
 echo "layout_drc = $layout_drc"
 echo "drv_violations = $drv"
+echo "reset_unknowns_gates = $reset_gates"
 worst=$(printf '%s\n' "$setup_slow" "$hold_slow" "$setup_fast" "$hold_fast" | sort -g | head -n 1)
 echo "worst_slack_ns = $worst"
 echo "violations = $(( route_drc + antenna + layout_drc + drv ))"

@@ -12,10 +12,12 @@ module mode_ctrl_reset_tb;
     logic rst_n = 1'b1;
     logic lna_en;                          // undriven until reset
     logic test_req;
+    logic duty_req;
     logic core_en;
     logic det_en;
     logic att_en;
     logic test_ready;
+    logic duty;
 
     mode_ctrl dut (.*);
 
@@ -25,12 +27,12 @@ module mode_ctrl_reset_tb;
     int seed = 7;
 
     task automatic check(string where);
-        logic [3:0] actual = {core_en, det_en, att_en, test_ready};
-        for (int i = 0; i < 4; i++) begin
+        logic [4:0] actual = {core_en, det_en, att_en, test_ready, duty};
+        for (int i = 0; i < 5; i++) begin
             if (actual[i] !== 1'b0 && actual[i] !== 1'b1) begin
                 unknowns++;
                 if (unknowns <= 10)
-                    $fdisplay(STDERR, "%0t (%s): core_en det_en att_en test_ready are %b", $time, where, actual);
+                    $fdisplay(STDERR, "%0t (%s): core_en det_en att_en test_ready duty are %b", $time, where, actual);
             end
         end
     endtask
@@ -45,17 +47,18 @@ module mode_ctrl_reset_tb;
     initial begin
         $timeformat(-9, 1, " ns", 0);
         // UNKNOWN START
-        // Every register and both requests stay unknown for three clock
+        // Every register and every request stay unknown for three clock
         // cycles before reset is asserted.
         repeat (3) @(negedge clk);
-        if (!$isunknown({core_en, det_en, att_en, test_ready}))
-            $fdisplay(STDERR, "outputs known before reset: %b", {core_en, det_en, att_en, test_ready});
+        if (!$isunknown({core_en, det_en, att_en, test_ready, duty}))
+            $fdisplay(STDERR, "outputs known before reset: %b", {core_en, det_en, att_en, test_ready, duty});
 
         // RESET
         #3 rst_n = 1'b0;
         #1 check("reset asserted");
         lna_en = 1'b0;
         test_req = 1'b0;
+        duty_req = 1'b0;
         cycles(3, "in reset");
         rst_n = 1'b1;
         cycles(4, "after reset");
@@ -67,10 +70,19 @@ module mode_ctrl_reset_tb;
         test_req = 1'b0;
         cycles(10, "release");
 
+        // DUTY-CYCLED MODE
+        duty_req = 1'b1;
+        cycles(10, "duty");
+        test_req = 1'b1;
+        cycles(10, "duty to test");
+        test_req = 1'b0;
+        cycles(10, "test to duty");
+
         // SEEDED RANDOM REQUESTS
         repeat (RANDOM_CYCLES) begin
             if ($dist_uniform(seed, 0, 9) == 0) lna_en = ~lna_en;
             if ($dist_uniform(seed, 0, 19) == 0) test_req = ~test_req;
+            if ($dist_uniform(seed, 0, 9) == 0) duty_req = ~duty_req;
             cycles(1, "random");
         end
 

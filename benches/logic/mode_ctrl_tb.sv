@@ -8,7 +8,7 @@ module mode_ctrl_tb;
     localparam int SETTLE = 64;
     localparam int ATTACH = 16;
     localparam int MAX_BRANCHES = 64;
-    localparam int RANDOM_STEPS = 600;
+    localparam int RANDOM_STEPS = 800;
     localparam int REPORTED = 20;
     localparam int STDERR = 32'h8000_0002;
 
@@ -16,10 +16,12 @@ module mode_ctrl_tb;
     logic rst_n;
     logic lna_en;
     logic test_req;
+    logic duty_req;
     logic core_en;
     logic det_en;
     logic att_en;
     logic test_ready;
+    logic duty;
 
     mode_ctrl dut (.*);
 
@@ -31,17 +33,21 @@ module mode_ctrl_tb;
     typedef struct packed {
         bit [1:0] lna_sync;
         bit [1:0] req_sync;
+        bit [1:0] duty_sync;
         bit       busy;        // settling, attaching or ready
         bit       releasing;
         bit [7:0] elapsed;     // held at SETTLE + ATTACH once ready
         bit       core_en;
+        bit       duty;
     } model_t;
 
-    function automatic model_t advance(model_t now, bit lna_sample, bit req_sample);
+    function automatic model_t advance(model_t now, bit lna_sample, bit req_sample, bit duty_sample);
         model_t next = now;
         bit request = now.req_sync[1];
+        bit quiet = !now.busy && !now.releasing;
         next.lna_sync = {now.lna_sync[0], lna_sample};
         next.req_sync = {now.req_sync[0], req_sample};
+        next.duty_sync = {now.duty_sync[0], duty_sample};
         if (now.busy && !request) begin
             next.busy = 1'b0;
             next.releasing = 1'b1;
@@ -49,20 +55,22 @@ module mode_ctrl_tb;
             if (now.elapsed < SETTLE + ATTACH) next.elapsed = now.elapsed + 1'b1;
         end else begin
             next.releasing = 1'b0;
-            if (request) begin
+            if (request && !now.duty) begin
                 next.busy = 1'b1;
                 next.elapsed = '0;
             end
         end
-        next.core_en = now.lna_sync[1] || next.busy || next.releasing;
+        next.core_en = now.lna_sync[1] || request || next.busy || next.releasing;
+        next.duty = now.lna_sync[1] && now.duty_sync[1] && !request && quiet;
         return next;
     endfunction
 
-    function automatic logic [3:0] expected(model_t model);
+    function automatic logic [4:0] expected(model_t model);
         return {model.core_en,
                 model.busy || model.releasing,
                 model.busy && model.elapsed >= SETTLE,
-                model.busy && model.elapsed >= SETTLE + ATTACH};
+                model.busy && model.elapsed >= SETTLE + ATTACH,
+                model.duty};
     endfunction
 
     // SAMPLING AT EACH EDGE
@@ -77,6 +85,7 @@ module mode_ctrl_tb;
     int reported = 0;
     bit lna_early = 1'b0;
     bit req_early = 1'b0;
+    bit duty_early = 1'b0;
 
     // coverage
     int dropped_settle = 0;
@@ -86,6 +95,13 @@ module mode_ctrl_tb;
     int reset_busy = 0;
     int normal_only = 0;
     int split = 0;
+    int duty_entered = 0;
+    int duty_ended_lna = 0;
+    int duty_ended_request = 0;
+    int duty_ended_test = 0;
+    int duty_returned = 0;
+    int duty_held_lna = 0;
+    int duty_held_test = 0;
 
     // Icarus cannot select a member of an array element, hence the copy.
     model_t first;
@@ -94,6 +110,7 @@ module mode_ctrl_tb;
         #(PERIOD / 2 - WINDOW);
         lna_early = lna_en;
         req_early = test_req;
+        duty_early = duty_req;
     end
 
     always @(negedge rst_n) begin
@@ -110,10 +127,12 @@ module mode_ctrl_tb;
         int count;
         bit lna_late;
         bit req_late;
+        bit duty_late;
         bit overflow;
         #(WINDOW);
         lna_late = lna_en;
         req_late = test_req;
+        duty_late = duty_req;
         count = 0;
         overflow = 1'b0;
         if (rst_n) begin
@@ -124,22 +143,31 @@ module mode_ctrl_tb;
                 else dropped_ready++;
             end
             if (first.releasing && first.req_sync[1]) restarted++;
+            if (first.duty && !first.lna_sync[1]) duty_ended_lna++;
+            if (first.duty && !first.duty_sync[1]) duty_ended_request++;
+            if (first.duty && first.req_sync[1]) duty_ended_test++;
+            if (first.duty_sync[1] && !first.lna_sync[1]) duty_held_lna++;
+            if (first.duty_sync[1] && first.lna_sync[1] && (first.busy || first.releasing)) duty_held_test++;
             for (int b = 0; b < branches; b++) begin
                 for (int l = 0; l < 2; l++) begin
                     for (int r = 0; r < 2; r++) begin
-                        model_t candidate;
-                        bit known;
-                        if (l == 1 && lna_late == lna_early) continue;
-                        if (r == 1 && req_late == req_early) continue;
-                        candidate = advance(branch[b], l ? lna_late : lna_early, r ? req_late : req_early);
-                        known = 1'b0;
-                        for (int k = 0; k < count; k++) if (next[k] == candidate) known = 1'b1;
-                        if (known) continue;
-                        if (count < MAX_BRANCHES) begin
-                            next[count] = candidate;
-                            count++;
-                        end else begin
-                            overflow = 1'b1;
+                        for (int d = 0; d < 2; d++) begin
+                            model_t candidate;
+                            bit known;
+                            if (l == 1 && lna_late == lna_early) continue;
+                            if (r == 1 && req_late == req_early) continue;
+                            if (d == 1 && duty_late == duty_early) continue;
+                            candidate = advance(branch[b], l ? lna_late : lna_early, r ? req_late : req_early,
+                                                d ? duty_late : duty_early);
+                            known = 1'b0;
+                            for (int k = 0; k < count; k++) if (next[k] == candidate) known = 1'b1;
+                            if (known) continue;
+                            if (count < MAX_BRANCHES) begin
+                                next[count] = candidate;
+                                count++;
+                            end else begin
+                                overflow = 1'b1;
+                            end
                         end
                     end
                 end
@@ -156,14 +184,14 @@ module mode_ctrl_tb;
 
     // OUTPUT CHECKS
     task automatic compare(string where);
-        logic [3:0] actual = {core_en, det_en, att_en, test_ready};
+        logic [4:0] actual = {core_en, det_en, att_en, test_ready, duty};
         int kept = 0;
-        int fewest = 5;
+        int fewest = 6;
         int closest = 0;
         for (int b = 0; b < branches; b++) begin
-            logic [3:0] want = expected(branch[b]);
+            logic [4:0] want = expected(branch[b]);
             int wrong = 0;
-            for (int i = 0; i < 4; i++) if (actual[i] !== want[i]) wrong++;
+            for (int i = 0; i < 5; i++) if (actual[i] !== want[i]) wrong++;
             if (wrong < fewest) begin
                 fewest = wrong;
                 closest = b;
@@ -179,16 +207,67 @@ module mode_ctrl_tb;
             failures += fewest;
             if (reported < REPORTED) begin
                 reported++;
-                $fdisplay(STDERR, "%0t (%s): core_en det_en att_en test_ready are %b, model %b",
+                $fdisplay(STDERR, "%0t (%s): core_en det_en att_en test_ready duty are %b, model %b",
                           $time, where, actual, expected(branch[closest]));
             end
         end
-        if (actual[3] && !actual[2]) normal_only++;
+        if (actual[4] && !actual[3]) normal_only++;
     endtask
 
     always @(posedge clk) begin
         #(2 * WINDOW);
         compare("cycle");
+    end
+
+    // DUTY RULES ON THE OUTPUTS
+    // These hold apart from the model. An input may be taken one edge late,
+    // so duty may stay high for three samples after lna_en or duty_req falls
+    // or test_req rises.
+    int lna_low = 0;
+    int duty_req_low = 0;
+    int test_high = 0;
+    int det_low = 0;
+    bit duty_before = 1'b0;
+    bit det_before = 1'b0;
+    realtime last_rise = 0.0;
+    realtime last_change = -1.0;
+
+    task automatic broken(string what);
+        failures++;
+        if (reported < REPORTED) begin
+            reported++;
+            $fdisplay(STDERR, "%0t: %s", $time, what);
+        end
+    endtask
+
+    always @(posedge clk) begin
+        #(2 * WINDOW);
+        lna_low = lna_en ? 0 : lna_low + 1;
+        duty_req_low = duty_req ? 0 : duty_req_low + 1;
+        test_high = test_req ? test_high + 1 : 0;
+        if (duty === 1'b1 && lna_low > 3) broken("duty high with lna_en low");
+        if (duty === 1'b1 && duty_req_low > 3) broken("duty high with duty_req low");
+        if (duty === 1'b1 && test_high > 3) broken("duty high with test_req high");
+        if (duty === 1'b1 && (det_en || att_en || test_ready)) broken("duty high during a test");
+        if (det_en && !det_before && duty_before) broken("det_en rose less than a cycle after duty fell");
+        if (duty && !duty_before) begin
+            duty_entered++;
+            if (det_low <= 2) duty_returned++;
+        end
+        det_low = det_en ? 0 : det_low + 1;
+        duty_before = duty;
+        det_before = det_en;
+    end
+
+    // Outside reset, duty may change only at a rising clock edge, and once there.
+    always @(posedge clk) last_rise = $realtime;
+
+    always @(duty) begin
+        if (rst_n !== 1'b0) begin
+            if ($realtime != last_rise) broken("duty changed between clock edges");
+            else if ($realtime == last_change) broken("duty changed twice at one edge");
+        end
+        last_change = $realtime;
     end
 
     // STIMULUS
@@ -237,6 +316,34 @@ module mode_ctrl_tb;
         check_latency(waited, ATTACH, "test_ready after att_en");
     endtask
 
+    task automatic duty_timed(logic level, int intended, string what);
+        int waited = 0;
+        while (duty !== level && waited < 10) begin
+            cycles(1);
+            waited++;
+        end
+        check_latency(waited, intended, what);
+    endtask
+
+    // test request while duty is high
+    task automatic duty_request_timed();
+        int waited;
+        test_req = 1'b1;
+        duty_timed(1'b0, 3, "duty low after test_req");
+        waited = 0;
+        while (!det_en && waited < 10) begin
+            cycles(1);
+            waited++;
+        end
+        check_latency(waited, 1, "det_en after duty fell");
+        waited = 0;
+        while (!test_ready && waited < 2 * (SETTLE + ATTACH)) begin
+            cycles(1);
+            waited++;
+        end
+        check_latency(waited, SETTLE + ATTACH, "test_ready after det_en");
+    endtask
+
     int lengths[14] = '{1, 2, 3, 30, SETTLE - 1, SETTLE, SETTLE + 1, SETTLE + 2, SETTLE + 8,
                       SETTLE + ATTACH - 1, SETTLE + ATTACH, SETTLE + ATTACH + 1, SETTLE + ATTACH + 2,
                       SETTLE + ATTACH + 30};
@@ -250,6 +357,7 @@ module mode_ctrl_tb;
         rst_n = 1'b0;
         lna_en = 1'b0;
         test_req = 1'b0;
+        duty_req = 1'b0;
         cycles(4);
         rst_n = 1'b1;
         cycles(5);
@@ -380,6 +488,104 @@ module mode_ctrl_tb;
         test_req = 1'b0;
         cycles(8);
 
+        // DUTY-CYCLED MODE
+        duty_req = 1'b1;
+        cycles(10);
+        lna_en = 1'b1;
+        duty_timed(1'b1, 3, "duty after lna_en");
+        cycles(10);
+        lna_en = 1'b0;
+        duty_timed(1'b0, 3, "duty low after lna_en fell");
+        cycles(5);
+        lna_en = 1'b1;
+        cycles(10);
+        duty_req = 1'b0;
+        duty_timed(1'b0, 3, "duty low after duty_req fell");
+        cycles(5);
+        duty_req = 1'b1;
+        duty_timed(1'b1, 3, "duty after duty_req");
+        cycles(5);
+
+        // TEST REQUEST WHILE DUTY IS HIGH
+        duty_request_timed();
+        cycles(10);
+        test_req = 1'b0;
+        while (det_en) cycles(1);
+        duty_timed(1'b1, 1, "duty after det_en fell");
+        cycles(5);
+
+        // REQUEST DROPPED WHILE DUTY FALLS
+        for (int length = 1; length <= 3; length++) begin
+            test_req = 1'b1;
+            cycles(length);
+            test_req = 1'b0;
+            cycles(10);
+        end
+
+        // DUTY REQUEST DURING A TEST
+        duty_req = 1'b0;
+        cycles(5);
+        full_request_timed();
+        duty_req = 1'b1;
+        cycles(10);
+        duty_req = 1'b0;
+        cycles(5);
+        duty_req = 1'b1;
+        cycles(5);
+        test_req = 1'b0;
+        cycles(10);
+
+        // LNA_EN FALLS WITH THE TEST REQUEST
+        test_req = 1'b1;
+        lna_en = 1'b0;
+        cycles(SETTLE + ATTACH + 5);
+        test_req = 1'b0;
+        cycles(10);
+        lna_en = 1'b1;
+        cycles(5);
+        before_edge();
+        test_req = 1'b1;
+        cycles(2);
+        lna_en = 1'b0;
+        cycles(20);
+        test_req = 1'b0;
+        lna_en = 1'b1;
+        cycles(10);
+
+        // RESET WITH DUTY HIGH
+        rst_n = 1'b0;
+        cycles(2);
+        rst_n = 1'b1;
+        cycles(10);
+        @(negedge clk);
+        #3 rst_n = 1'b0;
+        #4 rst_n = 1'b1;
+        cycles(10);
+
+        // DUTY CHANGES NEAR THE CLOCK EDGE
+        before_edge();
+        duty_req = 1'b0;
+        cycles(5);
+        after_edge();
+        duty_req = 1'b1;
+        cycles(5);
+        before_edge();
+        test_req = 1'b1;
+        cycles(SETTLE + ATTACH + 5);
+        after_edge();
+        test_req = 1'b0;
+        cycles(10);
+        after_edge();
+        test_req = 1'b1;
+        cycles(3);
+        before_edge();
+        test_req = 1'b0;
+        cycles(10);
+        before_edge();
+        lna_en = 1'b0;
+        duty_req = 1'b0;
+        cycles(8);
+
         // SEEDED RANDOM TRAFFIC
         repeat (RANDOM_STEPS) begin
             span = $dist_uniform(seed, 0, 9);
@@ -391,7 +597,8 @@ module mode_ctrl_tb;
             if (action < 92) begin
                 if (place == 0) before_edge();
                 else if (place == 1) after_edge();
-                if (action < 40) lna_en = ~lna_en;
+                if (action < 30) lna_en = ~lna_en;
+                else if (action < 55) duty_req = ~duty_req;
                 else test_req = ~test_req;
             end else begin
                 rst_n = 1'b0;
@@ -401,6 +608,7 @@ module mode_ctrl_tb;
         end
         lna_en = 1'b0;
         test_req = 1'b0;
+        duty_req = 1'b0;
         cycles(8);
 
         // COVERAGE
@@ -411,9 +619,19 @@ module mode_ctrl_tb;
         if (reset_busy == 0) begin failures++; $fdisplay(STDERR, "no reset during a sequence"); end
         if (split == 0) begin failures++; $fdisplay(STDERR, "no change near a clock edge"); end
         if (normal_only == 0) begin failures++; $fdisplay(STDERR, "no cycle in normal mode"); end
+        if (duty_entered == 0) begin failures++; $fdisplay(STDERR, "duty never rose"); end
+        if (duty_ended_lna == 0) begin failures++; $fdisplay(STDERR, "duty never ended by lna_en"); end
+        if (duty_ended_request == 0) begin failures++; $fdisplay(STDERR, "duty never ended by duty_req"); end
+        if (duty_ended_test == 0) begin failures++; $fdisplay(STDERR, "duty never ended by a test request"); end
+        if (duty_returned == 0) begin failures++; $fdisplay(STDERR, "duty never returned after a test"); end
+        if (duty_held_lna == 0) begin failures++; $fdisplay(STDERR, "duty_req never held off by lna_en"); end
+        if (duty_held_test == 0) begin failures++; $fdisplay(STDERR, "duty_req never held off by a test"); end
 
         $fdisplay(STDERR, "dropped %0d %0d %0d, restarted %0d, reset in sequence %0d, normal-only cycles %0d, split edges %0d",
                   dropped_settle, dropped_attach, dropped_ready, restarted, reset_busy, normal_only, split);
+        $fdisplay(STDERR, "duty entered %0d, ended by lna_en %0d, duty_req %0d, test %0d, returned %0d, held by lna_en %0d, test %0d",
+                  duty_entered, duty_ended_lna, duty_ended_request, duty_ended_test, duty_returned,
+                  duty_held_lna, duty_held_test);
         $display("failures = %0d", failures);
         $finish(0);
     end
