@@ -18,6 +18,7 @@ vlna lna_src 0 pwl(0 0 1.5u 0 1.5005u {vdd} 2.4u {vdd} 2.4005u 0)
 rlna lna_src lna_en 100
 vreq req_src 0 pwl(0 0 2.4u 0 2.4005u {vdd})
 rreq req_src test_req 100
+rduty_req duty_req 0 100
 
 * MODE CONTROLLER
 * A single threshold, because a clock that passes through unknown would give
@@ -25,13 +26,14 @@ rreq req_src test_req 100
 .model to_logic adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/mode_ctrl_cosim.vvp"]
-ain [clk rst_n lna_en test_req] [d_clk d_rst_n d_lna_en d_test_req] to_logic
-actrl [d_clk d_rst_n d_lna_en d_test_req] [d_core_en d_det_en d_att_en d_test_ready] controller
-aout [d_core_en d_det_en d_att_en d_test_ready] [core_drv det_drv att_drv ready_drv] to_analog
+ain [clk rst_n lna_en test_req duty_req] [d_clk d_rst_n d_lna_en d_test_req d_duty_req] to_logic
+actrl [d_clk d_rst_n d_lna_en d_test_req d_duty_req] [d_core_en d_det_en d_att_en d_test_ready d_duty] controller
+aout [d_core_en d_det_en d_att_en d_test_ready d_duty] [core_drv det_drv att_drv ready_drv duty_drv] to_analog
 rcore core_drv core_en 1k
 rdet det_drv det_en 1k
 ratt att_drv att_en 1k
 rready ready_drv test_ready 1k
+rduty duty_drv duty 1k
 cready test_ready 0 10f
 
 * BI-PHASE PULSE TRAIN
@@ -42,7 +44,7 @@ vmark mark 0 pwl(0 0 {t_on} 0 {t_on + 1p} 1)
 rmark mark 0 1k
 rsig src rf_in 50
 rtest test_in 0 50
-xdut rf_in out test_in det_ref det_out core_en det_en att_en 0 0 vdd 0 witness_pulse
+xdut rf_in out test_in det_ref det_out core_en det_en att_en 0 duty vdd 0 witness_pulse
 cload out 0 150f
 
 .control

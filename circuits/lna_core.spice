@@ -42,8 +42,8 @@ xmoff_s iref_sf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; parks the sink 
 xmoff_r casg_r enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; parks xm1r's gate, so the replica draws only what xrr passes when off
 
 * SLOT GATE
-* act = core_en and (slot or not duty). slot reaches the current switches
-* through three gates and no clock, so a slot of a few nanoseconds is obeyed.
+* act = core_en and (slot or not duty). slot reaches the switches through
+* gates alone, because slots are nanoseconds long and unrelated to the clock.
 xsl_p slot_b slot vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsl_n slot_b slot vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrun_pa run duty vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -59,22 +59,24 @@ xac_n act act_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xab_p act_b act vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12          ; drives about 0.5 pF of PMOS switch gates in 0.1 ns
 xab_n act_b act vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 
-* CURRENT SWITCHES
-* M1, Mb and the replica share the footer, so the mirror and the replica see
-* its drop as M1 does. The follower is switched at its drain, which has 0.4 V
-* to spare, and not at the sink, whose headroom is the smallest in the design.
-xmpd casg act_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1            ; casg to vss between slots, so M2 cuts M1's current
+* SLOT SWITCHES
+* Nothing is placed in M1's source, where 1 ohm cost 0.4 dB of gain. M1 stops
+* when casg is pulled to vss, and its gate stays on Cdc. The follower is
+* switched at its drain, which has 0.4 V to spare, and not at the sink, whose
+* headroom is the least in the design. Mb discharges iref_core between slots,
+* and xp_core restores it within t_d.
+xmpd casg act_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1            ; recharged through xrcas in about 1 ns when the slot opens
 xmrs rr hold casg_r vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; holds xm1r's gate while casg is low
-xmhr rtop act_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10         ; replica off, so casg floats on xcasc between slots
-xmhf fd act_b vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50          ; about 10 ohm under the follower's 3 mA
+xmhr rtop act_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10         ; the replica draws nothing between slots
+xmhf fd act_b vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50          ; about 10 ohm: 0.12 dB of gain at tt, twice as wide saved 0.06 dB
 xmsw_n iref_sf act sd vss sg13_lv_nmos w=10u l=0.13u ng=2        ; opens the sink diode, so iref_sf floats on xcs and xms between slots
 xmsw_p iref_sf act_b sd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 
 * HOLD
 * hold is high from the slot's end until t_d after the next slot opens. While
-* it is high the follower gate is clamped to vdd, its DC value, as d2 swings,
-* and M1's gate is cut from the mirror, which settles first.
-xrdl act_n dl vss rhigh w=0.5u l=3u b=0                         ; 20 kohm with xcdl: t_d near 1.4 ns
+* it is high the follower gate is clamped to vdd, its DC value, as d2 falls,
+* and M1's gate and xm1r's gate are cut from their legs, which settle first.
+xrdl act_n dl vss rhigh w=0.5u l=3u b=0                         ; 8 kohm with xcdl: t_d near 1 ns at tt
 xcdl dl vss cap_cmim w=8u l=8u                                  ; 0.1 pF
 xdl_p actd dl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xdl_n actd dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -88,7 +90,7 @@ xhd_na hold_b core_en hn vss sg13_lv_nmos w=2u l=0.13u ng=1
 xhd_nb hn late_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xho_p hold hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xho_n hold hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmcl sfg hold_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1           ; sfg back within a few mV of vdd by the end of hold
-xmsg_n iref_core hold_b gr vss sg13_lv_nmos w=1u l=0.13u ng=1    ; in series with xrg, no current
+xmcl sfg hold_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1           ; 8 um cost 0.07 dB of gain in continuous operation
+xmsg_n iref_core hold_b gr vss sg13_lv_nmos w=1u l=0.13u ng=1    ; in series with xrg, no current, so a transmission gate of minimum size
 xmsg_p iref_core hold gr vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends lna_core
