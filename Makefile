@@ -4,7 +4,7 @@ CONFIG := signoff/witness-pulse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise compression power startup stability supply testmode pulse model
 
-.PHONY: all build netlist venv rtl gds merged results unit signoff supply test clean plots crossings rc datasheet tester-constants
+.PHONY: all build netlist venv rtl gds merged results unit signoff supply test clean plots crossings rc datasheet tester-constants duty-sweep
 
 all: results
 
@@ -95,6 +95,10 @@ rc: build
 	signoff sim $(CONFIG) noise ac --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/rc-caponly || status=1; \
 	$(PYTHON) doc/rc.py build/signoff/rc build/signoff/rc-caponly doc/rc.rst || exit 1; \
 	exit $$status
+
+# average power against the slot's duty cycle at tt, for the datasheet
+duty-sweep: build
+	signoff sim $(CONFIG) duty_power --corner tt --samples 0 --at slot_width=10n,20n,50n,100n -j 4 --out build/signoff/witness-pulse-duty
 
 # datasheet and its curves, from the runs that make signoff leaves in build/signoff
 datasheet:

@@ -50,10 +50,12 @@ CONTROLLER_ROWS = [
     ["rst_n", "input", "asynchronous reset, active low; every output is 0 during reset"],
     ["lna_en", "input", "normal mode request, asynchronous to clk"],
     ["test_req", "input", "test mode request, asynchronous to clk"],
+    ["duty_req", "input", "duty-cycled mode request, asynchronous to clk"],
     ["core_en", "output", "high while lna_en is high or a test sequence runs"],
     ["det_en", "output", "detectors and their bias on, from the first cycle of a test sequence to its release"],
     ["att_en", "output", "attenuator switches closed, after the detectors have settled"],
     ["test_ready", "output", "the tester may start reading"],
+    ["duty", "output", "duty-cycled mode on: high while lna_en and duty_req are high, the core has settled and no test runs"],
 ]
 
 CONDITIONS = [
@@ -349,6 +351,8 @@ def pin_rows(compression, testmode, constants, cdc):
         ["core_en", "input", "CMOS, 0 or vdd", "amplifier bias on"],
         ["det_en", "input", "CMOS, 0 or vdd", "detectors on"],
         ["att_en", "input", "CMOS, 0 or vdd", "attenuator switches closed"],
+        ["slot", "input", "CMOS, 0 or vdd", "receive window; with duty high the core and follower draw current only while slot is high"],
+        ["duty", "input", "CMOS, 0 or vdd", "duty-cycled mode, from mode_ctrl; low makes slot ignored"],
         ["vdd", "supply", "1.08 to 1.32 V", ""],
         ["vss", "supply", "0 V", ""],
     ]
@@ -470,6 +474,63 @@ def supply_rows(runs):
     return rows, figures
 
 
+# DUTY-CYCLED MODE
+
+# make duty-sweep runs the power bench at these slot widths in a 200 ns period
+DUTY_RUN = "witness-pulse-duty"
+DUTY_PERIOD_NS = 200.0
+DUTY_WIDTHS_NS = [10, 20, 50, 100]
+SLOT_LEAD_NS = 5.0
+BURST_NS = 9.0
+
+DUTY = """In the duty-cycled mode the core and follower currents flow only while slot
+is high. mode_ctrl raises duty once lna_en and duty_req are high and the core
+has run for its settling count, and drops it for a test. With duty low, slot
+does nothing, so normal and test modes are those of the sections above.
+
+Between slots the reference keeps running and every bias node holds its
+charge: M1's gate on the DC block, the cascode's replica gate, the follower's
+gate (clamped to vdd) and the sink's gate. The slot gates the current through
+logic gates alone, so it needs no clock and may be as short as its use. The
+amplifier draws {off_uw:.0f} uW between slots at tt, which is the reference.
+
+The slot must open at least {lead:g} ns before the first pulse to be received
+(the lead of the duty_function bench, with the wake-up below inside it). A slot
+shorter than the lead plus the burst loses the burst's start. The core and
+follower biases are refreshed while a slot is open, so slots of at least
+{shortest:g} ns (lead plus one 9 ns burst) keep every bias as the benches ran it.
+
+"""
+
+
+def duty_figures(runs):
+    wake = corner_figures(runs, "wake", ["wake_ns", "final_db"])
+    function = corner_figures(runs, "duty_function", ["gain_4g_db", "duty_us"])
+    rows = [[corner, f"{wake[corner]['wake_ns']:.2f}", f"{wake[corner]['final_db']:+.2f}",
+             f"{function[corner]['gain_4g_db']:.2f}"] for corner in CORNERS]
+    return rows
+
+
+def duty_power(runs):
+    """Average power against duty cycle at tt from make duty-sweep."""
+    points = []
+    for width in DUTY_WIDTHS_NS:
+        folder = f"tt_slot_width_{width}n"
+        figures = printed(bench_logs(runs, "duty_power", folder, DUTY_RUN), ["duty_power_mw", "off_power_mw"])
+        points.append((100 * width / DUTY_PERIOD_NS, figures["duty_power_mw"], figures["off_power_mw"]))
+    return points
+
+
+def duty_curve(points, continuous_mw, plots):
+    figure, axis = plt.subplots(figsize=(5.2, 3.0))
+    duty = [point[0] for point in points]
+    axis.plot(duty, [point[1] for point in points], "o-", label="duty_power bench, tt")
+    axis.plot([0, 100], [points[0][2], continuous_mw], "--", color="0.5", label="between slots to continuous")
+    axis.axhline(1.3, color="0.3", linewidth=0.8, label="1.3 mW at 10 %")
+    label(axis, "slot duty cycle (%)", "average power (mW)")
+    return save(figure, plots / "datasheet_duty.png", "bench duty_power at tt, extracted core (make duty-sweep)")
+
+
 # PAD CAPACITANCE
 
 def pad_cost(runs):
@@ -578,6 +639,21 @@ def compose(runs, plots):
         "them to ``witness_pulse/tester_constants.txt``, the file the tester reads. They are taken again after\n"
         "every design change, and the row test_error_tt fails while they are stale.\n")
     add(ANTENNA.format(tt=antenna["tt"]["signed_error_db"], span=span((antenna[corner]["signed_error_db"] for corner in CORNERS))))
+
+    add("Duty-cycled mode\n----------------\n")
+    points = duty_power(runs)
+    power = corner_figures(runs, "power", ["power_mw"])["tt"]["power_mw"]
+    add(DUTY.format(off_uw=points[0][2] * 1e3, lead=SLOT_LEAD_NS, shortest=SLOT_LEAD_NS + BURST_NS))
+    add(rst_table(["Corner", "Wake-up to within 1 dB (ns)", "Gain left to settle at 20 ns (dB)",
+                   "Pulse gain in slots, 4 GHz (dB)"], duty_figures(runs), [12, 28, 30, 30]))
+    add("Wake-up is timed from the slot's 50 % point with a -40 dBm tone at 4 GHz after 70 ns without a slot\n"
+        "(bench wake). The pulse gain is that of the whole circuit with its controller, bursts of eight pulses\n"
+        f"{SLOT_LEAD_NS:g} ns after each slot opens, slots of 20 ns every 200 ns (bench duty_function). Both are on the\n"
+        "extracted core.\n")
+    add(rst_table(["Slot duty cycle (%)", "Average power at tt (mW)"],
+                  [[f"{duty:g}", f"{mw:.3f}"] for duty, mw, _ in points], [30, 30]))
+    add(f"Slots of 10 to 100 ns every 200 ns (bench duty_power, ``make duty-sweep``). Continuous operation draws "
+        f"{power:.2f} mW at tt.\n\n.. image:: plots/{duty_curve(points, power, plots).name}\n")
 
     add("Supply requirement\n------------------\n")
     add(SUPPLY)
