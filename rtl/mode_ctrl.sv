@@ -1,7 +1,8 @@
 // Mode controller of witness-pulse: synchronises the requests, gates the duty-cycled mode and sequences the test mode.
 module mode_ctrl #(
     parameter int SETTLE_CYCLES = 64,  // detector bias and filters, 1.28 us at 50 MHz
-    parameter int ATTACH_CYCLES = 16   // switch charge on test_in and rf_in, 0.32 us at 50 MHz
+    parameter int ATTACH_CYCLES = 16,  // switch charge on test_in and rf_in, 0.32 us at 50 MHz
+    parameter int CORE_SETTLE_CYCLES = SETTLE_CYCLES  // core bias before duty, 1.28 us at 50 MHz
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -110,6 +111,26 @@ module mode_ctrl #(
         end
     end
 
+    // CORE SETTLING
+    // The count clears one edge after core_en falls, so core_settled also
+    // needs core_en high. Without it, duty could rise in the first cycle
+    // after a break of core_en.
+    localparam int CORE_BITS = $clog2(CORE_SETTLE_CYCLES);
+
+    logic [CORE_BITS-1:0] core_cycles;  // held at CORE_SETTLE_CYCLES - 1
+
+    wire core_settled = core_en && core_cycles == CORE_BITS'(CORE_SETTLE_CYCLES - 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            core_cycles <= '0;
+        end else if (!core_en) begin
+            core_cycles <= '0;
+        end else if (!core_settled) begin
+            core_cycles <= core_cycles + 1'b1;
+        end
+    end
+
     // REGISTERED OUTPUTS
     // duty follows the present state, so it rises one cycle after det_en
     // falls, as it falls one cycle before det_en rises. test_on holds core_en
@@ -126,7 +147,7 @@ module mode_ctrl #(
             det_en     <= state_next != IDLE;
             att_en     <= state_next == ATTACH || state_next == READY;
             test_ready <= state_next == READY;
-            duty       <= duty_on && lna_on && !test_on && state == IDLE;
+            duty       <= duty_on && lna_on && !test_on && state == IDLE && core_settled;
         end
     end
 

@@ -7,6 +7,7 @@ module mode_ctrl_tb;
     localparam real NEAR = 0.1;
     localparam int SETTLE = 64;
     localparam int ATTACH = 16;
+    localparam int CORE_SETTLE = 64;
     localparam int MAX_BRANCHES = 64;
     localparam int RANDOM_STEPS = 800;
     localparam int REPORTED = 20;
@@ -38,8 +39,14 @@ module mode_ctrl_tb;
         bit       releasing;
         bit [7:0] elapsed;     // held at SETTLE + ATTACH once ready
         bit       core_en;
+        bit [7:0] powered;     // whole cycles of core_en high, held at CORE_SETTLE
         bit       duty;
     } model_t;
+
+    // core_en high for CORE_SETTLE cycles at the coming edge
+    function automatic bit settled(model_t now);
+        return now.core_en && now.powered + 1 >= CORE_SETTLE;
+    endfunction
 
     function automatic model_t advance(model_t now, bit lna_sample, bit req_sample, bit duty_sample);
         model_t next = now;
@@ -61,7 +68,9 @@ module mode_ctrl_tb;
             end
         end
         next.core_en = now.lna_sync[1] || request || next.busy || next.releasing;
-        next.duty = now.lna_sync[1] && now.duty_sync[1] && !request && quiet;
+        if (!now.core_en || !next.core_en) next.powered = '0;
+        else if (now.powered < CORE_SETTLE) next.powered = now.powered + 1'b1;
+        next.duty = now.lna_sync[1] && now.duty_sync[1] && !request && quiet && settled(now);
         return next;
     endfunction
 
@@ -102,6 +111,9 @@ module mode_ctrl_tb;
     int duty_returned = 0;
     int duty_held_lna = 0;
     int duty_held_test = 0;
+    int duty_held_core = 0;
+    int duty_waited = 0;
+    int wait_restarted = 0;
 
     // Icarus cannot select a member of an array element, hence the copy.
     model_t first;
@@ -148,6 +160,8 @@ module mode_ctrl_tb;
             if (first.duty && first.req_sync[1]) duty_ended_test++;
             if (first.duty_sync[1] && !first.lna_sync[1]) duty_held_lna++;
             if (first.duty_sync[1] && first.lna_sync[1] && (first.busy || first.releasing)) duty_held_test++;
+            if (first.duty_sync[1] && first.lna_sync[1] && !first.req_sync[1] && !first.busy && !first.releasing
+                && !settled(first)) duty_held_core++;
             for (int b = 0; b < branches; b++) begin
                 for (int l = 0; l < 2; l++) begin
                     for (int r = 0; r < 2; r++) begin
@@ -227,8 +241,10 @@ module mode_ctrl_tb;
     int duty_req_low = 0;
     int test_high = 0;
     int det_low = 0;
+    int core_high = 0;
     bit duty_before = 1'b0;
     bit det_before = 1'b0;
+    bit core_before = 1'b0;
     realtime last_rise = 0.0;
     realtime last_change = -1.0;
 
@@ -253,10 +269,15 @@ module mode_ctrl_tb;
         if (duty && !duty_before) begin
             duty_entered++;
             if (det_low <= 2) duty_returned++;
+            if (core_high < CORE_SETTLE) broken($sformatf("duty rose after %0d cycles of core_en", core_high));
+            if (core_high == CORE_SETTLE) duty_waited++;
         end
+        if (core_before && !core_en && core_high < CORE_SETTLE && duty_req) wait_restarted++;
         det_low = det_en ? 0 : det_low + 1;
+        core_high = core_en ? core_high + 1 : 0;
         duty_before = duty;
         det_before = det_en;
+        core_before = core_en;
     end
 
     // Outside reset, duty may change only at a rising clock edge, and once there.
@@ -318,7 +339,7 @@ module mode_ctrl_tb;
 
     task automatic duty_timed(logic level, int intended, string what);
         int waited = 0;
-        while (duty !== level && waited < 10) begin
+        while (duty !== level && waited < intended + 10) begin
             cycles(1);
             waited++;
         end
@@ -347,6 +368,7 @@ module mode_ctrl_tb;
     int lengths[14] = '{1, 2, 3, 30, SETTLE - 1, SETTLE, SETTLE + 1, SETTLE + 2, SETTLE + 8,
                       SETTLE + ATTACH - 1, SETTLE + ATTACH, SETTLE + ATTACH + 1, SETTLE + ATTACH + 2,
                       SETTLE + ATTACH + 30};
+    int breaks[3] = '{1, 20, CORE_SETTLE};
     int seed = 1;
     int span;
     int action;
@@ -492,16 +514,44 @@ module mode_ctrl_tb;
         duty_req = 1'b1;
         cycles(10);
         lna_en = 1'b1;
-        duty_timed(1'b1, 3, "duty after lna_en");
+        duty_timed(1'b1, 3 + CORE_SETTLE, "duty after lna_en");
         cycles(10);
         lna_en = 1'b0;
         duty_timed(1'b0, 3, "duty low after lna_en fell");
         cycles(5);
+
+        // LNA_EN BREAKS DURING THE WAIT
+        // The last break is the latest that still holds duty low.
+        foreach (breaks[i]) begin
+            lna_en = 1'b1;
+            cycles(breaks[i]);
+            lna_en = 1'b0;
+            cycles(1);
+            lna_en = 1'b1;
+            duty_timed(1'b1, 3 + CORE_SETTLE, "duty after a break of lna_en in the wait");
+            cycles(5);
+            lna_en = 1'b0;
+            cycles(8);
+        end
+
+        // LNA_EN BREAKS WITH DUTY HIGH
         lna_en = 1'b1;
-        cycles(10);
+        duty_timed(1'b1, 3 + CORE_SETTLE, "duty after lna_en");
+        cycles(5);
+        lna_en = 1'b0;
+        cycles(1);
+        lna_en = 1'b1;
+        duty_timed(1'b0, 2, "duty low after a break of lna_en");
+        duty_timed(1'b1, 1 + CORE_SETTLE, "duty after a break of lna_en");
+        cycles(5);
+
+        // DUTY REQUEST LONG AFTER LNA_EN
         duty_req = 1'b0;
         duty_timed(1'b0, 3, "duty low after duty_req fell");
-        cycles(5);
+        lna_en = 1'b0;
+        cycles(8);
+        lna_en = 1'b1;
+        cycles(CORE_SETTLE + 20);
         duty_req = 1'b1;
         duty_timed(1'b1, 3, "duty after duty_req");
         cycles(5);
@@ -552,15 +602,37 @@ module mode_ctrl_tb;
         lna_en = 1'b1;
         cycles(10);
 
+        // TESTS FROM LNA_EN LOW
+        // A test holds core_en high, so lna_en raised during a long test
+        // lets duty return one cycle after det_en falls. After a short test
+        // duty still waits for the count from the rise of core_en.
+        lna_en = 1'b0;
+        cycles(CORE_SETTLE + 10);
+        full_request_timed();
+        lna_en = 1'b1;
+        cycles(10);
+        test_req = 1'b0;
+        while (det_en) cycles(1);
+        duty_timed(1'b1, 1, "duty after det_en fell, lna_en raised in the test");
+        lna_en = 1'b0;
+        cycles(10);
+        test_req = 1'b1;
+        cycles(20);
+        lna_en = 1'b1;
+        cycles(10);
+        test_req = 1'b0;
+        duty_timed(1'b1, 3 + CORE_SETTLE - 30, "duty after a short test from lna_en low");
+        cycles(10);
+
         // RESET WITH DUTY HIGH
         rst_n = 1'b0;
         cycles(2);
         rst_n = 1'b1;
-        cycles(10);
+        cycles(CORE_SETTLE + 10);
         @(negedge clk);
         #3 rst_n = 1'b0;
         #4 rst_n = 1'b1;
-        cycles(10);
+        cycles(CORE_SETTLE + 10);
 
         // DUTY CHANGES NEAR THE CLOCK EDGE
         before_edge();
@@ -626,12 +698,17 @@ module mode_ctrl_tb;
         if (duty_returned == 0) begin failures++; $fdisplay(STDERR, "duty never returned after a test"); end
         if (duty_held_lna == 0) begin failures++; $fdisplay(STDERR, "duty_req never held off by lna_en"); end
         if (duty_held_test == 0) begin failures++; $fdisplay(STDERR, "duty_req never held off by a test"); end
+        if (duty_held_core == 0) begin failures++; $fdisplay(STDERR, "duty_req never held off by the core wait"); end
+        if (duty_waited == 0) begin failures++; $fdisplay(STDERR, "duty never rose at the end of the core wait"); end
+        if (wait_restarted == 0) begin failures++; $fdisplay(STDERR, "core wait never restarted"); end
 
         $fdisplay(STDERR, "dropped %0d %0d %0d, restarted %0d, reset in sequence %0d, normal-only cycles %0d, split edges %0d",
                   dropped_settle, dropped_attach, dropped_ready, restarted, reset_busy, normal_only, split);
         $fdisplay(STDERR, "duty entered %0d, ended by lna_en %0d, duty_req %0d, test %0d, returned %0d, held by lna_en %0d, test %0d",
                   duty_entered, duty_ended_lna, duty_ended_request, duty_ended_test, duty_returned,
                   duty_held_lna, duty_held_test);
+        $fdisplay(STDERR, "core wait: duty held %0d cycles, entered at its end %0d, restarted %0d",
+                  duty_held_core, duty_waited, wait_restarted);
         $display("failures = %0d", failures);
         $finish(0);
     end
