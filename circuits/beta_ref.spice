@@ -51,8 +51,8 @@ xs_core_n pcore act iref_core vss sg13_lv_nmos w=40u l=0.13u ng=8   ; with xs_co
 xs_core_p pcore act_b iref_core vdd sg13_lv_pmos w=120u l=0.13u ng=24
 xs_sf_n psf act iref_sf vss sg13_lv_nmos w=4u l=0.13u ng=1
 xs_sf_p psf act_b iref_sf vdd sg13_lv_pmos w=12u l=0.13u ng=2
-xg_core_n gcore hold_b vgp vss sg13_lv_nmos w=2u l=0.13u ng=1         ; 46 pF of gate behind it settles in about 0.1 us at power-up
-xg_core_p gcore hold vgp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xg_core_n gcore hold_b vgp vss sg13_lv_nmos w=8u l=0.13u ng=2       ; 46 pF of gate behind it follows vgp within 0.2 mV by the end of power-up at ss_cold
+xg_core_p gcore hold vgp vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xg_sf_n gsf hold_b vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xg_sf_p gsf hold vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends beta_ref

@@ -91,6 +91,6 @@ xhd_nb hn late_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xho_p hold hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xho_n hold hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmcl sfg hold_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1           ; 8 um cost 0.07 dB of gain in continuous operation
-xmsg_n iref_core hold_b gr vss sg13_lv_nmos w=1u l=0.13u ng=1    ; in series with xrg, no current, so a transmission gate of minimum size
-xmsg_p iref_core hold gr vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmsg_n iref_core hold_b gr vss sg13_lv_nmos w=4u l=0.13u ng=1    ; in series with xrg: 1 um doubled the gate's 63 ns settling at ss_cold, where iref_core sits at 0.7 V
+xmsg_p iref_core hold gr vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends lna_core
