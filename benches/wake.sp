@@ -59,7 +59,8 @@ end
 
 * WAKE-UP TIME
 * The end of the last window whose amplitude lies more than 1 dB from the
-* steady one, from the slot's 50 % point at 80 ns.
+* steady one, from the slot's 50 % point at 80 ns. 20 ns means that the
+* amplitude never settled in the window.
 let last = -1
 let k = 0
 while k < windows

@@ -980,6 +980,81 @@ old design and 4.095 nH 5 % above it):
 - The own row flatness_coil holds the flatness with La at 3.42 and 3.78 nH
   at every corner to the 3.0 dB of the flatness row.
 
+Duty-cycled mode
+----------------
+
+With duty high, slot gates the core and follower currents through static
+gates and no clock (act = core_en and (slot or not duty)). hold is high from
+the slot's end until t_d (about 1 ns at tt, 1.5 ns at ss_cold) after the next
+slot opens. The switches and what they hold:
+
+=============  =====================================  ================================================
+Device         Place                                  Between slots
+=============  =====================================  ================================================
+xmpd, xmhr     casg to vss, header of xrcas           M2 cuts M1's current and the replica draws nothing
+xmrs           in series with xrr                     xm1r's gate (casg_r) floats on xcr
+xmsg           in series with xrg                     M1's gate floats on Cdc and Cgs (about 3.3 pF)
+xmhf           header of the follower's drain (fd)    the follower stops and out falls to vss
+xmsw           in the sink diode's drain              iref_sf floats on xcs and xms's gate
+xmcl           sfg to vdd while hold is high          sfg stays at vdd, its DC value, as d2 moves
+xs_core, xs_sf in the drains of xp_core and xp_sf     the reference's core and follower legs draw nothing
+xg_core, xg_sf between vgp and those legs' gates      the 46 pF and 7 pF gates float and keep their charge
+=============  =====================================  ================================================
+
+Mb discharges iref_core between slots, and xp_core restores it within t_d,
+before xmsg joins it to M1's gate again. Between slots the amplifier draws
+61 uW at tt, which is the reference (duty_power bench, schematic).
+
+The switches cost, in continuous operation on the schematic against the
+repaired design at the same corner (ac and noise benches):
+
+========  ==================  ==================
+Corner    Gain at 4 GHz (dB)  F_p (dB)
+========  ==================  ==================
+tt        17.815 to 17.726    2.020 to 2.018
+ss_hot    16.480 to 16.343    2.605 to 2.610
+========  ==================  ==================
+
+All of it is the follower's header and the clamp on sfg: with both shorted
+out the gain at tt is 17.814 dB. Widening the header from 100 to 200 um
+saved 0.06 dB, and the clamp cost 0.07 dB at 8 um, so it is 3 um.
+
+- **A footer in M1's source cost 0.4 dB of gain.** The first cut opened M1,
+  Mb and the replica through one 640 um NMOS in their common source. Its
+  1.06 ohm at tt degenerated M1 (gm 42 mS), and with the follower's header it
+  cost 0.62 dB of gain and 0.095 dB of F_p at tt, 0.82 and 0.17 dB at ss_hot.
+  Three times the width would still have cost 0.15 dB in a device larger than
+  the whole core. M1 is now stopped at the cascode's gate, which carries no
+  signal current, and the replica's resistor and casg's 1 pF recharge in
+  about 1 ns when the slot opens.
+- **An NMOS could not pass casg_r.** The switch in series with xrr was an
+  NMOS with its gate at vdd, and casg_r sits at 0.92 V, so the switch was off
+  and xm1r's gate floated even in normal mode. It is a PMOS.
+- **A switch in Mb's drain raised M1's current by 5 %.** Its 10 mV took
+  Mb's drain closer to its source, and at 0.13 um the drain sets Vgs through
+  DIBL, so iref_core rose 3.8 mV and M1 drew 4.98 mA in place of 4.73 mA.
+  Mb has no switch now. It discharges iref_core between slots, and M1's gate
+  is cut from it until xp_core has restored it.
+- **The leg switches took 100 to 185 mV of mirror margin at ss_bcs_hot.**
+  The transmission gates in the drains of xp_core and xp_sf were sized for
+  50 ohm at tt, but at 1.08 V their NMOS sees 0.5 V of gate drive. They are
+  three times wider, and the mirror margin is 142 mV at ss_bcs_hot (170 mV
+  before the mode).
+- **hold released 2.9 ns after the slot at ss_hot.** act_b came straight
+  from a 2 um NAND and drove 0.5 pF of PMOS gates, so its edge and the delay
+  behind it were slow. A buffer pair drives the switches now, the delay takes
+  the NAND's output, and the wake-up is 1.0 to 2.25 ns over the corners.
+- **The normal-mode gain at ss_cold fell from 16.2 to 13.0 dB.** With a 1 um
+  switch in series with xrg, M1's gate settled with 170 ns in place of 63 ns
+  at ss_cold, where iref_core sits at 0.7 V, and was still 17 mV low when the
+  pulse bench measured 0.65 us after core_en. The pulse bench caught it. The
+  switch and the gate switch of xp_core are wider, and the gain is back to
+  16.1 dB.
+- **Duty at power-up starved the bias.** With duty rising together with
+  core_en, M1's gate charged only inside the slots, and the pulse gain in the
+  slots read 11.07 dB at tt. mode_ctrl now raises duty only after core_en has
+  been high for 64 cycles, and the gain in the slots is 18.0 dB at tt.
+
 Mode controller
 ---------------
 
@@ -994,7 +1069,15 @@ Mode controller
   (state IDLE, count 0, outputs 0), and a late release cannot disturb them.
   The first stages are synchronisers already. The flow also times rst_n
   against clk with a 4 ns input delay, and recovery and removal are met.
-- **Reset test on the RTL only.** The RTL's default branch sends an unknown
-  state to IDLE in simulation, so a state register without reset would pass
-  the Icarus reset test. Only a gate-level run would show it, and none is
-  made.
+- **Reset test on the RTL alone missed a register without reset.** The
+  RTL's default branch sends an unknown state to IDLE in simulation, so a
+  state register without reset would pass the Icarus reset test. The flow
+  bench now runs the same reset test on the routed netlist with the kit's
+  standard-cell models (row logic_reset_gates). A copy of the netlist with
+  every flop's reset tied off gave 956 unknowns there.
+- **A test request must end the duty-cycled mode first.** duty falls a whole
+  cycle before det_en rises, so the core's current is continuous before the
+  detectors settle. A request taken with duty high waits one cycle in IDLE.
+- **core_en dropped for one cycle.** If lna_en fell as a test request
+  arrived while duty was high, the wait in IDLE left core_en low for that
+  cycle. core_en now also holds while a request is pending.

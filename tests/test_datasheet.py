@@ -99,3 +99,29 @@ def test_supply_rows_without_a_corner_fail(tmp_path):
         supply_run(tmp_path, corner, -1.0, 0.9)
     with pytest.raises(InputError):
         datasheet.supply_rows(tmp_path)
+
+
+# DUTY-CYCLED MODE
+
+def duty_run(root, widths, skip=None):
+    for width in widths:
+        if width == skip:
+            continue
+        folder = root / "witness-pulse-duty/spec/duty_power" / f"tt_slot_width_{width}n"
+        folder.mkdir(parents=True)
+        power = 0.06 + 10.2 * width / 200
+        (folder / "run.log").write_text(f"duty_power_mw = {power:.4f}\noff_power_mw = 0.0610\n")
+
+
+def test_duty_power_reads_every_width(tmp_path):
+    duty_run(tmp_path, datasheet.DUTY_WIDTHS_NS)
+    points = datasheet.duty_power(tmp_path)
+    assert [point[0] for point in points] == [5.0, 10.0, 25.0, 50.0]
+    assert points[1][1] == pytest.approx(1.08)
+    assert all(point[2] == pytest.approx(0.061) for point in points)
+
+
+def test_duty_power_without_a_width_fails(tmp_path):
+    duty_run(tmp_path, datasheet.DUTY_WIDTHS_NS, skip=50)
+    with pytest.raises(InputError, match="exists"):
+        datasheet.duty_power(tmp_path)
