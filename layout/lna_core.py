@@ -38,7 +38,7 @@ INVERTER_N = 0.5
 PARK = 2.0                    # xmoff_b, xmoff_s
 REPLICA_ROW = 2               # xm1r ends this row of M1, level with the middle pair of xmb
 RL = (20.0, 5.0)              # rppd w, l
-RCAS = (1.0, 2.8)             # rppd
+RCAS = (1.0, 2.6)             # rppd
 RG = (0.5, 7.0)               # rhigh
 RSF = (0.5, 15.0)             # rhigh
 RR = (0.5, 10.0)              # rhigh
@@ -47,6 +47,14 @@ CB = CASC = 20.0              # cmim sides
 CM = 4.0
 CC = 25.0
 CS = 10.0
+HEADER_FINGER = 6.25          # xmhf, as many fingers as the follower
+SWITCH_FINGER = 5.0           # xmsw_n, xmsw_p
+HOLD_SWITCH = 1.0             # xmsg_n, xmsg_p, xmrs
+LOGIC_P = 4.0                 # tallest fingers of the logic row
+LOGIC_N = 2.0
+LOGIC_STRAP = 2.0             # vss strap of the logic row
+RDL = (0.5, 3.0)              # rhigh
+CDL = 8.0
 
 # WIRING
 GAP = 0.55                    # active edge to bus, with the gate bar in between
@@ -200,13 +208,14 @@ class Row:
     """
 
     def __init__(self, x, y, finger, length, fingers, flip=False, strips=None, bars=("near", "far"),
-                 bar_left=None, bar_right=None, ties=(), gaps=(GAP, GAP), diodes=(), reach=None, tail=False):
+                 bar_left=None, bar_right=None, ties=(), gaps=(GAP, GAP), diodes=(), reach=None, tail=False,
+                 kind="nmos"):
         self.x, self.y, self.finger, self.length, self.fingers, self.flip = x, y, finger, length, fingers, flip
         self.gaps = dict(zip(("near", "far"), gaps))
         self.pitch = length + 0.38
         self.width = fingers * self.pitch + 0.30
         self.diodes = diodes
-        Placed("nmos", mos(finger, length, fingers), x, y + finger if flip else y, mirror=flip)
+        Placed(kind, mos(finger, length, fingers), x, y + finger if flip else y, mirror=flip)
 
         # strips
         strips = list(strips or ["near" if k % 2 == 0 else "far" for k in range(fingers + 1)])
@@ -295,7 +304,7 @@ class Row:
 
 
 def array(x, y, finger, length, per_row, rows, bars=("near",), bar_left=None, gap=GAP, diodes=(), reach=None,
-          tail=None):
+          tail=None, kind="nmos"):
     """Rows that share their buses, every other one flipped, with the source bus at the bottom.
 
     diodes maps a row to the diode pairs drawn in it, each as extra fingers, and tail names the row
@@ -304,7 +313,7 @@ def array(x, y, finger, length, per_row, rows, bars=("near",), bar_left=None, ga
     pitch = finger + 2 * gap + BUS
     return [Row(x, y + r * pitch, finger, length, per_row + 2 * len(dict(diodes).get(r, ())) + (r == tail),
                 r % 2 == 1, bars=bars, bar_left=bar_left, gaps=(gap, gap), diodes=dict(diodes).get(r, ()),
-                reach=reach, tail=r == tail)
+                reach=reach, tail=r == tail, kind=kind)
             for r in range(rows)]
 
 
@@ -445,7 +454,8 @@ stack("m1", "m2", iref_core_bus[0], lines[0][0], iref_core_bus[1], d1[0] - 0.3)
 rg = resistor("rhigh", RG, drain_collector[1] + 0.7, inputs[0].bar("near")[0] + 0.41)
 rg_low, rg_high = heads(rg)
 rect("m1", inputs[0].centres[-1], inputs[0].bar("near")[0], rg_low.right, inputs[0].bar("near")[1])
-rect("m1", rg_high.left, rg_high.bottom, iref_core_bus[1], rg_high.top)
+gr_pad = (rg_high.left - 0.1, rg_high.bottom - 0.1, rg_high.left + 0.5, rg_high.top + 0.1)
+stack("m1", "m5", *gr_pad)
 
 # CASCODE
 # d1 strips into M2, 4.9 mA: 33 strips of 14 contacts and 6 Via1 (4 ohm each), 0.12 ohm, fed by
@@ -582,8 +592,6 @@ rr = resistor("rhigh", RR, iref_core_bus[1] + 0.45 + RR[1] + 0.41, tail_bar[1] +
 rr_low, rr_high = sorted(heads(rr), key=lambda box: box.left)
 rr_pad = (rr_low.bottom - 0.1, rr_low.top + 0.1)
 rect("m1", rr_low.left, rr_pad[0], rr_low.left + 1.0, rr_pad[1])
-stack("m1", "m4", rr_low.left + 0.4, rr_pad[0], rr_low.left + 1.0, rr_pad[1])
-rect("m4", rr_low.left + 0.4, tail_bar[0], rr_low.left + 1.0, rr_pad[1])
 rect("m1", rr_high.left, rr_pad[0], casg_exit[1], rr_pad[1])
 stack("m1", "m5", casg_exit[0], rr_pad[0], casg_exit[1], rr_pad[1])
 
@@ -600,11 +608,69 @@ rect("m2", replica_cascode.strip(0)[0], r1[0], replica_cascode.strip(REPLICA[1])
 stack("m2", "m4", replica_cascode.strip(0)[0], r1[0], replica_cascode.strip(REPLICA[1])[1], r1[1])
 via("m4", casg_riser[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 
+# HOLD SWITCHES
+# xmsg_n and xmsg_p cut xrg from iref_core, and xmrs cuts xrr from casg_r, in the gap over xrr. gr
+# comes up from xrg's head on Metal5. hold, hold_b and the n-well's vdd come down from the logic row
+# on Metal4 lines right of the cascode gate pad, the one that turns in lowest on the right.
+hold_y = rr_pad[1] + 2.0
+hold_top = hold_y + HOLD_SWITCH
+cut_n = Row(rr_low.left + 1.3, hold_y, HOLD_SWITCH, LENGTH, 1, strips=[None, None], bars=("near",),
+            bar_left=rr_low.left + 1.27)
+replica_cut = Row(cut_n.x + 3.0, hold_y, HOLD_SWITCH, LENGTH, 1, strips=[None, None], bars=("near",), kind="pmos")
+cut_p = Row(cut_n.x + 1.45, hold_y, HOLD_SWITCH, LENGTH, 1, strips=[None, None], bars=("near",),
+            bar_right=replica_cut.centres[0] + 0.15, kind="pmos")
+for row in (cut_n, cut_p, replica_cut):
+    for k in (0, 1):
+        left, right = row.strip(k)
+        rect("m1", left, hold_y, right, hold_top)
+        if (row, k) != (cut_n, 1) and (row, k) != (cut_p, 0):
+            via("m1", left - 0.04, hold_y, right + 0.04, hold_top)
+drops = [casc_pad[2] + 1.1 + 0.6 * k for k in range(3)]  # vdd, hold, hold_b
+
+# iref_core from the mirror riser, and across to xmsg_p on Metal2
+rect("m1", iref_core_bus[1] - 0.1, hold_y + 0.2, cut_n.strip(0)[1], hold_top - 0.2)
+for left, right in (cut_n.strip(0), cut_p.strip(1)):
+    rect("m2", left, hold_y, right, hold_top + 0.5)
+rect("m2", cut_n.strip(0)[0], hold_top + 0.2, cut_p.strip(1)[1], hold_top + 0.5)
+
+# gr
+rect("m1", cut_n.strip(1)[0], hold_y + 0.1, cut_p.strip(0)[1], hold_top - 0.1)
+gr_stack = (cut_n.x + 0.75, hold_y + 0.1, cut_n.x + 1.35, hold_top - 0.1)
+stack("m1", "m5", *gr_stack)
+rect("m5", gr_pad[0], gr_pad[1], gr_pad[2], gr_stack[3])
+rect("m5", gr_pad[0], gr_stack[1], gr_stack[2], gr_stack[3])
+
+# rr under the switches on Metal2, and casg_r on Metal4 down to xm1r's gate line
+left, right = replica_cut.strip(1)
+rect("m2", left, rr_pad[0] + 0.1, right, hold_top)
+rect("m2", rr_low.left + 0.4, rr_pad[0] + 0.1, right, rr_pad[1] - 0.1)
+via("m1", rr_low.left + 0.4, rr_pad[0], rr_low.left + 1.0, rr_pad[1])
+left, right = replica_cut.strip(0)
+rect("m2", left, hold_y, right, hold_top + 0.84)
+stack("m2", "m4", left - 0.15, hold_top + 0.24, right + 0.15, hold_top + 0.84)
+rect("m4", rr_low.left + 0.4, tail_bar[0], rr_low.left + 1.0, hold_top + 0.84)
+rect("m4", rr_low.left + 0.4, hold_top + 0.24, right + 0.15, hold_top + 0.84)
+
+# gates and the n-well tie
+hold_b_pad = (cut_n.x - 0.03, hold_y - 1.1, cut_n.x + 0.57, hold_y - 0.22)
+hold_pad = (cut_p.x + 0.67, hold_y - 1.1, cut_p.x + 1.27, hold_y - 0.22)
+for pad in (hold_b_pad, hold_pad):
+    rect("m1", *pad)
+    stack("m1", "m4", pad[0], pad[1], pad[2], pad[3] - 0.28)
+rect("m4", hold_b_pad[0], hold_y - 1.71, hold_b_pad[2], hold_b_pad[3] - 0.28)
+rect("m4", hold_b_pad[0], hold_y - 1.71, drops[2] + 0.15, hold_y - 1.41)
+rect("m4", hold_pad[0], hold_pad[1], drops[1] + 0.15, hold_pad[1] + 0.4)
+hold_tap = Placed("ntap1", {"w": "1.000u", "l": "1.000u"}, replica_cut.x + 1.4, hold_y).box("m1")
+stack("m1", "m4", hold_tap.left, hold_tap.bottom, hold_tap.right, hold_tap.top)
+rect("m4", hold_tap.left, hold_y + 0.2, drops[0] + 0.15, hold_top - 0.2)
+rect("nwell", cut_p.x - 0.31, hold_y - 0.31, hold_tap.right + 0.32, hold_top + 0.31)
+
 # FOLLOWER AND SINK
 # Sink source, 3 mA: 33 strips of 8 contacts and 3 Via1, then the left collector: 0.3 ohm.
-# Follower drain, 3 mA: 16 strips of 4 ohm and the collector up the right edge: 0.5 ohm.
+# Follower drain, 3 mA, vdd to fd through xmhf: the collector up the right edge, 0.15 ohm, xmhf's
+# strips with Via1 along the whole finger, 0.2 ohm, and the follower's 16 strips, 0.25 ohm: 0.6 ohm.
 # out: the follower's source strips, 0.25 ohm, share their bus with the sink's top drains.
-sink_diode = matched_row(cb.box("m5").right + 0.6, row_y, SINK_FINGER, SINK_LENGTH, DIODE_FINGERS)
+sink_diode = matched_row(cb.box("m5").right + 0.6, row_y, SINK_FINGER, SINK_LENGTH, DIODE_FINGERS, diode=False)
 iref_sf = sink_diode[1].bus("far")
 sink_collector = sink_diode[-1].x + sink_diode[-1].width + 0.4
 sink_collector = (sink_collector, sink_collector + COLLECTOR)
@@ -626,9 +692,38 @@ sink_tap = tap(sink_collector[0], iref_sf[1] + 0.4, sink_collector[1], sink_sour
 via("m1", sink_tap.left, sink_tap.bottom, sink_tap.right, sink_tap.top)
 sink_bars = sorted(edge for row in sinks for edge in row.bar("near"))
 rect("m1", sink_gate_spine[0], sink_bars[0], sink_gate_spine[1], sink_bars[-1])
-rect("m1", sink_diode[1].x, iref_sf[0] + 0.2, sink_gate_spine[1], iref_sf[1] - 0.2)
-rect("m2", sink_diode[0].x, iref_sf[0], sink_diode[-1].x + sink_diode[-1].width, iref_sf[1])
-via("m1", sink_diode[-1].x, iref_sf[0] + 0.2, sink_diode[-1].x + sink_diode[-1].width, iref_sf[1] - 0.2)
+
+# SINK DIODE SWITCH
+# xmsw_p and xmsw_n stand over the diode, xmsw_n's middle strip in line with the diode's drain, so
+# sd rises straight from it on Metal2. Their outer strips drop onto the iref_sf line on Metal1.
+drain = sink_diode[1].strip(1)
+switch_y = iref_sf[1] + 1.3
+switch_n = Row(drain[0] - 0.045 - (LENGTH + 0.38), switch_y, SWITCH_FINGER, LENGTH, 2, strips=[None] * 3, bars=("far",))
+switch_p = Row(switch_n.x - 1.99, switch_y, SWITCH_FINGER, LENGTH, 2, strips=[None] * 3, bars=("far",), kind="pmos")
+rect("m1", switch_p.x, iref_sf[0] + 0.2, sink_gate_spine[1], iref_sf[1] - 0.2)
+bar = sink_diode[1].bar("far")
+rect("m1", sink_diode[1].x + 0.1, bar[0], sink_diode[1].x + 0.6, iref_sf[0] + 0.4)
+for row in (switch_p, switch_n):
+    for k in (0, 2):
+        left, right = row.strip(k)
+        rect("m1", left, iref_sf[1] - 0.3, right, switch_y + 0.1)
+    left, right = row.strip(1)
+    rect("m1", left, switch_y, right, switch_y + SWITCH_FINGER)
+    via("m1", left - 0.04, switch_y, right + 0.04, switch_y + SWITCH_FINGER)
+    rect("m2", left, iref_sf[1] + 0.2, right, switch_y + SWITCH_FINGER)
+rect("m2", drain[0], iref_sf[0], drain[1], switch_y)
+rect("m2", switch_p.strip(1)[0], iref_sf[1] + 0.2, drain[1], iref_sf[1] + 0.5)
+
+# gates, and the n-well tie of xmsw_p
+switch_bar = switch_p.bar("far")
+act_b_pad = (switch_p.x + 0.75, switch_bar[1], switch_p.x + 1.35, switch_bar[1] + 0.6)
+act_pad = (switch_n.x + 0.3, switch_bar[1], switch_n.x + 0.9, switch_bar[1] + 0.6)
+for pad in (act_b_pad, act_pad):
+    rect("m1", pad[0], switch_bar[0], pad[2], pad[3])
+    stack("m1", "m4", *pad)
+switch_tap = Placed("ntap1", {"w": "1.000u", "l": "1.000u"}, switch_p.x, switch_bar[1] + 1.0).box("m1")
+stack("m1", "m4", switch_tap.left, switch_tap.bottom, switch_tap.left + 0.5, switch_tap.top)
+rect("nwell", switch_p.x - 0.31, switch_y - 0.31, switch_p.x + switch_p.width + 0.31, switch_tap.top + 0.27)
 
 # iref_sf rises past the right end of the sink to xcs above the follower
 top_bar = sinks[-1].bar("near")
@@ -640,6 +735,20 @@ follower = Row(x3, follower_y, FOLLOWER_FINGER, LENGTH, FOLLOWER_FINGERS, bars=(
                bar_left=sink_gate_spine[0], gaps=(INPUT_GAP, GAP))
 supply = follower.bus("far")
 
+# FOLLOWER HEADER
+# xmhf shares the follower's drain bus, fd, and has a vdd bus of its own on top. Its gate bar meets
+# act_b, which comes down from the logic row, left of the row.
+header = Row(x3, supply[1] + GAP, HEADER_FINGER, LENGTH, FOLLOWER_FINGERS, bars=("near",),
+             bar_left=sink_gate_spine[0], reach=(HEADER_FINGER - 0.2,) * 2, kind="pmos")
+header_supply = header.bus("far")
+header_bar = header.bar("near")
+stack("m1", "m4", sink_gate_spine[0], header_bar[0] - 0.17, sink_gate_spine[1], header_bar[1] + 0.17)
+# n-well tie along the vdd bus, so the buried layer the deck derives from this wide well stays whole
+header_tap = Placed("ntap1", {"w": microns(header.width - 0.6), "l": "1.000u"}, x3 + 0.3,
+                    header_supply[0] + 0.1).box("m1")
+via("m1", header_tap.left, header_tap.bottom, header_tap.right, header_tap.top)
+rect("nwell", x3 - 0.31, header.y - 0.31, x3 + header.width + 0.31, header_supply[0] + 1.34)
+
 # follower gate, straight from the bottom plate of xcc: a pad of Metal1 to Metal5 beside the
 # follower, about 40 cuts a level, 0.9 ohm, and the 16 um bar of 0.5 um with 32 poly contacts,
 # 1.7 ohm.
@@ -650,7 +759,7 @@ rsf = resistor("rhigh", RSF, cc.box("m5").right + 0.6, sfg_pad[3] + 0.2)
 rsf_low, rsf_high = heads(rsf)
 
 # IREF_SF
-cs = mim(CS, x3 + 1.2, supply[1] + 1.6)
+cs = mim(CS, x3 + 1.2, header_supply[1] + 1.6)
 cs_plate = cs.box("m5")
 cs_pad = (cs_plate.right + 0.6, cs.box("tm1").bottom + 0.5, cs_plate.right + 2.3, cs.box("tm1").bottom + 2.2)
 plate_pad(*cs_pad)
@@ -658,9 +767,9 @@ rect("tm1", cs.box("tm1").right - 1.0, cs_pad[1], cs_pad[2], cs_pad[3])
 rect("m4", iref_sf_riser[0], top_bar[0], iref_sf_riser[1], cs_pad[3])
 via("m3", iref_sf_riser[0], cs_pad[3] - 0.6, iref_sf_riser[1], cs_pad[3])
 rect("m3", cs_pad[0], cs_pad[3] - 0.6, iref_sf_riser[1], cs_pad[3])
-iref_sf_port = (sink_diode[1].x, sink_diode[1].x + 0.6)
-stack("m2", "m5", iref_sf_port[0], iref_sf[0], iref_sf_port[1], iref_sf[1])
-rect("m5", iref_sf_port[0], 0, iref_sf_port[1], iref_sf[1])
+iref_sf_port = (sink_diode[-1].x + 0.5, sink_diode[-1].x + 1.1)
+stack("m1", "m5", iref_sf_port[0], iref_sf[0] + 0.2, iref_sf_port[1], iref_sf[1] - 0.2)
+rect("m5", iref_sf_port[0], 0, iref_sf_port[1], iref_sf[1] - 0.2)
 
 # ENABLE
 # The inverter and the sink park sit over xcs, whose bottom plate is their vss. enb runs to the
@@ -717,14 +826,18 @@ rect("m4", inverter_x - 0.9, p_y + INVERTER_P - 0.6, inverter_x + 3.9, p_y + INV
 rect("m4", inverter_x + 3.3, p_y + INVERTER_P - 0.6, inverter_x + 3.9, bar[1] + 0.17)
 
 # SUPPLY STRAPS
-width = out_collector[1] + 2.6
-height = max(casc.box("m5").top, rcas_high.top) + 0.6 + STRAP
-for low, high in ((0, STRAP), (height - STRAP, height)):
+supply_collector = (out_collector[0], out_collector[1] + COLLECTOR)
+width = supply_collector[1] + 2.6
+vdd_top = max(casc.box("m5").top, rcas_high.top) + 0.6 + STRAP
+logic_y = vdd_top + GAP
+logic_top = logic_y + LOGIC_P + LOGIC_N + 3 * GAP + 1.0
+height = logic_top + LOGIC_STRAP
+for low, high in ((0, STRAP), (vdd_top - STRAP, vdd_top), (logic_top, height)):
     rect("m1", 0, low + (0 if low else 0.45), width, high - (0.45 if not low else 0))
     stack("m2", "m3", 0, low, width, high)
     via("m1", 0, low + (0 if low else 0.45), width, high - (0.45 if not low else 0))
 tap(0.3, 0.6, width - 0.3, STRAP - 0.6)
-rect("m1", rcas_high.left, rcas_high.bottom, rcas_high.right, height - STRAP)
+tap(0.3, logic_top + 0.5, width - 0.3, height - 0.5)
 rect("m1", rcas_low.left, casc_pad[3] - 0.6, rcas_low.right, rcas_low.top)
 
 # enb from the sink park down the right edge and along the vss strap
@@ -735,23 +848,170 @@ rect("m4", enb_edge[0], enable[0], enb_edge[1], enable[1] + 0.4)
 via("m4", enb_edge[0], enable[0], enb_edge[1], enable[1] + 0.4)
 rect("m4", iref_core_port[1] + 0.4, enable[0], enb_edge[1], enable[1])
 
-# follower drain up the right edge
-bus(x3 + 0.045, out_collector[1], supply, "m3")
-bus(*out_collector, (supply[0], height))
-right_tap = tap(out_collector[1] + 0.4, STRAP - 0.2, out_collector[1] + 1.2, supply[0])
+# xmhf's supply up the right edge, under the iref_sf riser on Metal2 and Metal3
+bus(x3 + 0.045, x3 + follower.width - 0.045, supply, "m3")
+bus(x3 + 0.045, x3 + header.width - 0.045, header_supply)
+bus(x3 + 0.045, supply_collector[1], header_supply, "m3")
+bus(*supply_collector, (header_supply[0], vdd_top))
+right_tap = tap(supply_collector[1] + 0.4, STRAP - 0.2, supply_collector[1] + 1.2, supply[0])
 rect("m1", right_tap.left, STRAP - 0.6, right_tap.right, right_tap.bottom + 0.2)
 stack("m1", "m4", right_tap.left, right_tap.top - 1.0, right_tap.right, right_tap.top)
 rect("m4", right_tap.left, right_tap.top - 1.0, right_tap.right, cs_plate.bottom + 0.7)
 via("m4", right_tap.left, cs_plate.bottom + 0.1, right_tap.right, cs_plate.bottom + 0.7)
 rect("m5", cs_plate.right - 1.0, cs_plate.bottom + 0.1, right_tap.right, cs_plate.bottom + 0.7)
-rect("m1", rsf_high.left, rsf_high.bottom, rsf_high.right, height - STRAP)
-rect("m1", inverter_x + 1.78, p_y + 0.32, inverter_x + 2.62, height - STRAP)
+rect("m1", rsf_high.left, rsf_high.bottom, rsf_high.right, vdd_top - STRAP)
+rect("m1", inverter_x + 1.78, p_y + 0.32, inverter_x + 2.62, vdd_top - STRAP)
 
 # cap bottom plates
 plate = cb.box("m5")
 middle = (plate.left + plate.right) / 2
 stack("m3", "m5", middle - 3.0, 1.3, middle + 3.0, STRAP - 0.6)
 rect("m5", middle - 3.0, 1.3, middle + 3.0, plate.bottom)
+
+# LOGIC ROW
+# The slot gate and the hold chain stand between the vdd strap, under their PMOS, and a vss strap of
+# their own on the top edge, which reaches vss through the bottom plates of xcdl and xcasc. Every
+# pin is a Metal2 riser across the row, and every net a Metal3 track over it.
+pins = {}
+
+
+def pin(net, x):
+    rect("m2", x - 0.15, vdd_top + 0.3, x + 0.15, logic_top - 0.3)
+    pins.setdefault(net, []).append(x)
+
+
+def join(net, x, low, high):
+    """A gate's Metal1 from low to high, onto the pin at x."""
+    rect("m1", x - 0.15, low, x + 0.15, high)
+    middle = (low + high) / 2
+    via("m1", x - 0.15, middle - 0.15, x + 0.15, middle + 0.15)
+    pin(net, x)
+
+
+def logic(x, inputs, output, p=None, n=None):
+    """An inverter, a NAND whose first input's NMOS is next to the output, or a single device.
+
+    p and n are a finger's width and the number of fingers. The first input's pin is at x - 0.35, and
+    the cell ends at the returned x.
+    """
+    pitch = LENGTH + 0.38
+    n_y = logic_top - GAP - n[0] if n else None
+    if len(inputs) == 2:
+        columns = []
+        for left, p_strips, n_strips, bar in ((x, ["far", "near"], ["far", None], {"bar_left": x - 0.5}),
+                                              (x + 1.5, ["near", "far"], [None, "near"], {"bar_right": x + 2.81})):
+            columns.append((Row(left, logic_y, p[0], LENGTH, 1, strips=p_strips, bars=("far",), reach=(p[0],) * 2,
+                                kind="pmos", **bar),
+                            Row(left, n_y, n[0], LENGTH, 1, True, n_strips, ("far",), reach=(n[0],) * 2, **bar)))
+        (p_a, n_a), (p_b, n_b) = columns
+        rect("m1", n_a.strip(1)[0], n_y, n_b.strip(0)[1], n_y + n[0])
+        for net, (p_row, n_row), at in zip(inputs, columns, (x - 0.35, x + 2.66)):
+            join(net, at, p_row.bar("far")[0], n_row.bar("far")[1])
+        first, out, right, end = p_a.strip(0)[0], x + 1.15, p_b.strip(1)[1], x + 2.81
+    else:
+        fingers = (p or n)[1]
+        p_row = Row(x, logic_y, p[0], LENGTH, fingers, bars=("far",), bar_left=x - 0.5, reach=(p[0],) * 2,
+                    kind="pmos") if p else None
+        n_row = Row(x, n_y, n[0], LENGTH, fingers, True, bars=("far",), bar_left=x - 0.5, reach=(n[0],) * 2) if n else None
+        low = p_row.bar("far")[0] if p else n_row.bar("far")[0] - 0.6
+        high = n_row.bar("far")[1] if n else p_row.bar("far")[1] + 0.6
+        join(inputs[0], x - 0.35, low, high)
+        first, right = x + pitch + 0.045, x + fingers * pitch + 0.855
+        out = end = right - 0.15
+    bottom = logic_y + p[0] + GAP - 0.1 if p else n_y - GAP - 1.0
+    top = n_y - GAP + 0.1 if n else logic_y + p[0] + GAP + 1.0
+    rect("m2", first, bottom, right, top)
+    pin(output, out)
+    return end + 0.15
+
+
+# SLOT GATE
+x = 34.5
+x = logic(x, ["slot"], "slot_b", p=(1.0, 1), n=(0.5, 1)) + 0.9
+x = logic(x, ["duty", "slot_b"], "run", p=(1.0, 1), n=(1.0, 1)) + 0.9
+x = logic(x, ["core_en", "run"], "act_n", p=(2.0, 1), n=(2.0, 1)) + 0.9
+x = logic(x, ["act_n"], "casg", n=(2.0, 1)) + 0.9                       # xmpd
+x = logic(x, ["act_n"], "act", p=(4.0, 2), n=(2.0, 2)) + 0.9              # xac, its NMOS as two fingers
+x = logic(x, ["act"], "act_b", p=(4.0, 12), n=(2.0, 12)) + 0.9            # xab, its NMOS as twelve fingers
+x = logic(x, ["act_b"], "rtop", p=(4.0, 10)) + 0.9                       # xmhr
+
+# HOLD
+x = logic(x, ["dl"], "actd", p=(1.0, 1), n=(0.5, 1)) + 0.9
+x = logic(x, ["act", "actd"], "late_b", p=(1.0, 1), n=(1.0, 1)) + 0.9
+x = logic(x, ["core_en", "late_b"], "hold_b", p=(2.0, 1), n=(2.0, 1)) + 0.9
+x = logic(x, ["hold_b"], "hold", p=(2.0, 1), n=(1.0, 1)) + 0.9
+logic_right = logic(x, ["hold_b"], "sfg", p=(3.0, 1))                    # xmcl
+
+# n-well and its tie under the vdd strap
+rect("nwell", 33.5, vdd_top - 1.84, logic_right + 0.6, logic_y + LOGIC_P + 0.31)
+Placed("ntap1", {"w": microns(logic_right - 33.5), "l": "1.000u"}, 33.8, vdd_top - 1.6)
+
+# delay: xrdl beside the gates, xcdl on the tie from xcasc's bottom plate to the logic vss strap
+cdl = mim(CDL, casc.box("m5").left + 0.6, logic_y + 0.05)
+tie = (casc.box("m5").left, cdl.box("m5").right)
+rect("m5", tie[0], casc.box("m5").top - 1.0, tie[1], height)
+stack("m3", "m5", tie[0], logic_top, tie[1], height)
+dl_pad = (tie[1] + 0.4, vdd_top + 0.5, tie[1] + 2.1, logic_top - 0.5)
+plate_pad(*dl_pad, lower="m4")
+rect("tm1", cdl.box("tm1").right - 1.0, dl_pad[1], dl_pad[2], dl_pad[3])
+rdl = resistor("rhigh", RDL, dl_pad[2] + 1.2, vdd_top + 2.6)
+rdl_low, rdl_high = heads(rdl)
+rect("m1", rdl_low.left - 0.7, rdl_low.bottom, rdl_low.right, rdl_low.top)
+join("act_n", rdl_low.left - 0.55, rdl_low.bottom, rdl_low.top)
+rect("m1", rdl_high.left, rdl_high.bottom, rdl_high.right + 0.9, rdl_high.top)
+join("dl", rdl_high.right + 0.75, rdl_high.bottom, rdl_high.top)
+
+# LOGIC ROUTING
+# Tracks are handed out left to right. Lines leave the row on Metal4 downward and on Metal5 to the
+# ports on the top edge.
+core_en_x = inverter_x + 2.2
+downs = {
+    "rtop": [(rcas_high.left + rcas_high.right) / 2, rcas_high.bottom],
+    "casg": [casc_pad[2] - 0.15, casc_pad[3] - 0.6],
+    "hold": [drops[1], hold_pad[1]],
+    "hold_b": [drops[2], hold_y - 1.71],
+    "sfg": [cc.box("m5").left + 3.0, cc.box("m5").top + 0.3],
+    "act": [(act_pad[0] + act_pad[2]) / 2 + 0.15, act_pad[1]],
+    "act_b": [(act_b_pad[0] + act_b_pad[2]) / 2 + 0.15, act_b_pad[1]],
+}
+header_drop = (sum(sink_gate_spine) / 2, header_bar[0])
+ports = {"slot": pins["slot"][0], "duty": pins["duty"][0], "act_b": pins["act_b"][0], "hold": pins["hold"][0] - 0.8,
+         "core_en": core_en_x}
+reach = {net: list(xs) for net, xs in pins.items()}
+for net, (at, _) in downs.items():
+    reach[net].append(at)
+reach["act_b"].append(header_drop[0])
+reach["dl"].append(sum(dl_pad[::2]) / 2)
+for net, at in ports.items():
+    reach[net].append(at)
+tracks, track = [], {}
+for net in sorted(reach, key=lambda name: min(reach[name])):
+    left = min(reach[net]) - 0.3
+    free = [k for k, end in enumerate(tracks) if end + 0.3 < left]
+    k = free[0] if free else len(tracks)
+    tracks[k:k + 1] = [max(reach[net]) + 0.3]
+    track[net] = vdd_top + 0.6 + 0.6 * k
+assert vdd_top + 0.6 * len(tracks) <= logic_top - 0.6, "too many tracks"
+for net, xs in reach.items():
+    y = track[net]
+    rect("m3", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+    for at in pins[net]:
+        via("m2", at - 0.15, y - 0.15, at + 0.15, y + 0.15)
+for net, (at, low) in list(downs.items()) + [("act_b", header_drop)]:
+    rect("m4", at - 0.15, low, at + 0.15, track[net] + 0.15)
+    via("m3", at - 0.15, track[net] - 0.15, at + 0.15, track[net] + 0.15)
+via("m3", sum(dl_pad[::2]) / 2 - 0.15, track["dl"] - 0.15, sum(dl_pad[::2]) / 2 + 0.15, track["dl"] + 0.15)
+for net, at in ports.items():
+    stack("m3", "m5", at - 0.3, track[net] - 0.15, at + 0.3, track[net] + 0.15)
+    rect("m5", at - 0.3, track[net] - 0.15, at + 0.3, height)
+
+# rtop onto xrcas's head, sfg onto xcc's bottom plate, and vdd down to the switches' n-wells
+stack("m1", "m4", rcas_high.left, rcas_high.bottom, rcas_high.right, rcas_high.top)
+rect("m5", downs["sfg"][0] - 0.3, cc.box("m5").top - 0.6, downs["sfg"][0] + 0.3, cc.box("m5").top + 0.9)
+via("m4", downs["sfg"][0] - 0.15, cc.box("m5").top + 0.3, downs["sfg"][0] + 0.15, cc.box("m5").top + 0.9)
+for at, low in ((drops[0], hold_y + 0.2), ((switch_tap.left * 2 + 0.5) / 2, switch_tap.bottom)):
+    rect("m4", at - 0.15, low, at + 0.15, vdd_top - 0.4)
+    via("m3", at - 0.15, vdd_top - 2.0, at + 0.15, vdd_top - 0.4)
 
 # PORTS
 rect("m2", out_collector[1], sink_drains[-1][0], width, sink_drains[-1][1])
@@ -765,9 +1025,11 @@ label("out", "m2", width - 0.5, sum(sink_drains[-1]) / 2)
 label("iref_core", "m5", sum(iref_core_port) / 2, 0.5)
 label("iref_sf", "m5", sum(iref_sf_port) / 2, 0.5)
 label("core_en", "m5", inverter_x + 2.2, height - 0.5)
-label("vdd", "m3", width - 1.5, height - STRAP / 2)
+label("vdd", "m3", width - 1.5, vdd_top - STRAP / 2)
 # vss is labelled where M1's middle strap lands, at the centre of the largest return
 label("vss", "m3", sum(middle_strap) / 2, STRAP / 2)
+for net in ("slot", "duty", "act_b", "hold"):
+    label(net, "m5", ports[net], height - 0.5)
 
 # OUTPUT
 cut_fields()
