@@ -11,7 +11,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Floorplan: M1 sits on the vss strap with the cascode, RL and the cascode cap stacked above it, so
 # the 5 mA runs straight down from pk to vss. g enters on the left edge and pk leaves there. The
 # mirror cap sits under the coupling cap in the middle column, and the sink sits on the vss strap
-# under the follower on the right, next to the coupling cap, with out on the right edge.
+# under the follower on the right, next to the coupling cap, with out on the right edge. The logic
+# of the duty-cycled mode has a row of its own over the vdd strap, with its ports on the top edge.
 #
 # Resistances in the comments are hand estimates from Magic's typical values: Metal1 0.11 ohm/sq,
 # Metal2 to Metal5 0.088 ohm/sq, TopMetal1 0.018 ohm/sq, 17 ohm a diffusion contact, 15 ohm a poly
@@ -371,6 +372,62 @@ def matched_row(x, y, finger, length, fingers, diode=True):
     return placed
 
 
+# LOGIC CELLS
+# Every pin of the logic row is a Metal2 riser across the row, and every net a Metal3 track over it.
+pins = {}
+
+
+def pin(net, x):
+    rect("m2", x - 0.15, vdd_top + 0.3, x + 0.15, logic_top - 0.3)
+    pins.setdefault(net, []).append(x)
+
+
+def join(net, x, low, high):
+    """A gate's Metal1 from low to high, onto the pin at x."""
+    rect("m1", x - 0.15, low, x + 0.15, high)
+    middle = (low + high) / 2
+    via("m1", x - 0.15, middle - 0.15, x + 0.15, middle + 0.15)
+    pin(net, x)
+
+
+def logic(x, inputs, output, p=None, n=None):
+    """An inverter, a NAND whose first input's NMOS is next to the output, or a single device.
+
+    p and n are a finger's width and the number of fingers. The first input's pin is at x - 0.35, and
+    the cell ends at the returned x.
+    """
+    pitch = LENGTH + 0.38
+    n_y = logic_top - GAP - n[0] if n else None
+    if len(inputs) == 2:
+        columns = []
+        for left, p_strips, n_strips, bar in ((x, ["far", "near"], ["far", None], {"bar_left": x - 0.5}),
+                                              (x + 1.5, ["near", "far"], [None, "near"], {"bar_right": x + 2.81})):
+            columns.append((Row(left, logic_y, p[0], LENGTH, 1, strips=p_strips, bars=("far",), reach=(p[0],) * 2,
+                                kind="pmos", **bar),
+                            Row(left, n_y, n[0], LENGTH, 1, True, n_strips, ("far",), reach=(n[0],) * 2, **bar)))
+        (p_a, n_a), (p_b, n_b) = columns
+        rect("m1", n_a.strip(1)[0], n_y, n_b.strip(0)[1], n_y + n[0])
+        for net, (p_row, n_row), at in zip(inputs, columns, (x - 0.35, x + 2.66)):
+            join(net, at, p_row.bar("far")[0], n_row.bar("far")[1])
+        first, out, right, end = p_a.strip(0)[0], x + 1.15, p_b.strip(1)[1], x + 2.81
+    else:
+        fingers = (p or n)[1]
+        p_row = Row(x, logic_y, p[0], LENGTH, fingers, bars=("far",), bar_left=x - 0.5, reach=(p[0],) * 2,
+                    kind="pmos") if p else None
+        n_row = Row(x, n_y, n[0], LENGTH, fingers, True, bars=("far",), bar_left=x - 0.5,
+                    reach=(n[0],) * 2) if n else None
+        low = p_row.bar("far")[0] if p else n_row.bar("far")[0] - 0.6
+        high = n_row.bar("far")[1] if n else p_row.bar("far")[1] + 0.6
+        join(inputs[0], x - 0.35, low, high)
+        first, right = x + pitch + 0.045, x + fingers * pitch + 0.855
+        out = end = right - 0.15
+    bottom = logic_y + p[0] + GAP - 0.1 if p else n_y - GAP - 1.0
+    top = n_y - GAP + 0.1 if n else logic_y + p[0] + GAP + 1.0
+    rect("m2", first, bottom, right, top)
+    pin(output, out)
+    return end + 0.15
+
+
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds"
 row_y = STRAP + GAP           # bottom rows sit on the vss strap, whose top is their source bus
 
@@ -611,7 +668,8 @@ via("m4", casg_riser[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 # HOLD SWITCHES
 # xmsg_n and xmsg_p cut xrg from iref_core, and xmrs cuts xrr from casg_r, in the gap over xrr. gr
 # comes up from xrg's head on Metal5. hold, hold_b and the n-well's vdd come down from the logic row
-# on Metal4 lines right of the cascode gate pad, the one that turns in lowest on the right.
+# on Metal4 right of the cascode gate pad. The line that turns in lowest is placed furthest right,
+# so none of them crosses another.
 hold_y = rr_pad[1] + 2.0
 hold_top = hold_y + HOLD_SWITCH
 cut_n = Row(rr_low.left + 1.3, hold_y, HOLD_SWITCH, LENGTH, 1, strips=[None, None], bars=("near",),
@@ -698,11 +756,13 @@ rect("m1", sink_gate_spine[0], sink_bars[0], sink_gate_spine[1], sink_bars[-1])
 # sd rises straight from it on Metal2. Their outer strips drop onto the iref_sf line on Metal1.
 drain = sink_diode[1].strip(1)
 switch_y = iref_sf[1] + 1.3
-switch_n = Row(drain[0] - 0.045 - (LENGTH + 0.38), switch_y, SWITCH_FINGER, LENGTH, 2, strips=[None] * 3, bars=("far",))
-switch_p = Row(switch_n.x - 1.99, switch_y, SWITCH_FINGER, LENGTH, 2, strips=[None] * 3, bars=("far",), kind="pmos")
+switch_n = Row(drain[0] - 0.045 - (LENGTH + 0.38), switch_y, SWITCH_FINGER, LENGTH, 2, strips=[None] * 3,
+               bars=("far",))
+switch_p = Row(switch_n.x - 1.99, switch_y, SWITCH_FINGER, LENGTH, 2, strips=[None] * 3, bars=("far",),
+               kind="pmos")
 rect("m1", switch_p.x, iref_sf[0] + 0.2, sink_gate_spine[1], iref_sf[1] - 0.2)
-bar = sink_diode[1].bar("far")
-rect("m1", sink_diode[1].x + 0.1, bar[0], sink_diode[1].x + 0.6, iref_sf[0] + 0.4)
+diode_bar = sink_diode[1].bar("far")
+rect("m1", sink_diode[1].x + 0.1, diode_bar[0], sink_diode[1].x + 0.6, iref_sf[0] + 0.4)
 for row in (switch_p, switch_n):
     for k in (0, 2):
         left, right = row.strip(k)
@@ -870,83 +930,10 @@ rect("m5", middle - 3.0, 1.3, middle + 3.0, plate.bottom)
 
 # LOGIC ROW
 # The slot gate and the hold chain stand between the vdd strap, under their PMOS, and a vss strap of
-# their own on the top edge, which reaches vss through the bottom plates of xcdl and xcasc. Every
-# pin is a Metal2 riser across the row, and every net a Metal3 track over it.
-pins = {}
+# their own on the top edge, which reaches vss through the bottom plates of xcdl and xcasc. xmpd,
+# xmhr and xmcl stand in the row too, with Metal4 lines down to casg, xrcas and xcc.
 
-
-def pin(net, x):
-    rect("m2", x - 0.15, vdd_top + 0.3, x + 0.15, logic_top - 0.3)
-    pins.setdefault(net, []).append(x)
-
-
-def join(net, x, low, high):
-    """A gate's Metal1 from low to high, onto the pin at x."""
-    rect("m1", x - 0.15, low, x + 0.15, high)
-    middle = (low + high) / 2
-    via("m1", x - 0.15, middle - 0.15, x + 0.15, middle + 0.15)
-    pin(net, x)
-
-
-def logic(x, inputs, output, p=None, n=None):
-    """An inverter, a NAND whose first input's NMOS is next to the output, or a single device.
-
-    p and n are a finger's width and the number of fingers. The first input's pin is at x - 0.35, and
-    the cell ends at the returned x.
-    """
-    pitch = LENGTH + 0.38
-    n_y = logic_top - GAP - n[0] if n else None
-    if len(inputs) == 2:
-        columns = []
-        for left, p_strips, n_strips, bar in ((x, ["far", "near"], ["far", None], {"bar_left": x - 0.5}),
-                                              (x + 1.5, ["near", "far"], [None, "near"], {"bar_right": x + 2.81})):
-            columns.append((Row(left, logic_y, p[0], LENGTH, 1, strips=p_strips, bars=("far",), reach=(p[0],) * 2,
-                                kind="pmos", **bar),
-                            Row(left, n_y, n[0], LENGTH, 1, True, n_strips, ("far",), reach=(n[0],) * 2, **bar)))
-        (p_a, n_a), (p_b, n_b) = columns
-        rect("m1", n_a.strip(1)[0], n_y, n_b.strip(0)[1], n_y + n[0])
-        for net, (p_row, n_row), at in zip(inputs, columns, (x - 0.35, x + 2.66)):
-            join(net, at, p_row.bar("far")[0], n_row.bar("far")[1])
-        first, out, right, end = p_a.strip(0)[0], x + 1.15, p_b.strip(1)[1], x + 2.81
-    else:
-        fingers = (p or n)[1]
-        p_row = Row(x, logic_y, p[0], LENGTH, fingers, bars=("far",), bar_left=x - 0.5, reach=(p[0],) * 2,
-                    kind="pmos") if p else None
-        n_row = Row(x, n_y, n[0], LENGTH, fingers, True, bars=("far",), bar_left=x - 0.5, reach=(n[0],) * 2) if n else None
-        low = p_row.bar("far")[0] if p else n_row.bar("far")[0] - 0.6
-        high = n_row.bar("far")[1] if n else p_row.bar("far")[1] + 0.6
-        join(inputs[0], x - 0.35, low, high)
-        first, right = x + pitch + 0.045, x + fingers * pitch + 0.855
-        out = end = right - 0.15
-    bottom = logic_y + p[0] + GAP - 0.1 if p else n_y - GAP - 1.0
-    top = n_y - GAP + 0.1 if n else logic_y + p[0] + GAP + 1.0
-    rect("m2", first, bottom, right, top)
-    pin(output, out)
-    return end + 0.15
-
-
-# SLOT GATE
-x = 34.5
-x = logic(x, ["slot"], "slot_b", p=(1.0, 1), n=(0.5, 1)) + 0.9
-x = logic(x, ["duty", "slot_b"], "run", p=(1.0, 1), n=(1.0, 1)) + 0.9
-x = logic(x, ["core_en", "run"], "act_n", p=(2.0, 1), n=(2.0, 1)) + 0.9
-x = logic(x, ["act_n"], "casg", n=(2.0, 1)) + 0.9                       # xmpd
-x = logic(x, ["act_n"], "act", p=(4.0, 2), n=(2.0, 2)) + 0.9              # xac, its NMOS as two fingers
-x = logic(x, ["act"], "act_b", p=(4.0, 12), n=(2.0, 12)) + 0.9            # xab, its NMOS as twelve fingers
-x = logic(x, ["act_b"], "rtop", p=(4.0, 10)) + 0.9                       # xmhr
-
-# HOLD
-x = logic(x, ["dl"], "actd", p=(1.0, 1), n=(0.5, 1)) + 0.9
-x = logic(x, ["act", "actd"], "late_b", p=(1.0, 1), n=(1.0, 1)) + 0.9
-x = logic(x, ["core_en", "late_b"], "hold_b", p=(2.0, 1), n=(2.0, 1)) + 0.9
-x = logic(x, ["hold_b"], "hold", p=(2.0, 1), n=(1.0, 1)) + 0.9
-logic_right = logic(x, ["hold_b"], "sfg", p=(3.0, 1))                    # xmcl
-
-# n-well and its tie under the vdd strap
-rect("nwell", 33.5, vdd_top - 1.84, logic_right + 0.6, logic_y + LOGIC_P + 0.31)
-Placed("ntap1", {"w": microns(logic_right - 33.5), "l": "1.000u"}, 33.8, vdd_top - 1.6)
-
-# delay: xrdl beside the gates, xcdl on the tie from xcasc's bottom plate to the logic vss strap
+# delay: xcdl on the tie from xcasc's bottom plate to the logic vss strap, and xrdl beside it
 cdl = mim(CDL, casc.box("m5").left + 0.6, logic_y + 0.05)
 tie = (casc.box("m5").left, cdl.box("m5").right)
 rect("m5", tie[0], casc.box("m5").top - 1.0, tie[1], height)
@@ -960,6 +947,31 @@ rect("m1", rdl_low.left - 0.7, rdl_low.bottom, rdl_low.right, rdl_low.top)
 join("act_n", rdl_low.left - 0.55, rdl_low.bottom, rdl_low.top)
 rect("m1", rdl_high.left, rdl_high.bottom, rdl_high.right + 0.9, rdl_high.top)
 join("dl", rdl_high.right + 0.75, rdl_high.bottom, rdl_high.top)
+logic_left = rdl_high.right + 1.98
+
+# SLOT GATE
+x = logic_left + 1.0
+x = logic(x, ["slot"], "slot_b", p=(1.0, 1), n=(0.5, 1)) + 0.9
+x = logic(x, ["duty", "slot_b"], "run", p=(1.0, 1), n=(1.0, 1)) + 0.9
+x = logic(x, ["core_en", "run"], "act_n", p=(2.0, 1), n=(2.0, 1)) + 0.9
+x = logic(x, ["act_n"], "act", p=(4.0, 2), n=(2.0, 2)) + 0.9              # xac, its NMOS as two fingers
+x = logic(x, ["act"], "act_b", p=(4.0, 12), n=(2.0, 12)) + 0.9            # xab, its NMOS as twelve fingers
+
+# ROW SWITCHES
+# xmcl stands over xcc, so that sfg leaves the row at once and runs beside no other track.
+x = logic(x, ["act_n"], "casg", n=(2.0, 1)) + 0.9                       # xmpd
+x = logic(x, ["hold_b"], "sfg", p=(3.0, 1)) + 0.9                       # xmcl
+x = logic(x, ["act_b"], "rtop", p=(4.0, 10)) + 0.9                       # xmhr
+
+# HOLD
+x = logic(x, ["dl"], "actd", p=(1.0, 1), n=(0.5, 1)) + 0.9
+x = logic(x, ["act", "actd"], "late_b", p=(1.0, 1), n=(1.0, 1)) + 0.9
+x = logic(x, ["core_en", "late_b"], "hold_b", p=(2.0, 1), n=(2.0, 1)) + 0.9
+logic_right = logic(x, ["hold_b"], "hold", p=(2.0, 1), n=(1.0, 1))
+
+# n-well and its tie under the vdd strap
+rect("nwell", logic_left, vdd_top - 1.84, logic_right + 0.6, logic_y + LOGIC_P + 0.31)
+Placed("ntap1", {"w": microns(logic_right - logic_left), "l": "1.000u"}, logic_left + 0.3, vdd_top - 1.6)
 
 # LOGIC ROUTING
 # Tracks are handed out left to right. Lines leave the row on Metal4 downward and on Metal5 to the
@@ -970,12 +982,12 @@ downs = {
     "casg": [casc_pad[2] - 0.15, casc_pad[3] - 0.6],
     "hold": [drops[1], hold_pad[1]],
     "hold_b": [drops[2], hold_y - 1.71],
-    "sfg": [cc.box("m5").left + 3.0, cc.box("m5").top + 0.3],
-    "act": [(act_pad[0] + act_pad[2]) / 2 + 0.15, act_pad[1]],
-    "act_b": [(act_b_pad[0] + act_b_pad[2]) / 2 + 0.15, act_b_pad[1]],
+    "sfg": [pins["sfg"][0], cc.box("m5").top + 0.3],
+    "act": [act_pad[2] - 0.15, act_pad[1]],
+    "act_b": [act_b_pad[2] - 0.15, act_b_pad[1]],
 }
 header_drop = (sum(sink_gate_spine) / 2, header_bar[0])
-ports = {"slot": pins["slot"][0], "duty": pins["duty"][0], "act_b": pins["act_b"][0], "hold": pins["hold"][0] - 0.8,
+ports = {"slot": pins["slot"][0], "duty": pins["duty"][0], "act_b": pins["act_b"][0], "hold": pins["hold"][0],
          "core_en": core_en_x}
 reach = {net: list(xs) for net, xs in pins.items()}
 for net, (at, _) in downs.items():
@@ -1009,7 +1021,7 @@ for net, at in ports.items():
 stack("m1", "m4", rcas_high.left, rcas_high.bottom, rcas_high.right, rcas_high.top)
 rect("m5", downs["sfg"][0] - 0.3, cc.box("m5").top - 0.6, downs["sfg"][0] + 0.3, cc.box("m5").top + 0.9)
 via("m4", downs["sfg"][0] - 0.15, cc.box("m5").top + 0.3, downs["sfg"][0] + 0.15, cc.box("m5").top + 0.9)
-for at, low in ((drops[0], hold_y + 0.2), ((switch_tap.left * 2 + 0.5) / 2, switch_tap.bottom)):
+for at, low in ((drops[0], hold_y + 0.2), (switch_tap.left + 0.25, switch_tap.bottom)):
     rect("m4", at - 0.15, low, at + 0.15, vdd_top - 0.4)
     via("m3", at - 0.15, vdd_top - 2.0, at + 0.15, vdd_top - 0.4)
 
