@@ -41,7 +41,8 @@ the controller's RTL, and the Python noise and test-error model.
 """
 
 CONTROLLER_PINS = """The enables come from mode_ctrl, whose pins are below. Its outputs are
-registered, and lna_en and test_req pass through two-stage synchronisers.
+registered, and lna_en, test_req and duty_req pass through two-stage
+synchronisers.
 
 """
 
@@ -93,7 +94,9 @@ nominal sample at each corner. Both are on the extracted core.
 TIMING = """A request on test_req raises det_en {sync} cycles after the clock edge that
 samples it, att_en {settle} cycles later and test_ready {attach} cycles after
 that, {ready} cycles in all. Sampling adds up to one more cycle. Release is the
-same {sync} cycles from test_req low to det_en and att_en low. The settling
+same {sync} cycles from test_req low to det_en and att_en low. In the
+duty-cycled mode a request first drops duty and raises det_en one cycle later.
+The settling
 count was sized at 50 MHz, the fastest clock, where both detectors were within
 {unsettled:.1f} uV of their settled value when test_ready rose (pulse bench, every
 corner). A slower clock waits longer.
