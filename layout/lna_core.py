@@ -51,6 +51,7 @@ CS = 10.0
 HEADER_FINGER = 6.25          # xmhf, as many fingers as the follower
 SWITCH_FINGER = 5.0           # xmsw_n, xmsw_p
 HOLD_SWITCH = 1.0             # xmsg_n, xmsg_p, xmrs
+HOLD_FINGERS = 4              # xmsg_n, xmsg_p
 LOGIC_P = 4.0                 # tallest fingers of the logic row
 LOGIC_N = 2.0
 LOGIC_STRAP = 2.0             # vss strap of the logic row
@@ -670,31 +671,42 @@ via("m4", casg_riser[0], casg_foot, casg_riser[1], casg_foot + 0.6)
 # comes up from xrg's head on Metal5. hold, hold_b and the n-well's vdd come down from the logic row
 # on Metal4 right of the cascode gate pad. The line that turns in lowest is placed furthest right,
 # so none of them crosses another.
+# xmsg_n and xmsg_p are drawn as four fingers of 1 um each, because the d1 bus above leaves no room
+# for a taller finger.
 hold_y = rr_pad[1] + 2.0
 hold_top = hold_y + HOLD_SWITCH
-cut_n = Row(rr_low.left + 1.3, hold_y, HOLD_SWITCH, LENGTH, 1, strips=[None, None], bars=("near",),
-            bar_left=rr_low.left + 1.27)
-replica_cut = Row(cut_n.x + 3.0, hold_y, HOLD_SWITCH, LENGTH, 1, strips=[None, None], bars=("near",), kind="pmos")
-cut_p = Row(cut_n.x + 1.45, hold_y, HOLD_SWITCH, LENGTH, 1, strips=[None, None], bars=("near",),
+cut_n = Row(rr_low.left + 1.3, hold_y, HOLD_SWITCH, LENGTH, HOLD_FINGERS, strips=[None] * (HOLD_FINGERS + 1),
+            bars=("near",), bar_left=rr_low.left + 1.27)
+cut_p_x = cut_n.x + cut_n.width + 0.64
+replica_cut = Row(cut_p_x + cut_n.width + 0.74, hold_y, HOLD_SWITCH, LENGTH, 1, strips=[None, None], bars=("near",),
+                  kind="pmos")
+cut_p = Row(cut_p_x, hold_y, HOLD_SWITCH, LENGTH, HOLD_FINGERS, strips=[None] * (HOLD_FINGERS + 1), bars=("near",),
             bar_right=replica_cut.centres[0] + 0.15, kind="pmos")
 for row in (cut_n, cut_p, replica_cut):
-    for k in (0, 1):
+    for k in range(row.fingers + 1):
         left, right = row.strip(k)
         rect("m1", left, hold_y, right, hold_top)
-        if (row, k) != (cut_n, 1) and (row, k) != (cut_p, 0):
-            via("m1", left - 0.04, hold_y, right + 0.04, hold_top)
+        via("m1", left - 0.04, hold_y, right + 0.04, hold_top)
 drops = [casc_pad[2] + 1.1 + 0.6 * k for k in range(3)]  # vdd, hold, hold_b
 
-# iref_core from the mirror riser, and across to xmsg_p on Metal2
+# iref_core from the mirror riser, the even strips joined on Metal2
 rect("m1", iref_core_bus[1] - 0.1, hold_y + 0.2, cut_n.strip(0)[1], hold_top - 0.2)
-for left, right in (cut_n.strip(0), cut_p.strip(1)):
-    rect("m2", left, hold_y, right, hold_top + 0.5)
-rect("m2", cut_n.strip(0)[0], hold_top + 0.2, cut_p.strip(1)[1], hold_top + 0.5)
+for row in (cut_n, cut_p):
+    for k in range(0, HOLD_FINGERS + 1, 2):
+        left, right = row.strip(k)
+        rect("m2", left, hold_y, right, hold_top + 0.5)
+rect("m2", cut_n.strip(0)[0], hold_top + 0.2, cut_p.strip(HOLD_FINGERS)[1], hold_top + 0.5)
 
-# gr
-rect("m1", cut_n.strip(1)[0], hold_y + 0.1, cut_p.strip(0)[1], hold_top - 0.1)
-gr_stack = (cut_n.x + 0.75, hold_y + 0.1, cut_n.x + 1.35, hold_top - 0.1)
-stack("m1", "m5", *gr_stack)
+# gr on Metal3 across the odd strips, rising between the devices
+gr_line = (hold_y + HOLD_SWITCH / 2 - 0.145, hold_y + HOLD_SWITCH / 2 + 0.145)
+for row in (cut_n, cut_p):
+    for k in range(1, HOLD_FINGERS, 2):
+        left, right = row.strip(k)
+        rect("m2", left, hold_y + 0.1, right, hold_top - 0.1)
+        via("m2", left - 0.04, gr_line[0], right + 0.04, gr_line[1])
+rect("m3", cut_n.strip(1)[0] - 0.04, gr_line[0], cut_p.strip(HOLD_FINGERS - 1)[1] + 0.04, gr_line[1])
+gr_stack = (cut_p.x - 0.62, hold_y + 0.1, cut_p.x - 0.02, hold_top - 0.1)
+stack("m3", "m5", *gr_stack)
 rect("m5", gr_pad[0], gr_pad[1], gr_pad[2], gr_stack[3])
 rect("m5", gr_pad[0], gr_stack[1], gr_stack[2], gr_stack[3])
 
