@@ -14,7 +14,7 @@ ven en_src 0 {vdd}
 ren en_src core_en 1k
 ratt att_off 0 1k
 rtest test_in 0 50
-xwp rf out test_in det_ref det_out core_en 0 att_off vdd 0 witness_pulse input_network=0
+xwp rf out test_in det_ref det_out core_en 0 att_off 0 0 vdd 0 witness_pulse input_network=0
 cload out 0 150f
 
 * GATE DRIVE AND RF_IN WITH THE TEST PATH OFF

@@ -364,3 +364,42 @@ the row says schematic.
        The datasheet gives both and the design notes name the paths.
      - Bench supply, printed at every corner with no row, and the
        datasheet's supply section.
+
+Duty-cycled mode
+----------------
+
+The same review found that core_en was no way to save power, and the case
+was repaired by the duty-cycled mode. The mode's plan (a slot input that gates
+the current while every bias node holds its charge, and a controller output
+that qualifies it) was worked through the case before the circuit was
+designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - With core_en low the amplifier still drew 0.52 mW at tt, 325 uA of it
+       from the core mirror into the park switch. After core_en rose, the
+       gain took 188 to 424 ns to come within 1 dB, because the follower's
+       gate bias and the sink mirror recharged through large time
+       constants. Duty cycling on core_en would have averaged 1.49 mW at
+       10 % duty even with an instant wake-up.
+     - medium
+     - slot gates the core and follower currents through static gates,
+       qualified by duty from mode_ctrl. M1 stops at its cascode's gate,
+       the follower at a header in its drain and the reference's core and
+       follower legs at their drains, with their gates cut from vgp. M1's
+       gate, the replica's gate and the sink's gate float on their
+       capacitors between slots, and the follower's gate is clamped to vdd
+       until the drain has settled. duty waits for the core to settle
+       after core_en rises.
+     - Rows wake_ns (every corner), duty_power (tt) and duty_function
+       (every corner, with the controller), logic_reset_gates on the
+       routed netlist, the planted faults slot_park and duty_without_lna,
+       and wake_ns at the crossings (``make crossings``).

@@ -7,7 +7,7 @@
 .param cdc_w=30u cdc_l=40u
 .param la_spare=9n
 
-.subckt witness_pulse rf_in out test_in det_ref det_out core_en det_en att_en vdd vss
+.subckt witness_pulse rf_in out test_in det_ref det_out core_en det_en att_en slot duty vdd vss
 .param la=1n
 xcdc rf_in a cap_cmim w={cdc_w} l={cdc_l} m=1
 xla a g coil l={la}

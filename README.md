@@ -10,7 +10,8 @@ witness-pulse is a 3.1 to 5 GHz impulse-radio UWB low-noise amplifier on IHP SG1
                                   │            bias mirror, Rg, Cm, Cc, follower
                                   └──────────── out (150 fF) ── env_detector ── det_out
  beta_ref ── iref to core, follower sink and detectors (det_en)
- mode_ctrl (clk, rst_n, lna_en, test_req) ── core_en, det_en, att_en, test_ready
+ slot ── lna_core and beta_ref: core and follower current only inside slots (duty)
+ mode_ctrl (clk, rst_n, lna_en, test_req, duty_req) ── core_en, det_en, att_en, test_ready, duty
 ```
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions, every figure over the corners with its curves, the test-mode timing and the tester procedure.
@@ -116,6 +117,7 @@ make test       # unit tests, then signoff run on every configuration in signoff
 make crossings  # short benches at the crossings, outside CI; writes doc/crossings.rst
 make rc         # noise and ac on the core extracted with wiring resistance, outside CI; writes doc/rc.rst
 make supply     # supply bench at the four corners with signoff sim (part of make test)
+make duty-sweep # average power against the slot's duty cycle at tt, for the datasheet
 make tester-constants  # the tester's constants from the design at tt, outside CI; writes witness_pulse/tester_constants.txt
 make plots      # curves at tt and the picture of the drawn core
 make datasheet  # doc/datasheet.rst and its curves, from the runs that make test leaves in build/signoff
@@ -145,7 +147,9 @@ The model bench predicts the signed test-mode error (estimate less AC gain) as t
 
 `rtl/mode_ctrl.sv` is checked by two Icarus testbenches in benches/logic/, run by the command bench logic. The first drives normal mode, requests from lna_en low and high, requests dropped around every state boundary, new requests during release, reset in mid-sequence, changes 0.1 ns either side of the clock edge and 600 seeded random steps, and compares every output every cycle with a reference model that counts cycles instead of naming states. Near a clock edge it accepts either synchroniser outcome. The second starts every register unknown and counts outputs that are not 0 or 1 after reset.
 
-The command bench flow puts the controller through the kit's stock OpenROAD flow (`flow/run.sh`) at 50 MHz with the slow and fast Liberty corners and a 5 % derate, then times the routed block with OpenSTA at each corner alone. Its violations add the router's DRC count, the antenna check, the kit's KLayout DRC of the GDS and the slew, capacitance and fanout checks. The KLayout DRC runs without the density rules, which hold on the whole die after fill; with them it reports 15 density findings on this 110 by 110 um block. The flow's `make lvs` is not used, because it fails as installed.
+The duty-cycled mode adds duty_req and duty. duty rises once lna_en and duty_req are high and core_en has been high for 64 cycles, falls when either request falls, and falls a cycle before det_en rises when a test is requested. The logic bench checks the mode's entries, exits and priorities against its reference model and with checks of its own, and a planted fault (duty_without_lna) must make it fail.
+
+The command bench flow puts the controller through the kit's stock OpenROAD flow (`flow/run.sh`) at 50 MHz with the slow and fast Liberty corners and a 5 % derate, then times the routed block with OpenSTA at each corner alone. Its violations add the router's DRC count, the antenna check, the kit's KLayout DRC of the GDS and the slew, capacitance and fanout checks. The KLayout DRC runs without the density rules, which hold on the whole die after fill; with them it reports 15 density findings on this 110 by 110 um block. The flow's `make lvs` is not used, because it fails as installed. The flow bench then runs the reset testbench again on the routed netlist with the kit's standard-cell Verilog models in Icarus (row logic_reset_gates). Icarus cannot model 68 edge-sensitive timing paths of the models ("ifnone with an edge-sensitive path"), which a run without delays does not use. Any other "sorry" or error line fails the bench.
 
 ## Layout of the repository
 
