@@ -52,6 +52,7 @@ HEADER_FINGER = 6.25          # xmhf, as many fingers as the follower
 SWITCH_FINGER = 5.0           # xmsw_n, xmsw_p
 HOLD_SWITCH = 1.0             # xmsg_n, xmsg_p, xmrs
 HOLD_FINGERS = 4              # xmsg_n, xmsg_p
+CLAMP = 3.0                   # xmcl
 LOGIC_P = 4.0                 # tallest fingers of the logic row
 LOGIC_N = 2.0
 LOGIC_STRAP = 2.0             # vss strap of the logic row
@@ -821,14 +822,35 @@ header_tap = Placed("ntap1", {"w": microns(header.width - 0.6), "l": "1.000u"}, 
 via("m1", header_tap.left, header_tap.bottom, header_tap.right, header_tap.top)
 rect("nwell", x3 - 0.31, header.y - 0.31, x3 + header.width + 0.31, header_supply[0] + 1.34)
 
-# follower gate, straight from the bottom plate of xcc: a pad of Metal1 to Metal5 beside the
-# follower, about 40 cuts a level, 0.9 ohm, and the 16 um bar of 0.5 um with 32 poly contacts,
-# 1.7 ohm.
-sfg_pad = (cc.box("m5").right - 1.0, follower.bar("near")[0], sink_gate_spine[1], cc.box("m5").bottom + 0.5)
-rect("m1", sink_gate_spine[0], follower.bar("near")[0], sink_gate_spine[1], sfg_pad[3])
+# follower gate, straight from the bottom plate of xcc: a pad of Metal1 to Metal5 under the plate's
+# corner, about 25 cuts a level, 1.3 ohm, Metal1 in line with the bar, 0.5 ohm, and the 16 um bar
+# of 0.5 um with 32 poly contacts, 1.7 ohm. The pad stops short of the gate spine, so that act,
+# act_b and the switches' n-well supply pass between it and the follower.
+follower_bar = follower.bar("near")
+sfg_pad = (cc.box("m5").right - 1.0, follower_bar[0], cc.box("m5").right + 0.8, cc.box("m5").bottom + 0.5)
 stack("m1", "m5", *sfg_pad)
+rect("m1", sfg_pad[0], follower_bar[0], sink_gate_spine[1], follower_bar[1])
 rsf = resistor("rhigh", RSF, cc.box("m5").right + 0.6, sfg_pad[3] + 0.2)
 rsf_low, rsf_high = heads(rsf)
+rect("m1", sfg_pad[0], rsf_low.bottom, rsf_low.right, sfg_pad[3])
+
+# act, act_b and the n-well's vdd come down between xcc and the follower and turn in under the
+# gate's pad, act_b on Metal3 under act. None of them runs under the plate of xcc.
+well_drop = sfg_pad[2] + 0.86
+act_drop = well_drop + 0.65
+act_b_drop = sum(sink_gate_spine) / 2
+well_turn = (switch_tap.top + 0.95, switch_tap.top + 1.25)
+act_turn = (switch_tap.top + 0.05, switch_tap.top + 0.35)
+act_b_turn = (act_pad[3] + 0.52, act_pad[3] + 0.82)
+well_x = switch_tap.left + 0.25
+rect("m4", well_x - 0.15, switch_tap.top - 0.5, well_x + 0.15, well_turn[1])
+rect("m4", well_x - 0.15, well_turn[0], well_drop + 0.15, well_turn[1])
+act_x = (act_pad[0] + act_pad[2]) / 2
+rect("m4", act_x - 0.15, act_pad[1], act_x + 0.15, act_turn[1])
+rect("m4", act_x - 0.15, act_turn[0], act_drop + 0.15, act_turn[1])
+rect("m3", act_b_pad[2] - 0.4, act_b_pad[1], act_b_pad[2], act_b_turn[1])
+rect("m3", act_b_pad[2] - 0.4, act_b_turn[0], act_b_drop + 0.15, act_b_turn[1])
+via("m3", act_b_drop - 0.15, act_b_turn[0], act_b_drop + 0.15, act_b_turn[1])
 
 # IREF_SF
 cs = mim(CS, x3 + 1.2, header_supply[1] + 1.6)
@@ -942,8 +964,8 @@ rect("m5", middle - 3.0, 1.3, middle + 3.0, plate.bottom)
 
 # LOGIC ROW
 # The slot gate and the hold chain stand between the vdd strap, under their PMOS, and a vss strap of
-# their own on the top edge, which reaches vss through the bottom plates of xcdl and xcasc. xmpd,
-# xmhr and xmcl stand in the row too, with Metal4 lines down to casg, xrcas and xcc.
+# their own on the top edge, which reaches vss through the bottom plates of xcdl and xcasc. xmpd
+# and xmhr stand in the row too, with Metal4 lines down to casg and xrcas.
 
 # delay: xcdl on the tie from xcasc's bottom plate to the logic vss strap, and xrdl beside it
 cdl = mim(CDL, casc.box("m5").left + 0.6, logic_y + 0.05)
@@ -970,9 +992,7 @@ x = logic(x, ["act_n"], "act", p=(4.0, 2), n=(2.0, 2)) + 0.9              # xac,
 x = logic(x, ["act"], "act_b", p=(4.0, 12), n=(2.0, 12)) + 0.9            # xab, its NMOS as twelve fingers
 
 # ROW SWITCHES
-# xmcl stands over xcc, so that sfg leaves the row at once and runs beside no other track.
 x = logic(x, ["act_n"], "casg", n=(2.0, 1)) + 0.9                       # xmpd
-x = logic(x, ["hold_b"], "sfg", p=(3.0, 1)) + 0.9                       # xmcl
 x = logic(x, ["act_b"], "rtop", p=(4.0, 10)) + 0.9                       # xmhr
 
 # HOLD
@@ -985,6 +1005,23 @@ logic_right = logic(x, ["hold_b"], "hold", p=(2.0, 1), n=(1.0, 1))
 rect("nwell", logic_left, vdd_top - 1.84, logic_right + 0.6, logic_y + LOGIC_P + 0.31)
 Placed("ntap1", {"w": microns(logic_right - logic_left), "l": "1.000u"}, logic_left + 0.3, vdd_top - 1.6)
 
+# CLAMP
+# xmcl stands on the top edge of xcc, its drain on one via stack down to the plate and its source
+# on Metal2 up to the vdd strap. Its n-well reaches up into the logic row's, and hold_b comes down
+# to its gate on Metal4.
+clamp_x = cc.box("m5").left + 6.0
+clamp = Row(clamp_x, cc.box("m5").top + 2.0, CLAMP, LENGTH, 1, True, ["near", "far"], ("near",),
+            bar_left=clamp_x - 0.85, reach=(CLAMP,) * 2, kind="pmos")
+left, right = clamp.strip(0)
+rect("m2", left, clamp.y + CLAMP, right, vdd_top - STRAP + 0.5)
+left, right = clamp.strip(1)
+stack("m2", "m5", left - 0.2, cc.box("m5").top + 0.3, right + 0.2, clamp.y - GAP)
+rect("m5", left - 0.2, cc.box("m5").top - 0.6, right + 0.2, clamp.y - GAP)
+clamp_bar = clamp.bar("near")
+stack("m1", "m4", clamp_x - 0.85, clamp_bar[0] - 0.17, clamp_x - 0.25, clamp_bar[1] + 0.17)
+clamp_drop = (clamp_x - 0.55, clamp_bar[0] - 0.17)
+rect("nwell", clamp_x - 0.31, clamp.y - 0.31, clamp_x + clamp.width + 0.31, vdd_top - 1.0)
+
 # LOGIC ROUTING
 # Tracks are handed out left to right. Lines leave the row on Metal4 downward and on Metal5 to the
 # ports on the top edge.
@@ -994,17 +1031,16 @@ downs = {
     "casg": [casc_pad[2] - 0.15, casc_pad[3] - 0.6],
     "hold": [drops[1], hold_pad[1]],
     "hold_b": [drops[2], hold_y - 1.71],
-    "sfg": [pins["sfg"][0], cc.box("m5").top + 0.3],
-    "act": [act_pad[2] - 0.15, act_pad[1]],
-    "act_b": [act_b_pad[2] - 0.15, act_b_pad[1]],
+    "act": [act_drop, act_turn[0]],
 }
-header_drop = (sum(sink_gate_spine) / 2, header_bar[0])
+header_drop = (act_b_drop, act_b_turn[0])
 ports = {"slot": pins["slot"][0], "duty": pins["duty"][0], "act_b": pins["act_b"][0], "hold": pins["hold"][0],
          "core_en": core_en_x}
 reach = {net: list(xs) for net, xs in pins.items()}
 for net, (at, _) in downs.items():
     reach[net].append(at)
 reach["act_b"].append(header_drop[0])
+reach["hold_b"].append(clamp_drop[0])
 reach["dl"].append(sum(dl_pad[::2]) / 2)
 for net, at in ports.items():
     reach[net].append(at)
@@ -1021,7 +1057,7 @@ for net, xs in reach.items():
     rect("m3", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
     for at in pins[net]:
         via("m2", at - 0.15, y - 0.15, at + 0.15, y + 0.15)
-for net, (at, low) in list(downs.items()) + [("act_b", header_drop)]:
+for net, (at, low) in list(downs.items()) + [("act_b", header_drop), ("hold_b", clamp_drop)]:
     rect("m4", at - 0.15, low, at + 0.15, track[net] + 0.15)
     via("m3", at - 0.15, track[net] - 0.15, at + 0.15, track[net] + 0.15)
 via("m3", sum(dl_pad[::2]) / 2 - 0.15, track["dl"] - 0.15, sum(dl_pad[::2]) / 2 + 0.15, track["dl"] + 0.15)
@@ -1029,11 +1065,9 @@ for net, at in ports.items():
     stack("m3", "m5", at - 0.3, track[net] - 0.15, at + 0.3, track[net] + 0.15)
     rect("m5", at - 0.3, track[net] - 0.15, at + 0.3, height)
 
-# rtop onto xrcas's head, sfg onto xcc's bottom plate, and vdd down to the switches' n-wells
+# rtop onto xrcas's head, and vdd down to the switches' n-wells
 stack("m1", "m4", rcas_high.left, rcas_high.bottom, rcas_high.right, rcas_high.top)
-rect("m5", downs["sfg"][0] - 0.3, cc.box("m5").top - 0.6, downs["sfg"][0] + 0.3, cc.box("m5").top + 0.9)
-via("m4", downs["sfg"][0] - 0.15, cc.box("m5").top + 0.3, downs["sfg"][0] + 0.15, cc.box("m5").top + 0.9)
-for at, low in ((drops[0], hold_y + 0.2), (switch_tap.left + 0.25, switch_tap.bottom)):
+for at, low in ((drops[0], hold_y + 0.2), (well_drop, well_turn[0])):
     rect("m4", at - 0.15, low, at + 0.15, vdd_top - 0.4)
     via("m3", at - 0.15, vdd_top - 2.0, at + 0.15, vdd_top - 0.4)
 
