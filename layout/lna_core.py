@@ -547,7 +547,7 @@ stack("m2", "m4", 0, pk[0], load_top.right, pk[1])
 # 0.6 ohm with its 9 TopVia1.
 d2_pad = (cascode_right - 8.0, d2[0] - 0.45, cascode_right, d2[1])
 plate_pad(*d2_pad, lower="m2")
-cc = mim(CC, casg_riser[1] + 3.0, STRAP + 1.2 + CB + 1.8)
+cc = mim(CC, casg_riser[1] + 4.0, STRAP + 1.2 + CB + 1.8)
 rect("tm1", d2_pad[2] - 1.0, d2_pad[1], cc.box("tm1").left + 1.0, d2_pad[3])
 
 # CASCODE GATE
@@ -688,7 +688,7 @@ for row in (cut_n, cut_p, replica_cut):
         left, right = row.strip(k)
         rect("m1", left, hold_y, right, hold_top)
         via("m1", left - 0.04, hold_y, right + 0.04, hold_top)
-drops = [casc_pad[2] + 1.1 + 0.6 * k for k in range(3)]  # vdd, hold, hold_b
+drops = [casc_pad[2] + 1.1 + 0.55 * k for k in range(3)]  # vdd, hold, hold_b
 
 # iref_core from the mirror riser, the even strips joined on Metal2
 rect("m1", iref_core_bus[1] - 0.1, hold_y + 0.2, cut_n.strip(0)[1], hold_top - 0.2)
@@ -827,7 +827,7 @@ rect("nwell", x3 - 0.31, header.y - 0.31, x3 + header.width + 0.31, header_suppl
 # of 0.5 um with 32 poly contacts, 1.7 ohm. The pad stops short of the gate spine, so that act,
 # act_b and the switches' n-well supply pass between it and the follower.
 follower_bar = follower.bar("near")
-sfg_pad = (cc.box("m5").right - 1.0, follower_bar[0], cc.box("m5").right + 0.8, cc.box("m5").bottom + 0.5)
+sfg_pad = (cc.box("m5").right - 1.0, follower_bar[0], cc.box("m5").right + 0.4, cc.box("m5").bottom + 0.5)
 stack("m1", "m5", *sfg_pad)
 rect("m1", sfg_pad[0], follower_bar[0], sink_gate_spine[1], follower_bar[1])
 rsf = resistor("rhigh", RSF, cc.box("m5").right + 0.6, sfg_pad[3] + 0.2)
@@ -836,9 +836,9 @@ rect("m1", sfg_pad[0], rsf_low.bottom, rsf_low.right, sfg_pad[3])
 
 # act, act_b and the n-well's vdd come down between xcc and the follower and turn in under the
 # gate's pad, act_b on Metal3 under act. None of them runs under the plate of xcc.
-well_drop = sfg_pad[2] + 0.86
-act_drop = well_drop + 0.65
 act_b_drop = sum(sink_gate_spine) / 2
+act_drop = act_b_drop - 0.73
+well_drop = act_drop - 0.55
 well_turn = (switch_tap.top + 0.95, switch_tap.top + 1.25)
 act_turn = (switch_tap.top + 0.05, switch_tap.top + 0.35)
 act_b_turn = (act_pad[3] + 0.52, act_pad[3] + 0.82)
