@@ -688,7 +688,7 @@ for row in (cut_n, cut_p, replica_cut):
         left, right = row.strip(k)
         rect("m1", left, hold_y, right, hold_top)
         via("m1", left - 0.04, hold_y, right + 0.04, hold_top)
-drops = [casc_pad[2] + 1.1 + 0.55 * k for k in range(3)]  # vdd, hold, hold_b
+drops = [casc_pad[2] + 0.95 + 0.55 * k for k in range(3)]  # vdd, hold, hold_b
 
 # iref_core from the mirror riser, the even strips joined on Metal2
 rect("m1", iref_core_bus[1] - 0.1, hold_y + 0.2, cut_n.strip(0)[1], hold_top - 0.2)
@@ -827,7 +827,7 @@ rect("nwell", x3 - 0.31, header.y - 0.31, x3 + header.width + 0.31, header_suppl
 # of 0.5 um with 32 poly contacts, 1.7 ohm. The pad stops short of the gate spine, so that act,
 # act_b and the switches' n-well supply pass between it and the follower.
 follower_bar = follower.bar("near")
-sfg_pad = (cc.box("m5").right - 1.0, follower_bar[0], cc.box("m5").right + 0.4, cc.box("m5").bottom + 0.5)
+sfg_pad = (cc.box("m5").right - 1.4, follower_bar[0], cc.box("m5").right, cc.box("m5").bottom + 0.5)
 stack("m1", "m5", *sfg_pad)
 rect("m1", sfg_pad[0], follower_bar[0], sink_gate_spine[1], follower_bar[1])
 rsf = resistor("rhigh", RSF, cc.box("m5").right + 0.6, sfg_pad[3] + 0.2)
@@ -845,6 +845,10 @@ act_b_turn = (act_pad[3] + 0.52, act_pad[3] + 0.82)
 well_x = switch_tap.left + 0.25
 rect("m4", well_x - 0.15, switch_tap.top - 0.5, well_x + 0.15, well_turn[1])
 rect("m4", well_x - 0.15, well_turn[0], well_drop + 0.15, well_turn[1])
+well_tie = (header_supply[0], header_supply[0] + 0.6)
+rect("m4", well_drop - 0.15, well_turn[0], well_drop + 0.15, well_tie[1])
+via("m3", well_drop - 0.15, well_tie[0], well_drop + 0.15, well_tie[1])
+rect("m3", well_drop - 0.15, well_tie[0], x3 + 0.6, well_tie[1])
 act_x = (act_pad[0] + act_pad[2]) / 2
 rect("m4", act_x - 0.15, act_pad[1], act_x + 0.15, act_turn[1])
 rect("m4", act_x - 0.15, act_turn[0], act_drop + 0.15, act_turn[1])
@@ -1067,9 +1071,8 @@ for net, at in ports.items():
 
 # rtop onto xrcas's head, and vdd down to the switches' n-wells
 stack("m1", "m4", rcas_high.left, rcas_high.bottom, rcas_high.right, rcas_high.top)
-for at, low in ((drops[0], hold_y + 0.2), (well_drop, well_turn[0])):
-    rect("m4", at - 0.15, low, at + 0.15, vdd_top - 0.4)
-    via("m3", at - 0.15, vdd_top - 2.0, at + 0.15, vdd_top - 0.4)
+rect("m4", drops[0] - 0.15, hold_y + 0.2, drops[0] + 0.15, vdd_top - 0.4)
+via("m3", drops[0] - 0.15, vdd_top - 2.0, drops[0] + 0.15, vdd_top - 0.4)
 
 # PORTS
 rect("m2", out_collector[1], sink_drains[-1][0], width, sink_drains[-1][1])
