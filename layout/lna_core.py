@@ -13,6 +13,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # mirror cap sits under the coupling cap in the middle column, and the sink sits on the vss strap
 # under the follower on the right, next to the coupling cap, with out on the right edge. The logic
 # of the duty-cycled mode has a row of its own over the vdd strap, with its ports on the top edge.
+# No other net runs under the bottom plate of xcc, because every fF on sfg costs about 0.015 dB
+# of gain. The lines from the logic row pass it on either side at half a micron or more.
 #
 # Resistances in the comments are hand estimates from Magic's typical values: Metal1 0.11 ohm/sq,
 # Metal2 to Metal5 0.088 ohm/sq, TopMetal1 0.018 ohm/sq, 17 ohm a diffusion contact, 15 ohm a poly
@@ -547,7 +549,7 @@ stack("m2", "m4", 0, pk[0], load_top.right, pk[1])
 # 0.6 ohm with its 9 TopVia1.
 d2_pad = (cascode_right - 8.0, d2[0] - 0.45, cascode_right, d2[1])
 plate_pad(*d2_pad, lower="m2")
-cc = mim(CC, casg_riser[1] + 4.0, STRAP + 1.2 + CB + 1.8)
+cc = mim(CC, casg_riser[1] + 4.0, STRAP + 1.2 + CB + 1.8)  # room on its left for the hold lines
 rect("tm1", d2_pad[2] - 1.0, d2_pad[1], cc.box("tm1").left + 1.0, d2_pad[3])
 
 # CASCODE GATE
@@ -823,7 +825,7 @@ via("m1", header_tap.left, header_tap.bottom, header_tap.right, header_tap.top)
 rect("nwell", x3 - 0.31, header.y - 0.31, x3 + header.width + 0.31, header_supply[0] + 1.34)
 
 # follower gate, straight from the bottom plate of xcc: a pad of Metal1 to Metal5 under the plate's
-# corner, about 25 cuts a level, 1.3 ohm, Metal1 in line with the bar, 0.5 ohm, and the 16 um bar
+# corner, 28 cuts a level, 1.3 ohm, Metal1 in line with the bar, 0.4 ohm, and the 16 um bar
 # of 0.5 um with 32 poly contacts, 1.7 ohm. The pad stops short of the gate spine, so that act,
 # act_b and the switches' n-well supply pass between it and the follower.
 follower_bar = follower.bar("near")
@@ -1069,7 +1071,7 @@ for net, at in ports.items():
     stack("m3", "m5", at - 0.3, track[net] - 0.15, at + 0.3, track[net] + 0.15)
     rect("m5", at - 0.3, track[net] - 0.15, at + 0.3, height)
 
-# rtop onto xrcas's head, and vdd down to the switches' n-wells
+# rtop onto xrcas's head, and vdd down to the hold switches' n-well
 stack("m1", "m4", rcas_high.left, rcas_high.bottom, rcas_high.right, rcas_high.top)
 rect("m4", drops[0] - 0.15, hold_y + 0.2, drops[0] + 0.15, vdd_top - 0.4)
 via("m3", drops[0] - 0.15, vdd_top - 2.0, drops[0] + 0.15, vdd_top - 0.4)
