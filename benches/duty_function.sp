@@ -62,12 +62,16 @@ let duty_us = t_duty * 1e6
 
 * FOURIER COMPONENT AT 4 GHZ
 * Summed over the bursts of slots 3 to 5, after the mode has run for two slots.
-* Each burst window is 36 periods of 4 GHz, so the output's DC drops out.
+* Each burst window is 36 periods of 4 GHz. out's DC level is taken off with
+* the window's own integral of the carrier, on the same time points, because
+* the step grows between pulses and the DC would otherwise leak into the sum.
 let w = 2 * pi * 4e9 * time
-let out_c = v(out) * cos(w)
-let out_s = v(out) * sin(w)
-let src_c = v(src) * cos(w)
-let src_s = v(src) * sin(w)
+let carrier_c = cos(w)
+let carrier_s = sin(w)
+let out_c = v(out) * carrier_c
+let out_s = v(out) * carrier_s
+let src_c = v(src) * carrier_c
+let src_s = v(src) * carrier_s
 let oc = 0
 let os = 0
 let sc = 0
@@ -76,12 +80,15 @@ let k = 2
 while k < 5
   let t1 = 3u + k * 200n + 5n
   let t2 = t1 + 9n
+  meas tran out_dc avg v(out) from=$&t1 to=$&t2
+  meas tran cc1 integ carrier_c from=$&t1 to=$&t2
+  meas tran cs1 integ carrier_s from=$&t1 to=$&t2
   meas tran oc1 integ out_c from=$&t1 to=$&t2
   meas tran os1 integ out_s from=$&t1 to=$&t2
   meas tran sc1 integ src_c from=$&t1 to=$&t2
   meas tran ss1 integ src_s from=$&t1 to=$&t2
-  let oc = oc + oc1
-  let os = os + os1
+  let oc = oc + oc1 - out_dc * cc1
+  let os = os + os1 - out_dc * cs1
   let sc = sc + sc1
   let ss = ss + ss1
   let k = k + 1

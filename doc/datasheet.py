@@ -645,7 +645,7 @@ def compose(runs, plots):
 
     add("Duty-cycled mode\n----------------\n")
     points = duty_power(runs)
-    power = corner_figures(runs, "power", ["power_mw"])["tt"]["power_mw"]
+    power = printed(bench_logs(runs, "power", "tt"), ["power_mw"])["power_mw"]
     add(DUTY.format(off_uw=points[0][2] * 1e3, lead=SLOT_LEAD_NS, shortest=SLOT_LEAD_NS + BURST_NS))
     add(rst_table(["Corner", "Wake-up to within 1 dB (ns)", "Gain left to settle at 20 ns (dB)",
                    "Pulse gain in slots, 4 GHz (dB)"], duty_figures(runs), [12, 28, 30, 30]))

@@ -536,6 +536,29 @@ Drawn core
   stays listed in signoff/pending with its best figure, and the gain goal
   (0.2 dB) is met at both corners.
 
+- **The header's n-well tie broke NBL.a.** A 1 um ntap1 beside xmhf's wide
+  n-well failed the buried-layer width rule, because the deck derives a buried
+  layer from any wide n-well and the tap's own touched it at a corner. An
+  ntap1 now runs along the whole row under the vdd bus.
+- **Logic cells overlapped.** The NAND's second input pin lay past the edge
+  that its cell reported, so two pins overlapped (flagged as Via1 width). The
+  cell now reports its true right edge.
+- **Vias on the small fingers.** 0.5 um fingers with Via1 over half the
+  finger gave Metal1 area and via enclosure errors. The logic row takes Via1
+  along the whole finger.
+- **No room for 4 um hold switches.** Only 1.4 um is free between the hold
+  switches and the d1 bus, so xmsg_n and xmsg_p are four 1 um fingers each,
+  and xmrs moved 3.06 um right. The gr landing pieces first ran the whole
+  finger, 0.20 um under the iref_core comb (M2.b), and are 0.1 um shorter at
+  each end.
+- **sfg carried 41 fF of wiring, 14 fF more than before the mode.** act and
+  act_b ran on Metal4 under xcc's bottom plate to the sink switch, and the
+  clamp sat at the far end of the logic row. On the schematic 14 fF on sfg
+  costs 0.21 dB of gain. act and act_b now come down right of xcc, the clamp
+  stands on xcc's top edge, and sfg has 28.3 fF. The gain rose 0.19 dB at tt
+  and at ss_cold. Moving the hold lines next to casg's line first added 4.5 fF
+  to casg and broke M4.e, so xcc moved 1 um right to make room on its left.
+
 Supply
 ------
 
