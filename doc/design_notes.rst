@@ -559,6 +559,17 @@ Drawn core
   and at ss_cold. Moving the hold lines next to casg's line first added 4.5 fF
   to casg and broke M4.e, so xcc moved 1 um right to make room on its left.
 
+- **The bulk terminals lost their ties in the extraction with resistance.**
+  With the hold switches widened, ``make rc`` chains the bulk terminals of
+  M2's fingers through 37 ohm steps to one end (362 ohm at the far finger)
+  and gives some of M1's up to 138 ohm, where they had about 6 ohm each. Tied
+  straight to vss they give back 0.25 dB of the 0.47 dB of gain that the
+  resistance costs at tt. The source and drain paths are as before. The
+  drawing just before that change showed none of it (0.21 dB in all), and
+  removing the logic row's n-well tie or the top ptap changed nothing. The
+  cause in Magic's substrate model was not found, and the own target stays in
+  signoff/pending with these figures.
+
 Supply
 ------
 
@@ -1038,9 +1049,22 @@ tt        17.815 to 17.726    2.020 to 2.018
 ss_hot    16.480 to 16.343    2.605 to 2.610
 ========  ==================  ==================
 
-All of it is the follower's header and the clamp on sfg: with both shorted
-out the gain at tt is 17.814 dB. Widening the header from 100 to 200 um
-saved 0.06 dB, and the clamp cost 0.07 dB at 8 um, so it is 3 um.
+On the extracted core, from ``signoff run signoff/witness-pulse.toml`` of
+this revision against ``signoff sim`` of the ac and noise benches on the
+repaired design's drawing:
+
+========  ==================  ==================
+Corner    Gain at 4 GHz (dB)  F_p (dB)
+========  ==================  ==================
+tt        16.104 to 15.979    2.092 to 2.098
+ss_hot    14.796 to 14.613    2.707 to 2.728
+========  ==================  ==================
+
+On the schematic all of it is the follower's header and the clamp on sfg.
+With both shorted out the gain at tt is 17.814 dB. Widening the header from
+100 to 200 um saved 0.06 dB, and the clamp cost 0.07 dB at 8 um, so it is
+3 um. The drawn core loses a little more, from the header's drain bus and the
+clamp's route to sfg (28.3 fF of wiring on sfg, 27.4 fF before).
 
 - **A footer in M1's source cost 0.4 dB of gain.** The first cut opened M1,
   Mb and the replica through one 640 um NMOS in their common source. Its
@@ -1073,6 +1097,14 @@ saved 0.06 dB, and the clamp cost 0.07 dB at 8 um, so it is 3 um.
   pulse bench measured 0.65 us after core_en. The pulse bench caught it. The
   switch and the gate switch of xp_core are wider, and the gain is back to
   16.1 dB.
+- **The pulse gain in the slots read 22.0 dB at tt.** The bench summed the
+  4 GHz products of out over three 9 ns bursts, and between pulses the
+  simulator's step grows so far that the integral of the carrier over a
+  window came out at -1.2e-10 s in place of 0. Multiplied by out's 0.48 V of
+  DC it outweighed the signal, and the figure wandered from slot to slot. The
+  bench now takes out's window mean times that same integral off, and reads
+  15.8 dB at tt, as the continuous pulse bench does. That bench's windows are
+  full of pulses, and the same correction moves it by 0.005 dB.
 - **Duty at power-up starved the bias.** With duty rising together with
   core_en, M1's gate charged only inside the slots, and the pulse gain in the
   slots read 11.07 dB at tt. mode_ctrl now raises duty only after core_en has

@@ -18,7 +18,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating
 
 La (3.6 nH) and Lpk (2 nH) are lumped coil models with a Q of 10 at 4 GHz, outside the core, because the kit has no inductor model. La and the total gate capacitance Cb were chosen by the F_p minimum of the noise model (`witness_pulse/match.py`) subject to flatness, so that the flatness holds with La 5 % off either way. The model counts M1's drain noise, induced gate noise and its correlation, the load, the cascode, the follower, coil loss and the switched-off attenuator on rf_in. The model bench prints how far the design sits from that minimum at every corner.
 
-The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 sits on the vss strap as five rows of 1.6 um fingers, with the cascode and RL stacked above it, so its current runs straight from pk to vss through wide collectors. The mirror's six fingers are three diode pairs inside M1's rows around the array's centre, the replica that sets the cascode gate has its lower device as the last finger of M1's middle row and its diode between dummies on the vss strap right of the array beside the gate capacitor that damps its loop, and the sink diode sits between dummies beside the sink. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
+The core (M1, M2, RL, the bias mirror, Cm, Cc, the follower and its sink, and the slot gate and switches of the duty-cycled mode) is drawn by `layout/lna_core.py` with the kit's PCells and checked in its own configuration, `signoff/lna_core.toml`, for DRC, LVS and its gate-to-output gain. M1 sits on the vss strap as five rows of 1.6 um fingers, with the cascode and RL stacked above it, so its current runs straight from pk to vss through wide collectors. The mirror's six fingers are three diode pairs inside M1's rows around the array's centre, the replica that sets the cascode gate has its lower device as the last finger of M1's middle row and its diode between dummies on the vss strap right of the array beside the gate capacitor that damps its loop, and the sink diode sits between dummies beside the sink. Every bench of the amplifier simulates the extracted core. The other blocks are still schematics with estimated wire loads for the routing between blocks.
 
 ![Drawn core, 98 by 67 um](doc/plots/lna_core_layout.png)
 
@@ -32,48 +32,52 @@ The figures come from `signoff run` on each configuration of this revision, the 
 
 | Figure | Bench | Netlist | tt | Worst corner | Limit |
 |---|---|---|---|---|---|
-| F_p, 3.1 to 5 GHz | noise | extracted | 2.09 dB | 2.71 dB (ss_hot) | at most 5.0 dB (stretch 4.0) |
-| Gain at 4 GHz into 150 fF | ac | extracted | 16.10 dB | 14.54 dB (ss_cold) | at least 12 dB |
-| Gain at 4 GHz, 20 mismatch seeds at ss_cold and ss_hot | ac | extracted | 13.98 dB least (ss_cold), 14.52 dB (ss_hot) | | at least 12 dB |
-| Flatness, 3.1 to 5 GHz | ac | extracted | 1.78 dB | 1.93 dB (ff_cold) | at most 3 dB |
+| F_p, 3.1 to 5 GHz | noise | extracted | 2.10 dB | 2.73 dB (ss_hot) | at most 5.0 dB (stretch 4.0) |
+| Gain at 4 GHz into 150 fF | ac | extracted | 15.98 dB | 14.39 dB (ss_cold) | at least 12 dB |
+| Gain at 4 GHz, 20 mismatch seeds at ss_cold and ss_hot | ac | extracted | 13.46 dB least (ss_cold), 14.07 dB (ss_hot) | | at least 12 dB |
+| Flatness, 3.1 to 5 GHz | ac | extracted | 1.80 dB | 1.94 dB (ff_cold) | at most 3 dB |
 | Flatness with La 5 % low and 5 % high (own row flatness_coil) | ac | extracted | 1.46 and 2.11 dB | 2.27 dB (ff_cold, La 3.78 nH) | at most 3 dB |
-| Input P1dB at 4 GHz | compression | extracted | -16.0 dBm | -17.4 dBm (ss_cold) | at least -25 dBm |
-| Test-mode gain error | testmode | extracted | 0.002 dB | 0.137 dB (ss_hot) | at most 1.5 dB, own row at tt at most 0.05 dB |
-| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.071 dB worst | | at most 1.5 dB |
-| det_out step at V1 (own row det_out_step) | testmode | extracted | 12.1 mV | 6.4 mV (ss_hot) | at least 5 mV |
-| Sigma of the signed test-mode error, 20 seeds | testmode | extracted | 0.034 dB | | at most 0.5 dB |
+| Input P1dB at 4 GHz | compression | extracted | -16.0 dBm | -17.2 dBm (ss_cold) | at least -25 dBm |
+| Test-mode gain error | testmode | extracted | 0.002 dB | 0.136 dB (ss_hot) | at most 1.5 dB, own row at tt at most 0.05 dB |
+| Test-mode error, 20 mismatch seeds | testmode | extracted | 0.066 dB worst | | at most 1.5 dB |
+| det_out step at V1 (own row det_out_step) | testmode | extracted | 11.8 mV | 6.2 mV (ss_hot) | at least 5 mV |
+| Sigma of the signed test-mode error, 20 seeds | testmode | extracted | 0.026 dB | | at most 0.5 dB |
 | Sigma of the signed test-mode error, predicted | model | model | 0.031 dB | | at most 0.5 dB |
-| Predicted over measured sigma (goal) | model, testmode | model, extracted | 0.91 | | 0.76 to 1.46 |
-| Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.97 dB | 4.40 dB (ss_hot) | stretch, at most 1.5 dB, missed |
+| Predicted over measured sigma (goal) | model, testmode | model, extracted | 1.20 | | 0.76 to 1.46 |
+| Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.98 dB | 4.41 dB (ss_hot) | stretch, at most 1.5 dB, missed |
 | Reference settling after a 10 us ramp | startup | extracted | 0 us | 0 us | at most 2 us |
-| Supply power, test circuit off | power | extracted | 10.25 mW | | at most 12 mW |
-| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.07 dB | 14.48 dB (ss_cold) | at least 12 dB |
-| Edwards-Sinsky mu, 10 MHz to 30 GHz | stability | extracted | 1.18 | 1.15 (ss_cold) | at least 1 |
-| Model F_p against transistor F_p | model | model, extracted | 0.024 dB | 0.037 dB (ff_cold) | at most 0.5 dB, own row at most 0.15 dB |
-| Detectors unsettled at test_ready | pulse | extracted | 0.4 uV | 1.4 uV (ss_cold) | at most 50 uV |
+| Supply power, test circuit off | power | extracted | 10.26 mW | | at most 12 mW |
+| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.04 dB | 14.35 dB (ss_cold) | at least 12 dB |
+| Edwards-Sinsky mu, 10 MHz to 30 GHz | stability | extracted | 1.18 | 1.14 (ss_cold) | at least 1 |
+| Model F_p against transistor F_p | model | model, extracted | 0.031 dB | 0.035 dB (ss_hot) | at most 0.5 dB, own row at most 0.15 dB |
+| Detectors unsettled at test_ready | pulse | extracted | 0.9 uV | 5.1 uV (ss_cold) | at most 50 uV |
 | Failed checks of the controller's testbench | logic | RTL | 0 | | 0 |
 | Unknown outputs after reset | logic | RTL | 0 | | 0 |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | flow | routed | 0.120 ns | | at least 0 |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | flow | routed | 0.116 ns | | at least 0 |
 | Routing DRC, antenna and layout DRC violations | flow | routed | 0 | | 0 |
-| Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 8.32 dB | 6.59 dB (ss_cold) | at least 4.2 dB |
-| Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 172 mV | 87 mV (ss_bcs_hot) | at least 50 mV |
-| Smaller cascode margin, 20 seeds at ff_hot_low, ss_bcs_hot and ff_hot_high | headroom (witness-pulse-schematic) | schematic | 68 mV least (ss_bcs_hot) | | at least 50 mV |
-| Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 374 mV | 170 mV (ss_bcs_hot) | at least 50 mV |
+| Unknown outputs after reset, routed netlist with the kit's cell models (own row logic_reset_gates) | flow | routed | 0 | | 0 |
+| Wake-up to within 1 dB of the 4 GHz amplitude after the slot opens (own row wake_ns) | wake | extracted | 1.75 ns | 3.0 ns (ss_cold) | at most 5 ns |
+| Average power, slot 20 ns every 200 ns (own row duty_power) | duty_power | extracted | 1.13 mW | | at most 1.3 mW |
+| Pulse gain at 4 GHz in the slots, with controller (own row duty_function) | duty_function | extracted | 15.83 dB | 14.29 dB (ss_cold) | at least 12 dB |
+| Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 8.20 dB | 6.43 dB (ss_cold) | at least 4.2 dB |
+| Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 172 mV | 85 mV (ss_bcs_hot) | at least 50 mV |
+| Smaller cascode margin, 20 seeds at ff_hot_low, ss_bcs_hot and ff_hot_high | headroom (witness-pulse-schematic) | schematic | 69 mV least (ss_bcs_hot) | | at least 50 mV |
+| Least margin of the reference's PMOS output mirrors | headroom (witness-pulse-schematic) | schematic | 350 mV | 142 mV (ss_bcs_hot) | at least 50 mV |
 | Follower sink headroom | headroom (witness-pulse-schematic) | schematic | 0.35 V | 0.16 V (ss_bcs_hot) | at least 0.15 V |
 
-signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner, and the load, cascode and follower noise from block runs at the amplifier's operating point. It reads no noise of the top level. It puts the drawn match 0.006 to 0.029 dB above the F_p minimum kept to 2.5 dB of flatness with La 5 % off, after La was moved from 3.9 to 3.6 nH (design notes, section Match against flatness). The 20-seed run of the ac bench at tt on the extracted core gives a gain sigma of 0.22 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`), and the run at ss_cold 0.33 dB.
+signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner, and the load, cascode and follower noise from block runs at the amplifier's operating point. It reads no noise of the top level. It puts the drawn match 0.005 to 0.028 dB above the F_p minimum kept to 2.5 dB of flatness with La 5 % off, after La was moved from 3.9 to 3.6 nH (design notes, section Match against flatness). The 20-seed runs of the row gain_seeds give a gain sigma of 0.41 dB at ss_cold and 0.24 dB at ss_hot on the extracted core. Before the duty-cycled mode the run at ss_cold gave 0.33 dB, and at tt 0.22 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`, not rerun since). The new devices take their own mismatch draws, so the same seeds now draw every device differently, and 20 samples put the sigma within about 30 % of its true value.
 
-The drawn core holds 432 fF of wiring capacitance in all (64 fF on g) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. There F_p rises 0.091 dB at tt and 0.110 dB at ss_hot, the gain falls 0.17 and 0.18 dB, and the flatness is at most 2.46 dB, reached at ff with wcs passives, cold, and La 5 % high. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
+The drawn core holds 721 fF of wiring capacitance in all (64 fF on g and 28 fF on the follower's gate sfg; 434 fF before the duty-cycled mode's logic row and switches) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. There F_p rises 0.137 dB at tt and 0.181 dB at ss_hot, the gain falls 0.47 and 0.52 dB, and the flatness is at most 2.62 dB. Before the duty-cycled mode the rises were 0.091 and 0.110 dB and the falls 0.17 and 0.18 dB. Half of the new loss sits in the NMOS bulk terminals, which this extraction ties through a chain of 37 ohm steps under M2 since the hold switches were widened; the design notes give what was tried, and the own target stays open in `signoff/pending`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
 
-The supply bench has no row, and `signoff run` leaves out a bench that no row uses, so `make test` runs it at the four corners with `signoff sim` (`make supply`, its figures in build/signoff/witness-pulse-supply). On the extracted core the transfer from vdd to out is -4.7 dB at 4 GHz at tt and at most -2.8 dB anywhere from 3.1 to 5 GHz at the four corners, and a flat 0.79 nV/rtHz on vdd in the band (ss_cold, the least of the four) raises F_p by 0.1 dB. The datasheet gives the curves and the design notes name the paths (section Supply).
+The supply bench has no row, and `signoff run` leaves out a bench that no row uses, so `make test` runs it at the four corners with `signoff sim` (`make supply`, its figures in build/signoff/witness-pulse-supply). On the extracted core the transfer from vdd to out is -4.7 dB at 4 GHz at tt and at most -2.9 dB anywhere from 3.1 to 5 GHz at the four corners, and a flat 0.73 nV/rtHz on vdd in the band (ss_cold, the least of the four) raises F_p by 0.1 dB. The datasheet gives the curves and the design notes name the paths (section Supply).
 
 The settling figure is 0 because the reference is within 1 % of its final current before the supply ramp ends. The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
 
 ![Gain and spot noise figure at tt](doc/plots/curves_tt.png)
 
-The short benches were also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every row and margin is met there, and the table is in `doc/crossings.rst`.
+The short benches, the wake-up bench among them, were also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI). Every row and margin is met there (wake-up at most 2.5 ns), and the table is in `doc/crossings.rst`.
 
-Four planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, must each turn a passing row into a failing one in signoff's fault run. They are checked in the core's configuration and in the amplifier's:
+Six planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project, must each turn a passing row into a failing one in signoff's fault run. They are checked in the core's configuration and in the amplifier's:
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
@@ -81,8 +85,10 @@ Four planted faults, each a patch in tests/faults/ that signoff applies to a cop
 | startup_kick | the start-up kick device of beta_ref left out | startup (20 us at ss_cold) |
 | la_unit | La typed on its instance as 3p in place of the parameter la, which the noise model reads | model_fp |
 | attach_count | the controller's attach count one cycle long | logic_bench |
+| duty_without_lna | duty left high for a cycle after core_en falls, because its term loses lna_en | logic_bench |
+| slot_park | the slot wired to the core's enable pin, so the park switches pull the bias down between slots | wake_ns (20 ns at every corner) |
 
-Any row not met or part not built is listed in `signoff/pending`, which CI prints. Every row of the three configurations is met. The list holds an own target outside CI, the rise of F_p with wiring resistance at ss_hot against a goal of 0.1 dB (`doc/rc.rst`), and a 'tool:' row for the supply bench, which signoff does not run because no row uses it.
+Any row not met or part not built is listed in `signoff/pending`, which CI prints. Every row of the three configurations is met. The list holds an own target outside CI, the rise of F_p and the fall of gain with wiring resistance against goals of 0.1 and 0.2 dB (`doc/rc.rst`), and a 'tool:' row for the supply bench, which signoff does not run because no row uses it.
 
 ## Run times
 
@@ -143,9 +149,15 @@ A 50 ohm antenna on rf_in shares the attenuator's output with the core's input. 
 
 The model bench predicts the signed test-mode error (estimate less AC gain) as the sum of its terms: detector mismatch over the detector law, the attenuator's ratio against the constant A, the residual of the resistance correction, the change of the mode offset with the corner, and the loading. Each term comes from small decks of the blocks at the same corner (benches/testerror_*.sp), and the sigmas from the kit's mismatch coefficients, stepped device by device. At tt it predicts +0.005 dB with a sigma of 0.031 dB, against -0.002 dB on the nominal sample and a sigma of 0.034 dB over the 20 seeds. The goal test_sigma_ratio holds the ratio of the two sigmas between 0.76 and 1.46, the 95 % range of a 20-sample sigma, and it is 0.91 in this run. The model's mean lies within 0.01 dB of the transistor run at every corner.
 
+## Duty-cycled mode
+
+An IR-UWB receiver listens only in its pulse slots. With duty high from mode_ctrl, the slot pin gates the core and follower currents through static gates, with no clock in the path, and with duty low the slot does nothing. M1 stops at its cascode's gate, the follower at a 200 um PMOS header in its drain, and the reference's core and follower legs at their drains, while the legs' gates are cut from the reference's vgp and keep their charge. M1's gate (on the DC block), the replica's gate and the sink's gate float on their capacitors between slots, and the follower's gate is clamped to vdd, its DC value, until about 1 ns after the slot opens. Between slots the amplifier draws 61 uW at tt, which is the reference. mode_ctrl raises duty only after core_en has been high for 64 cycles, so the bias settles under continuous current first.
+
+On the extracted core the 4 GHz amplitude is back within 1 dB 1.25 to 3.0 ns after the slot's 50 % point at the four corners (row wake_ns, at most 5 ns, and at most 2.5 ns at the crossings), the average power at 10 % duty is 1.13 mW at tt (row duty_power, at most 1.3 mW), and the whole circuit with its controller gives 14.29 dB of pulse gain in the slots at ss_cold (row duty_function, at least 12 dB), with each slot opening 5 ns before its burst. In continuous operation the switches cost 0.13 dB of gain and 0.006 dB of F_p at tt, and 0.18 and 0.021 dB at ss_hot, against the drawing before them. The datasheet gives the pins, the slot timing, the wake-up at every corner and the average power against duty cycle (`make duty-sweep`), and the design notes give the design and its failures.
+
 ## Mode controller
 
-`rtl/mode_ctrl.sv` is checked by two Icarus testbenches in benches/logic/, run by the command bench logic. The first drives normal mode, requests from lna_en low and high, requests dropped around every state boundary, new requests during release, reset in mid-sequence, changes 0.1 ns either side of the clock edge and 600 seeded random steps, and compares every output every cycle with a reference model that counts cycles instead of naming states. Near a clock edge it accepts either synchroniser outcome. The second starts every register unknown and counts outputs that are not 0 or 1 after reset.
+`rtl/mode_ctrl.sv` is checked by two Icarus testbenches in benches/logic/, run by the command bench logic. The first drives normal mode, requests from lna_en low and high, requests dropped around every state boundary, new requests during release, reset in mid-sequence, changes 0.1 ns either side of the clock edge and 800 seeded random steps, and compares every output every cycle with a reference model that counts cycles instead of naming states. Near a clock edge it accepts either synchroniser outcome. The second starts every register unknown and counts outputs that are not 0 or 1 after reset.
 
 The duty-cycled mode adds duty_req and duty. duty rises once lna_en and duty_req are high and core_en has been high for 64 cycles, falls when either request falls, and falls a cycle before det_en rises when a test is requested. The logic bench checks the mode's entries, exits and priorities against its reference model and with checks of its own, and a planted fault (duty_without_lna) must make it fail.
 
