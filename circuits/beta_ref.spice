@@ -43,16 +43,16 @@ xp_off gdet det_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; gate to vdd, off
 * gates are cut from vgp and float. A gate cut off keeps its charge, so the
 * legs come back to the same current when the slot opens, and the channel
 * charge of xp_core (about 2 pC) never kicks vgp, which recovers in 0.2 us.
-xi_act_p act act_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xi_act_n act act_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi_hold_p hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xi_hold_n hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs_core_n pcore act iref_core vss sg13_lv_nmos w=40u l=0.13u ng=8   ; with xs_core_p near 50 ohm, 16 mV off the leg's margin
-xs_core_p pcore act_b iref_core vdd sg13_lv_pmos w=120u l=0.13u ng=24
-xs_sf_n psf act iref_sf vss sg13_lv_nmos w=4u l=0.13u ng=1
-xs_sf_p psf act_b iref_sf vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xi_act_p act act_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; local inverter for the NMOS halves of the drain switches
+xi_act_n act act_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; half the PMOS
+xi_hold_p hold_b hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; minimum inverter for the gate switches, which pass no current
+xi_hold_n hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum inverter
+xs_core_n pcore act iref_core vss sg13_lv_nmos w=40u l=0.13u ng=8   ; with xs_core_p, 24 to 28 mV off the leg's margin (headroom bench)
+xs_core_p pcore act_b iref_core vdd sg13_lv_pmos w=120u l=0.13u ng=24  ; three times the NMOS: at 1.08 V the NMOS half has 0.5 V of gate drive
+xs_sf_n psf act iref_sf vss sg13_lv_nmos w=4u l=0.13u ng=1  ; 50 uA: a tenth of the core leg's switch
+xs_sf_p psf act_b iref_sf vdd sg13_lv_pmos w=12u l=0.13u ng=2  ; three times the NMOS, as xs_core_p
 xg_core_n gcore hold_b vgp vss sg13_lv_nmos w=8u l=0.13u ng=2       ; 46 pF of gate behind it follows vgp within 0.2 mV by the end of power-up at ss_cold
-xg_core_p gcore hold vgp vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xg_sf_n gsf hold_b vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
-xg_sf_p gsf hold vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xg_core_p gcore hold vgp vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; as xg_core_n
+xg_sf_n gsf hold_b vgp vss sg13_lv_nmos w=1u l=0.13u ng=1  ; 7 pF of gate, a sixth of xp_core's
+xg_sf_p gsf hold vgp vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; as xg_sf_n
 .ends beta_ref

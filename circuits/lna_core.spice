@@ -44,20 +44,20 @@ xmoff_r casg_r enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; parks xm1r's ga
 * SLOT GATE
 * act = core_en and (slot or not duty). slot reaches the switches through
 * gates alone, because slots are nanoseconds long and unrelated to the clock.
-xsl_p slot_b slot vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsl_n slot_b slot vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xrun_pa run duty vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xrun_pb run slot_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xrun_na run duty rn vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrun_nb rn slot_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xact_pa act_n core_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xact_pb act_n run vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xact_na act_n core_en an vss sg13_lv_nmos w=2u l=0.13u ng=1
-xact_nb an run vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsl_p slot_b slot vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; minimum inverter, PMOS twice the NMOS for even edges
+xsl_n slot_b slot vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum inverter
+xrun_pa run duty vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; NAND of 1 um, drives one NAND input
+xrun_pb run slot_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; as xrun_pa
+xrun_na run duty rn vss sg13_lv_nmos w=1u l=0.13u ng=1  ; series pair at the PMOS width for even edges
+xrun_nb rn slot_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; as xrun_na
+xact_pa act_n core_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; NAND of 2 um, drives xac, xmpd and the delay
+xact_pb act_n run vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; as xact_pa
+xact_na act_n core_en an vss sg13_lv_nmos w=2u l=0.13u ng=1  ; series pair at the PMOS width
+xact_nb an run vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; as xact_na
 xac_p act act_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2            ; drives about 0.2 pF of NMOS switch gates
-xac_n act act_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xac_n act act_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1  ; half the PMOS
 xab_p act_b act vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12          ; drives about 0.5 pF of PMOS switch gates in 0.1 ns
-xab_n act_b act vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+xab_n act_b act vss vss sg13_lv_nmos w=24u l=0.13u ng=6  ; half the PMOS
 
 * SLOT SWITCHES
 * Nothing is placed in M1's source, where 1 ohm cost 0.4 dB of gain. M1 stops
@@ -70,7 +70,7 @@ xmrs rr hold casg_r vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; holds xm1r's
 xmhr rtop act_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10         ; the replica draws nothing between slots
 xmhf fd act_b vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50          ; about 10 ohm: 0.12 dB of gain at tt, twice as wide saved 0.06 dB
 xmsw_n iref_sf act sd vss sg13_lv_nmos w=10u l=0.13u ng=2        ; opens the sink diode, so iref_sf floats on xcs and xms between slots
-xmsw_p iref_sf act_b sd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xmsw_p iref_sf act_b sd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; as xmsw_n: 1.08 V leaves either half little gate drive near 0.55 V
 
 * HOLD
 * hold is high from the slot's end until t_d after the next slot opens. While
@@ -78,19 +78,19 @@ xmsw_p iref_sf act_b sd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 * and M1's gate and xm1r's gate are cut from their legs, which settle first.
 xrdl act_n dl vss rhigh w=0.5u l=3u b=0                         ; 8 kohm with xcdl: t_d near 1 ns at tt
 xcdl dl vss cap_cmim w=8u l=8u                                  ; 0.1 pF
-xdl_p actd dl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdl_n actd dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xlt_pa late_b act vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlt_pb late_b actd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlt_na late_b act ln vss sg13_lv_nmos w=1u l=0.13u ng=1
-xlt_nb ln actd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xhd_pa hold_b core_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xhd_pb hold_b late_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xhd_na hold_b core_en hn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xhd_nb hn late_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xho_p hold hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xho_n hold hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdl_p actd dl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; minimum inverter on the slow delay node
+xdl_n actd dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum inverter
+xlt_pa late_b act vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; minimum NAND, drives one NAND input
+xlt_pb late_b actd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; as xlt_pa
+xlt_na late_b act ln vss sg13_lv_nmos w=1u l=0.13u ng=1  ; series pair at the PMOS width
+xlt_nb ln actd vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; as xlt_na
+xhd_pa hold_b core_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; NAND of 2 um, drives the clamp, xmsg_n and xho
+xhd_pb hold_b late_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; as xhd_pa
+xhd_na hold_b core_en hn vss sg13_lv_nmos w=2u l=0.13u ng=1  ; series pair at the PMOS width
+xhd_nb hn late_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; as xhd_na
+xho_p hold hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; drives xmsg_p, xmrs and the reference's gate switches
+xho_n hold hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; half the PMOS
 xmcl sfg hold_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1           ; 8 um cost 0.07 dB of gain in continuous operation
 xmsg_n iref_core hold_b gr vss sg13_lv_nmos w=4u l=0.13u ng=1    ; in series with xrg: 1 um doubled the gate's 63 ns settling at ss_cold, where iref_core sits at 0.7 V
-xmsg_p iref_core hold gr vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xmsg_p iref_core hold gr vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; as xmsg_n
 .ends lna_core

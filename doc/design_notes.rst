@@ -1087,6 +1087,14 @@ clamp's route to sfg (28.3 fF of wiring on sfg, 27.4 fF before).
   50 ohm at tt, but at 1.08 V their NMOS sees 0.5 V of gate drive. They are
   three times wider, and the mirror margin is 142 mV at ss_bcs_hot (170 mV
   before the mode).
+- **t_d trades wake-up against what is left to settle.** hold must outlast
+  d2's fall and iref_core's recovery, and the wake-up cannot be shorter than
+  it. With xrdl at 20 kohm (t_d near 1.4 ns designed) the wake-up was 2.75,
+  3.5 and 4.5 ns at tt, ss_hot and ss_cold on the schematic, before the
+  buffer below, which left 0.5 ns to the row at ss_cold. At 8 kohm, with the buffered act_b below, it is 1.75, 2.5 and
+  3.0 ns on the extracted core, and the amplitude 20 ns into the slot is
+  still within 0.14 dB of its continuous value (bench wake, final_db), so the
+  shorter hold leaves nothing that matters unsettled.
 - **hold released 2.9 ns after the slot at ss_hot.** act_b came straight
   from a 2 um NAND and drove 0.5 pF of PMOS gates, so its edge and the delay
   behind it were slow. A buffer pair drives the switches now, the delay takes
