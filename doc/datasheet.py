@@ -500,8 +500,10 @@ amplifier draws {off_uw:.0f} uW between slots at tt, which is the reference.
 The slot must open at least {lead:g} ns before the first pulse to be received
 (the lead of the duty_function bench, with the wake-up below inside it). A slot
 shorter than the lead plus the burst loses the burst's start. The core and
-follower biases are refreshed while a slot is open, so slots of at least
-{shortest:g} ns (lead plus one 9 ns burst) keep every bias as the benches ran it.
+follower biases are refreshed while a slot is open. Slots of {shortest:g} ns (lead
+plus one 9 ns burst) gave a pulse gain within 0.03 dB of that with 20 ns slots
+at tt and ss_cold (``signoff sim signoff/witness-pulse.toml duty_function
+--at slot_width=14n``, extracted core), and shorter slots were not run.
 
 """
 
