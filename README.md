@@ -92,18 +92,20 @@ Any row not met or part not built is listed in `signoff/pending`, which CI print
 
 ## Run times
 
-A clean-clone `.ci/run` of this revision with an empty HOME took 10 min 32 s on 8 cores, and every configuration ended SIGNOFF PASS. The run that made the figures above (`make signoff` on 8 cores) took 11 min 4 s, of which the amplifier's configuration took 612 s of benches and 36 s for its three planted faults. The drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The longest run of each bench in it was:
+A clean-clone `.ci/run` of this revision with an empty HOME took 25 min 39 s on 8 cores, and every configuration ended SIGNOFF PASS. In it the amplifier's configuration took 1385 s of benches and 96 s for its five planted faults; the drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The duty-cycled mode's logic row and switches added about 50 devices to the extracted core and the reference, which nearly doubled the time of every long transient against the 10 min 32 s of the last revision. The longest run of each bench, from a clean-clone run of the commit before (24 min 4 s, the same circuits), was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| testmode | 24 (4 corners and 20 seeds at tt) | 148 s |
-| testmode_antenna | 4 | 144 s |
-| flow | 1 | about 66 s |
-| compression | 4 | 44 s |
-| pulse | 4 | 20 s |
-| model | 4 | about 16 s |
+| testmode | 24 (4 corners and 20 seeds at tt) | 328 s |
+| testmode_antenna | 4 | 319 s |
+| compression | 4 | 82 s |
+| flow (with the gate-level reset test) | 1 | 79 s |
+| pulse | 4 | 45 s |
+| duty_function | 4 | 37 s (ss_cold) |
+| wake | 4 | 33 s (ss_cold) |
+| model | 4 | 22 s |
 | supply (signoff sim) | 4 | about 4 s |
-| noise, ac (with La 5 % off, and 20 seeds at ss_cold and ss_hot), startup, stability, power, logic, core_gain, headroom (with 20 seeds at three crossings) | 1 to 60 each | a few seconds |
+| duty_power, noise, ac (with La 5 % off, and 20 seeds at ss_cold and ss_hot), startup, stability, power, logic, core_gain, headroom (with 20 seeds at three crossings) | 1 to 60 each | a few seconds |
 
 The test-mode runs take most of the time, because the tone levels run with the trapezoidal rule at a fine step. Each run steps the tone through its four levels in one transient at 3 ps, in place of five transients at 2 ps, which moved no error figure by more than 0.0033 dB. Timed with `signoff sim` on this machine, two runs in parallel on the extracted core before the re-bias, a run took:
 
