@@ -62,6 +62,7 @@ let duty_us = t_duty * 1e6
 
 * FOURIER COMPONENT AT 4 GHZ
 * Summed over the bursts of slots 3 to 5, after the mode has run for two slots.
+* The windows repeat slot_start, slot_period, lead and burst of the .param line.
 * Each burst window is 36 periods of 4 GHz. out's DC level is taken off with
 * the window's own integral of the carrier, on the same time points, because
 * the step grows between pulses and the DC would otherwise leak into the sum.

@@ -1,6 +1,6 @@
 * witness-pulse wake-up from a slot in the duty-cycled mode
 .include ../build/netlist/witness_pulse.spice
-.param t_fall=10n t_rise=80n t_end=100n
+.param t_fall=10n t_rise=80n
 
 * SUPPLY AND MODE
 vsup sup 0 {vdd}
@@ -44,6 +44,7 @@ meas tran ref_c integ out_c from=6n to=10n
 meas tran ref_s integ out_s from=6n to=10n
 let steady = 2 * sqrt(ref_c * ref_c + ref_s * ref_s) / 4n
 let period = 0.25n
+* start is t_rise of the .param line
 let start = 80n
 let windows = 80
 let envelope_db = vector(windows)

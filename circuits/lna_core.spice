@@ -39,7 +39,7 @@ xmi_p enb core_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; minimum inver
 xmi_n enb core_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; minimum inverter
 xmoff_b iref_core enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; parks the core bias at vss when off
 xmoff_s iref_sf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; parks the sink bias at vss when off
-xmoff_r casg_r enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; parks xm1r's gate, so the replica draws only what xrr passes when off
+xmoff_r casg_r enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; parks xm1r's gate when off, with the replica's header open
 
 * SLOT GATE
 * act = core_en and (slot or not duty). slot reaches the switches through

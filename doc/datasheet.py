@@ -479,12 +479,9 @@ def supply_rows(runs):
 
 # DUTY-CYCLED MODE
 
-# make duty-sweep runs the power bench at these slot widths in a 200 ns period
+# make duty-sweep runs the power bench at several slot widths at tt
 DUTY_RUN = "witness-pulse-duty"
-DUTY_PERIOD_NS = 200.0
-DUTY_WIDTHS_NS = [10, 20, 50, 100]
-SLOT_LEAD_NS = 5.0
-BURST_NS = 9.0
+DUTY_POINTS = 3
 
 DUTY = """In the duty-cycled mode the core and follower currents flow only while slot
 is high. mode_ctrl raises duty once lna_en and duty_req are high and the core
@@ -501,7 +498,7 @@ The slot must open at least {lead:g} ns before the first pulse to be received
 (the lead of the duty_function bench, with the wake-up below inside it). A slot
 shorter than the lead plus the burst loses the burst's start. The core and
 follower biases are refreshed while a slot is open. Slots of {shortest:g} ns (lead
-plus one 9 ns burst) gave a pulse gain within 0.03 dB of that with 20 ns slots
+plus one {burst:g} ns burst) gave a pulse gain within 0.03 dB of that with {width:g} ns slots
 at tt and ss_cold (``signoff sim signoff/witness-pulse.toml duty_function
 --at slot_width=14n``, extracted core), and shorter slots were not run.
 
@@ -517,13 +514,22 @@ def duty_figures(runs):
 
 
 def duty_power(runs):
-    """Average power against duty cycle at tt from make duty-sweep."""
+    """Average power against duty cycle at tt from make duty-sweep, the duty cycle from each run's deck."""
+    folders = sorted((runs / DUTY_RUN / "spec/duty_power").glob("tt_slot_width_*"))
     points = []
-    for width in DUTY_WIDTHS_NS:
-        folder = f"tt_slot_width_{width}n"
-        figures = printed(bench_logs(runs, "duty_power", folder, DUTY_RUN), ["duty_power_mw", "off_power_mw"])
-        points.append((100 * width / DUTY_PERIOD_NS, figures["duty_power_mw"], figures["off_power_mw"]))
-    return points
+    for folder in folders:
+        deck = netlist_parameters(folder / "run.sp", ["slot_width", "period"])
+        figures = printed(bench_logs(runs, "duty_power", folder.name, DUTY_RUN), ["duty_power_mw", "off_power_mw"])
+        points.append((100 * deck["slot_width"] / deck["period"], figures["duty_power_mw"], figures["off_power_mw"]))
+    if len(points) < DUTY_POINTS:
+        raise InputError(f"{runs / DUTY_RUN} holds {len(points)} duty cycles, at least {DUTY_POINTS} are needed (make duty-sweep)")
+    return sorted(points)
+
+
+def slot_timing(runs):
+    """Lead, burst, slot width and period in ns, as the duty_function deck set them."""
+    deck = netlist_parameters(runs / "witness-pulse/spec/duty_function/tt/run.sp", ["lead", "burst", "slot_width", "slot_period"])
+    return {name: value * 1e9 for name, value in deck.items()}
 
 
 def duty_curve(points, continuous_mw, plots):
@@ -648,16 +654,18 @@ def compose(runs, plots):
     add("Duty-cycled mode\n----------------\n")
     points = duty_power(runs)
     power = printed(bench_logs(runs, "power", "tt"), ["power_mw"])["power_mw"]
-    add(DUTY.format(off_uw=points[0][2] * 1e3, lead=SLOT_LEAD_NS, shortest=SLOT_LEAD_NS + BURST_NS))
+    timing = slot_timing(runs)
+    add(DUTY.format(off_uw=points[0][2] * 1e3, lead=timing["lead"], burst=timing["burst"],
+                    shortest=timing["lead"] + timing["burst"], width=timing["slot_width"]))
     add(rst_table(["Corner", "Wake-up to within 1 dB (ns)", "Gain left to settle at 20 ns (dB)",
                    "Pulse gain in slots, 4 GHz (dB)"], duty_figures(runs), [12, 28, 30, 30]))
     add("Wake-up is timed from the slot's 50 % point with a -40 dBm tone at 4 GHz after 70 ns without a slot\n"
         "(bench wake). The pulse gain is that of the whole circuit with its controller, bursts of eight pulses\n"
-        f"{SLOT_LEAD_NS:g} ns after each slot opens, slots of 20 ns every 200 ns (bench duty_function). Both are on the\n"
+        f"{timing['lead']:g} ns after each slot opens, slots of {timing['slot_width']:g} ns every {timing['slot_period']:g} ns (bench duty_function). Both are on the\n"
         "extracted core.\n")
     add(rst_table(["Slot duty cycle (%)", "Average power at tt (mW)"],
                   [[f"{duty:g}", f"{mw:.3f}"] for duty, mw, _ in points], [30, 30]))
-    add(f"Slots of 10 to 100 ns every 200 ns (bench duty_power, ``make duty-sweep``). Continuous operation draws "
+    add(f"One run of the bench duty_power for each slot width (``make duty-sweep``). Continuous operation draws "
         f"{power:.2f} mW at tt.\n\n.. image:: plots/{duty_curve(points, power, plots).name}\n")
 
     add("Supply requirement\n------------------\n")

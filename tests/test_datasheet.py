@@ -103,25 +103,24 @@ def test_supply_rows_without_a_corner_fail(tmp_path):
 
 # DUTY-CYCLED MODE
 
-def duty_run(root, widths, skip=None):
+def duty_run(root, widths):
     for width in widths:
-        if width == skip:
-            continue
         folder = root / "witness-pulse-duty/spec/duty_power" / f"tt_slot_width_{width}n"
         folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(f".param slot_width=20n period=200n\n.param slot_width={width}n\n")
         power = 0.06 + 10.2 * width / 200
         (folder / "run.log").write_text(f"duty_power_mw = {power:.4f}\noff_power_mw = 0.0610\n")
 
 
-def test_duty_power_reads_every_width(tmp_path):
-    duty_run(tmp_path, datasheet.DUTY_WIDTHS_NS)
+def test_duty_power_takes_the_duty_cycle_from_each_deck(tmp_path):
+    duty_run(tmp_path, [100, 10, 50, 20])
     points = datasheet.duty_power(tmp_path)
-    assert [point[0] for point in points] == [5.0, 10.0, 25.0, 50.0]
+    assert [point[0] for point in points] == pytest.approx([5.0, 10.0, 25.0, 50.0])
     assert points[1][1] == pytest.approx(1.08)
     assert all(point[2] == pytest.approx(0.061) for point in points)
 
 
-def test_duty_power_without_a_width_fails(tmp_path):
-    duty_run(tmp_path, datasheet.DUTY_WIDTHS_NS, skip=50)
-    with pytest.raises(InputError, match="exists"):
+def test_duty_power_with_two_widths_fails(tmp_path):
+    duty_run(tmp_path, [10, 20])
+    with pytest.raises(InputError, match="at least 3"):
         datasheet.duty_power(tmp_path)
