@@ -5,6 +5,7 @@
 .func hat(x) {(1 - x * x / (sigma * sigma)) * exp(-x * x / (2 * sigma * sigma))}
 .func since_slot(t) {t - slot_start - slot_period * floor((t - slot_start) / slot_period)}
 .func in_burst(t) {(t > slot_start) * (since_slot(t) >= lead) * (since_slot(t) < lead + burst)}
+.csparam slot_start=slot_start slot_period=slot_period lead=lead burst=burst
 
 * SUPPLY
 vsup sup 0 pwl(0 0 1u {vdd})
@@ -62,7 +63,6 @@ let duty_us = t_duty * 1e6
 
 * FOURIER COMPONENT AT 4 GHZ
 * Summed over the bursts of slots 3 to 5, after the mode has run for two slots.
-* The windows repeat slot_start, slot_period, lead and burst of the .param line.
 * Each burst window is 36 periods of 4 GHz. out's DC level is taken off with
 * the window's own integral of the carrier, on the same time points, because
 * the step grows between pulses and the DC would otherwise leak into the sum.
@@ -79,8 +79,8 @@ let sc = 0
 let ss = 0
 let k = 2
 while k < 5
-  let t1 = 3u + k * 200n + 5n
-  let t2 = t1 + 9n
+  let t1 = slot_start + k * slot_period + lead
+  let t2 = t1 + burst
   meas tran out_dc avg v(out) from=$&t1 to=$&t2
   meas tran cc1 integ carrier_c from=$&t1 to=$&t2
   meas tran cs1 integ carrier_s from=$&t1 to=$&t2

@@ -1,6 +1,7 @@
 * witness-pulse average supply power in the duty-cycled mode
 .include ../build/netlist/witness_pulse.spice
 .param slot_width=20n period=200n
+.csparam period=period
 
 * SUPPLY AND MODE
 vsup sup 0 {vdd}
@@ -26,14 +27,21 @@ cload out 0 150f
 
 .control
 save i(vsup) v(sup) v(xdut.xref.vr)
-tran 0.1n 1u 0 0.5n
+let t_end = 5 * period
+tran 0.1n $&t_end 0 0.5n
 let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
-meas tran iref_off find iref_ua at=190n
+let t_off = period - 10n
+meas tran iref_off find iref_ua at=$&t_off
 
-* Three whole periods after two to settle
-meas tran supply_a avg i(vsup) from=400n to=1u
-meas tran supply_v avg v(sup) from=400n to=1u
-meas tran off_a avg i(vsup) from=950n to=990n
+* Three whole periods after two to settle. The power between slots is read
+* from 50 to 10 ns before the last period ends, so the slot is shorter than
+* the period less 50 ns.
+let t_settled = 2 * period
+meas tran supply_a avg i(vsup) from=$&t_settled to=$&t_end
+meas tran supply_v avg v(sup) from=$&t_settled to=$&t_end
+let off_from = t_end - 50n
+let off_to = t_end - 10n
+meas tran off_a avg i(vsup) from=$&off_from to=$&off_to
 let duty_power_mw = -supply_a * supply_v * 1e3
 let off_power_mw = -off_a * supply_v * 1e3
 print duty_power_mw off_power_mw

@@ -1,6 +1,7 @@
 * witness-pulse wake-up from a slot in the duty-cycled mode
 .include ../build/netlist/witness_pulse.spice
 .param t_fall=10n t_rise=80n
+.csparam t_fall=t_fall t_rise=t_rise
 
 * SUPPLY AND MODE
 vsup sup 0 {vdd}
@@ -30,7 +31,9 @@ cload out 0 150f
 
 .control
 save v(out) v(src) v(xdut.xref.vr)
-tran 2p 100n 0 5p
+* 20 ns after the slot opens, the span of the 80 windows below
+let t_end = t_rise + 20n
+tran 2p $&t_end 0 5p
 let iref_ua = v(xdut.xref.vr) / 5.15e3 * 1e6
 meas tran iref_steady find iref_ua at=9n
 
@@ -40,12 +43,13 @@ meas tran iref_steady find iref_ua at=9n
 let w = 2 * pi * 4e9 * time
 let out_c = v(out) * cos(w)
 let out_s = v(out) * sin(w)
-meas tran ref_c integ out_c from=6n to=10n
-meas tran ref_s integ out_s from=6n to=10n
+* The steady amplitude from the last 4 ns before the slot closes
+let ref_from = t_fall - 4n
+meas tran ref_c integ out_c from=$&ref_from to=$&t_fall
+meas tran ref_s integ out_s from=$&ref_from to=$&t_fall
 let steady = 2 * sqrt(ref_c * ref_c + ref_s * ref_s) / 4n
 let period = 0.25n
-* start is t_rise of the .param line
-let start = 80n
+let start = t_rise
 let windows = 80
 let envelope_db = vector(windows)
 let k = 0
@@ -60,7 +64,7 @@ end
 
 * WAKE-UP TIME
 * The end of the last window whose amplitude lies more than 1 dB from the
-* steady one, from the slot's 50 % point at 80 ns. 20 ns means that the
+* steady one, from the slot's 50 % point at t_rise. 20 ns means that the
 * amplitude never settled in the window.
 let last = -1
 let k = 0

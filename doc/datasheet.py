@@ -500,7 +500,7 @@ shorter than the lead plus the burst loses the burst's start. The core and
 follower biases are refreshed while a slot is open. Slots of {shortest:g} ns (lead
 plus one {burst:g} ns burst) gave a pulse gain within 0.03 dB of that with {width:g} ns slots
 at tt and ss_cold (``signoff sim signoff/witness-pulse.toml duty_function
---at slot_width=14n``, extracted core), and shorter slots were not run.
+--at slot_width={shortest:g}n``, extracted core), and shorter slots were not run.
 
 """
 
