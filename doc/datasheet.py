@@ -82,6 +82,15 @@ seeds at tt.
 
 """
 
+ROW_CONDITIONS = """Every bench drives core_en, det_en and att_en through 1 kohm, so the
+stability row holds with att_en driven from about 1 kohm or more
+(Integration). The startup bench raises core_en with the supply, so the
+startup row holds with core_en high during the ramp. mode_ctrl holds core_en
+low through reset, and raising core_en after the ramp disturbs the reference
+again, so its current and the bias that it delivers settle later.
+
+"""
+
 SPREAD = """The test-error model writes the estimate less the AC gain as the sum of its
 terms (detector mismatch over the detector law, attenuator ratio, the residual
 of the resistance correction, the mode offset and the loading), with each term
@@ -93,13 +102,12 @@ nominal sample at each corner. Both are on the extracted core.
 
 TIMING = """A request on test_req raises det_en {sync} cycles after the clock edge that
 samples it, att_en {settle} cycles later and test_ready {attach} cycles after
-that, {ready} cycles in all. Sampling adds up to one more cycle. Release is the
-same {sync} cycles from test_req low to det_en and att_en low. In the
-duty-cycled mode a request first drops duty and raises det_en one cycle later.
-The settling
-count was sized at 50 MHz, the fastest clock, where both detectors were within
-{unsettled:.1f} uV of their settled value when test_ready rose (pulse bench, every
-corner). A slower clock waits longer.
+that, {ready} cycles in all. Sampling adds up to one more cycle. Release takes
+{sync} cycles from test_req low to att_en low, and det_en falls one cycle
+later. In the duty-cycled mode a request first drops duty and raises det_en
+one cycle later. The settling count was sized at 50 MHz, the fastest clock,
+where both detectors were within {unsettled:.1f} uV of their settled value when
+test_ready rose (pulse bench, every corner). A slower clock waits longer.
 
 """
 
@@ -150,6 +158,13 @@ INTEGRATION = """* La ({la:.3g} nH, series, DC block to the gate) and Lpk ({lpk:
   capacitance beyond that shifts the match. The noise model gives its cost in
   F_p at tt with La and the gate capacitance as drawn, and the model bench
   prints the best La and Cb for a new pad.
+* att_en must be driven from about 1 kohm or more, as every bench drives it,
+  or from a minimum-size logic output such as mode_ctrl's. The gates of the
+  off attenuator switches then damp rf_in below 1 GHz. If att_en is held low
+  from a stiffer source, such as a tie to vss or a strong buffer, the input
+  resistance at rf_in falls below zero below 1 GHz, where M1's gate-drain
+  feedback and the cascode's gate loop give a negative input conductance,
+  and mu falls below 1.
 * The benches supply vdd through 0.2 ohm from an ideal source. Package and bond
   inductance and the supply decoupling were not simulated. The noise that the
   supply may carry is given under Supply requirement.
@@ -353,7 +368,7 @@ def pin_rows(compression, testmode, constants, cdc):
         ["det_out", "output", "DC, as det_ref", "detector on out, driven from about 100 kohm"],
         ["core_en", "input", "CMOS, 0 or vdd", "amplifier bias on"],
         ["det_en", "input", "CMOS, 0 or vdd", "detectors on"],
-        ["att_en", "input", "CMOS, 0 or vdd", "attenuator switches closed"],
+        ["att_en", "input", "CMOS, 0 or vdd, from about 1 kohm or more (Integration)", "attenuator switches closed"],
         ["slot", "input", "CMOS, 0 or vdd", "receive window; with duty high the core and follower draw current only while slot is high"],
         ["duty", "input", "CMOS, 0 or vdd", "duty-cycled mode, from mode_ctrl; low makes slot ignored"],
         ["vdd", "supply", "1.08 to 1.32 V", ""],
@@ -605,6 +620,7 @@ def compose(runs, plots):
         raise InputError("the run's report holds no test_sigma_ratio")
     add(f"The model's sigma of the test-mode error at tt is {ratio:.2f} times the sigma of the 20-seed run "
         "(goal test_sigma_ratio of signoff/witness-pulse.toml).\n")
+    add(ROW_CONDITIONS)
 
     add("Curves\n------\n")
     add(f"Gain and spot noise figure at the four corners (extracted core, runs of the ac and noise benches in "

@@ -403,3 +403,23 @@ designed.
        (every corner, with the controller), logic_reset_gates on the
        routed netlist, the planted faults slot_park and duty_without_lna,
        and wake_ns at the crossings (``make crossings``).
+
+Datasheet conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - mu and start-up lacked their conditions: a stiff att_en driver or
+       core_en raised after the ramp falls outside both rows. det_en's
+       release was stated a cycle early.
+     - low
+     - Datasheet and README state both conditions and the release.
+     - Documents only.

@@ -45,10 +45,10 @@ The figures come from `signoff run` on each configuration of this revision, the 
 | Sigma of the signed test-mode error, predicted | model | model | 0.031 dB | | at most 0.5 dB |
 | Predicted over measured sigma (goal) | model, testmode | model, extracted | 1.20 | | 0.76 to 1.46 |
 | Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.98 dB | 4.41 dB (ss_hot) | stretch, at most 1.5 dB, missed |
-| Reference settling after a 10 us ramp | startup | extracted | 0 us | 0 us | at most 2 us |
+| Reference settling after a 10 us ramp, core_en rising with the supply | startup | extracted | 0 us | 0 us | at most 2 us |
 | Supply power, test circuit off | power | extracted | 10.26 mW | | at most 12 mW |
 | Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.04 dB | 14.35 dB (ss_cold) | at least 12 dB |
-| Edwards-Sinsky mu, 10 MHz to 30 GHz | stability | extracted | 1.18 | 1.14 (ss_cold) | at least 1 |
+| Edwards-Sinsky mu, 10 MHz to 30 GHz, att_en held low through 1 kohm | stability | extracted | 1.18 | 1.14 (ss_cold) | at least 1 |
 | Model F_p against transistor F_p | model | model, extracted | 0.031 dB | 0.035 dB (ss_hot) | at most 0.5 dB, own row at most 0.15 dB |
 | Detectors unsettled at test_ready | pulse | extracted | 0.9 uV | 5.1 uV (ss_cold) | at most 50 uV |
 | Failed checks of the controller's testbench | logic | RTL | 0 | | 0 |
@@ -71,7 +71,7 @@ The drawn core holds 721 fF of wiring capacitance in all (64 fF on g and 28 fF o
 
 The supply bench has no row, and `signoff run` leaves out a bench that no row uses, so `make test` runs it at the four corners with `signoff sim` (`make supply`, its figures in build/signoff/witness-pulse-supply). On the extracted core the transfer from vdd to out is -4.7 dB at 4 GHz at tt and at most -2.9 dB anywhere from 3.1 to 5 GHz at the four corners, and a flat 0.73 nV/rtHz on vdd in the band (ss_cold, the least of the four) raises F_p by 0.1 dB. The datasheet gives the curves and the design notes name the paths (section Supply).
 
-The settling figure is 0 because the reference is within 1 % of its final current before the supply ramp ends. The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
+The settling figure is 0 because, with core_en rising with the supply as the startup bench drives it, the reference is within 1 % of its final current before the ramp ends. mode_ctrl holds core_en low through reset, and raising core_en after the ramp disturbs the reference again, so its current and the bias that it delivers settle later. Every bench drives the enables through 1 kohm. att_en must be driven from about 1 kohm or more, or from a minimum-size logic output such as mode_ctrl's: the gates of the off attenuator switches then damp rf_in below 1 GHz, and from a stiffer source, such as a tie to vss or a strong buffer, the input resistance at rf_in falls below zero there and mu falls below 1 (datasheet, section Integration). The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
 
 ![Gain and spot noise figure at tt](doc/plots/curves_tt.png)
 
