@@ -92,7 +92,7 @@ Any row not met or part not built is listed in `signoff/pending`, which CI print
 
 ## Run times
 
-A clean-clone `.ci/run` of this revision with an empty HOME took 29 min 29 s on 8 cores, and every configuration ended SIGNOFF PASS. In it the amplifier's configuration took 1586 s of benches and 124 s for its five planted faults. A clean-clone run of the commit before, with the same circuits and figures, took 27 min 39 s, so the whole run now sits within a few minutes of the 30-minute bound; the drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The duty-cycled mode's logic row and switches added about 50 devices to the extracted core and the reference, which nearly doubled the time of every long transient against the 10 min 32 s of the last revision. The longest run of each bench, from a clean-clone run of the commit before (24 min 4 s, the same circuits), was:
+A clean-clone `.ci/run` of this revision with an empty HOME took 46 min 16 s on 8 cores, and every configuration ended SIGNOFF PASS. In it the amplifier's configuration took 2500 s of benches and 153 s for its five planted faults, and the longest test-mode run (ss_hot) about 11 minutes, read from its run folder's file times. The same circuits took 29 min 29 s (1586 s of benches, 124 s of faults) and 27 min 39 s in two clean-clone runs on an earlier machine, and each long bench's longest run here took 1.6 to 2.3 times its time in the table below; the whole run is over the 30-minute aim on this machine and was within a few minutes of it on that one; the drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The duty-cycled mode's logic row and switches added about 50 devices to the extracted core and the reference, which nearly doubled the time of every long transient against the 10 min 32 s of the last revision. The longest run of each bench, from a clean-clone run of the commit before (24 min 4 s, the same circuits), was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
