@@ -83,11 +83,11 @@ seeds at tt.
 """
 
 ROW_CONDITIONS = """Every bench drives core_en, det_en and att_en through 1 kohm, so the
-stability row holds with att_en driven from about 1 kohm or more
-(Integration). The startup bench raises core_en with the supply, so the
-startup row holds with core_en high during the ramp. mode_ctrl holds core_en
-low through reset, and raising core_en after the ramp disturbs the reference
-again, so its current and the bias that it delivers settle later.
+stability row holds for the drive of att_en that Integration gives. The
+startup bench raises core_en with the supply, so the startup row holds
+with core_en high during the ramp. mode_ctrl holds core_en low through reset,
+and raising core_en after the ramp disturbs the reference again, so its
+current and the bias that it delivers settle later.
 
 """
 

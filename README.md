@@ -71,7 +71,7 @@ The drawn core holds 721 fF of wiring capacitance in all (64 fF on g and 28 fF o
 
 The supply bench has no row, and `signoff run` leaves out a bench that no row uses, so `make test` runs it at the four corners with `signoff sim` (`make supply`, its figures in build/signoff/witness-pulse-supply). On the extracted core the transfer from vdd to out is -4.7 dB at 4 GHz at tt and at most -2.9 dB anywhere from 3.1 to 5 GHz at the four corners, and a flat 0.73 nV/rtHz on vdd in the band (ss_cold, the least of the four) raises F_p by 0.1 dB. The datasheet gives the curves and the design notes name the paths (section Supply).
 
-The settling figure is 0 because, with core_en rising with the supply as the startup bench drives it, the reference is within 1 % of its final current before the ramp ends. mode_ctrl holds core_en low through reset, and raising core_en after the ramp disturbs the reference again, so its current and the bias that it delivers settle later. Every bench drives the enables through 1 kohm. att_en must be driven from about 1 kohm or more, or from a minimum-size logic output such as mode_ctrl's: the gates of the off attenuator switches then damp rf_in below 1 GHz, and from a stiffer source, such as a tie to vss or a strong buffer, the input resistance at rf_in falls below zero there and mu falls below 1 (datasheet, section Integration). The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
+The settling figure is 0 because, with core_en rising with the supply as the startup bench drives it, the reference is within 1 % of its final current before the ramp ends. mode_ctrl holds core_en low through reset, and raising core_en after the ramp disturbs the reference again, so its current and the bias that it delivers settle later. Every bench drives the enables through 1 kohm, and the stability figure holds for the drive of att_en that the datasheet gives (section Integration). The gain and noise curves at tt are in `doc/plots/curves_tt.png`, drawn by `doc/plots/curves.py` (`make plots`) from the extracted core.
 
 ![Gain and spot noise figure at tt](doc/plots/curves_tt.png)
 
@@ -92,7 +92,7 @@ Any row not met or part not built is listed in `signoff/pending`, which CI print
 
 ## Run times
 
-A clean-clone `.ci/run` of this revision with an empty HOME took 46 min 16 s on 8 cores, and every configuration ended SIGNOFF PASS. In it the amplifier's configuration took 2500 s of benches and 153 s for its five planted faults, and the longest test-mode run (ss_hot) about 11 minutes, read from its run folder's file times. The same circuits took 29 min 29 s (1586 s of benches, 124 s of faults) and 27 min 39 s in two clean-clone runs on an earlier machine, and each long bench's longest run here took 1.6 to 2.3 times its time in the table below; the whole run is over the 30-minute aim on this machine and was within a few minutes of it on that one; the drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The duty-cycled mode's logic row and switches added about 50 devices to the extracted core and the reference, which nearly doubled the time of every long transient against the 10 min 32 s of the last revision. The longest run of each bench, from a clean-clone run of the commit before (24 min 4 s, the same circuits), was:
+A clean-clone `.ci/run` of this revision with an empty HOME took 46 min 16 s on 8 cores, and every configuration ended SIGNOFF PASS. In it the amplifier's configuration took 2500 s of benches and 153 s for its five planted faults, and the longest test-mode run (ss_hot) about 11 minutes. The same circuits took 29 min 29 s (1586 s of benches, 124 s of faults) and 27 min 39 s in two clean-clone runs on an earlier machine, and each long bench's longest run here took 1.6 to 2.3 times its time in the table below (both read from the run folders' file times); the whole run is over the 30-minute aim on this machine and was within a few minutes of it on that one; the drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The duty-cycled mode's logic row and switches added about 50 devices to the extracted core and the reference, which nearly doubled the time of every long transient against the 10 min 32 s of the last revision. The longest run of each bench, from a clean-clone run of the commit before (24 min 4 s, the same circuits), was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
