@@ -423,9 +423,14 @@ Drawn core
   past the active edge while the Metal1 bar sat at 0.22 to 0.48 um, which gave
   133 each of Cnt.h, M1.c and M1.c1. Both bars now take their offsets from one
   place, measured from the active edge.
-- **LU.b at eight places.** The cascode and the sink were more than 20 um from
-  a substrate tie. Ties were added under the cascode, beside the sink on its
-  source buses, and as a ptap1 row under the whole vss strap.
+- **LU.b.** Parts of the cascode and the sink were more than 20 um from a
+  substrate tie. The rule holds for each part of the N+ active, while the
+  kit's deck flags a device only when no part of it is within 20 um, so it
+  passed the top middle of the 33 um cascode, 20.1 um from the tie at its
+  right end and 20.6 um from the source collector's. The cascode has a tie at
+  each end, which leaves no part of it more than about 18 um from one; the
+  sink has ties beside it on its source buses, and a ptap1 row runs under the
+  whole vss strap.
 - **pk shorted to vdd.** The vdd strap was placed from the follower's height
   and overlapped the top head of RL. The strap now sits 0.5 um above the pk
   bar, and the follower stack is built down from it.
@@ -561,10 +566,11 @@ Drawn core
 
 - **The bulk terminals lost their ties in the extraction with resistance.**
   With the hold switches widened, ``make rc`` chains the bulk terminals of
-  M2's fingers through 37 ohm steps to one end (362 ohm at the far finger)
-  and gives some of M1's up to 138 ohm, where they had about 6 ohm each. Tied
-  straight to vss they give back 0.25 dB of the 0.47 dB of gain that the
-  resistance costs at tt. The source and drain paths are as before. The
+  M2's fingers to one end, where they had about 6 ohm each: the far finger
+  sits 338 ohm from the vss port and 20 of M1's fingers 54 ohm, by the
+  resistance network of that extraction. Tied straight to vss in a copy of
+  its tt ac deck (not kept) they give back 0.14 dB of the 0.36 dB of gain
+  that the resistance costs at tt. The source and drain paths are as before. The
   drawing just before that change showed none of it (0.21 dB in all), and
   removing the logic row's n-well tie or the top ptap changed nothing. The
   cause in Magic's substrate model was not found, and the own target stays in

@@ -573,12 +573,17 @@ rcas_low, rcas_high = heads(rcas)
 rect("m5", cm.box("m5").left, cm.box("m5").top - 1.0, cm.box("m5").right, casc.box("m5").bottom + 1.0)
 rect("m5", cm.box("m5").left, casc.box("m5").bottom, casc.box("m5").left + 1.0, casc.box("m5").bottom + 1.0)
 
-# substrate tie beside the cascode, tied to the bottom plate of xcb
+# substrate tie at the cascode's right end, tied to the bottom plate of xcb
 cb = mim(CB, casg_riser[1] + 3.4, STRAP + 1.2)
 cascode_tap = tap(casg_riser[1] + 0.4, cascode_y + 0.3, casg_riser[1] + 1.2, d2[0] - 0.6)
 stack("m1", "m5", cascode_tap.left, cascode_tap.bottom, cascode_tap.right, cascode_tap.top)
 rect("m5", cascode_tap.left, cb.box("m5").top - 0.6, cascode_tap.right, cascode_tap.top)
 rect("m5", cascode_tap.left, cb.box("m5").top - 0.6, cb.box("m5").left + 0.5, cb.box("m5").top)
+# and one at its left end, tied to the bottom plate of xcm: with a tie at each end no part of the
+# 33 um row is more than about 18 um from one (LU.b, 20 um from each part of the N+ active)
+cascode_left_tap = tap(x2 - 1.3, cascode_y + 0.3, x2 - 0.5, d2[0] - 0.6)
+stack("m1", "m5", cascode_left_tap.left, cascode_left_tap.bottom, cascode_left_tap.right, cascode_left_tap.top)
+rect("m5", cm.box("m5").right - 0.5, cascode_left_tap.bottom, cascode_left_tap.right, cascode_left_tap.bottom + 0.6)
 
 # IREF_CORE
 # xmoff_b and the replica sit on the vss strap right of the mirror riser. iref_core runs on Metal3 over

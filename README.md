@@ -67,7 +67,7 @@ The figures come from `signoff run` on each configuration of this revision, the 
 
 signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner, and the load, cascode and follower noise from block runs at the amplifier's operating point. It reads no noise of the top level. It puts the drawn match 0.005 to 0.028 dB above the F_p minimum kept to 2.5 dB of flatness with La 5 % off, after La was moved from 3.9 to 3.6 nH (design notes, section Match against flatness). The 20-seed runs of the row gain_seeds give a gain sigma of 0.41 dB at ss_cold and 0.24 dB at ss_hot on the extracted core. Before the duty-cycled mode the run at ss_cold gave 0.33 dB, and at tt 0.22 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`, not rerun since). The new devices take their own mismatch draws, so the same seeds now draw every device differently, and 20 samples put the sigma within about 30 % of its true value.
 
-The drawn core holds 721 fF of wiring capacitance in all (64 fF on g and 28 fF on the follower's gate sfg; 434 fF before the duty-cycled mode's logic row and switches) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. There F_p rises 0.137 dB at tt and 0.181 dB at ss_hot, the gain falls 0.47 and 0.52 dB, and the flatness is at most 2.62 dB. Before the duty-cycled mode the rises were 0.091 and 0.110 dB and the falls 0.17 and 0.18 dB. Half of the new loss sits in the NMOS bulk terminals, which this extraction ties through a chain of 37 ohm steps under M2 since the hold switches were widened; the design notes give what was tried, and the own target stays open in `signoff/pending`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
+The drawn core holds 721 fF of wiring capacitance in all (64 fF on g and 28 fF on the follower's gate sfg; 434 fF before the duty-cycled mode's logic row and switches) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. There F_p rises 0.123 dB at tt and 0.160 dB at ss_hot, the gain falls 0.36 and 0.40 dB, and the flatness is at most 2.58 dB. Before the duty-cycled mode the rises were 0.091 and 0.110 dB and the falls 0.17 and 0.18 dB. 0.14 dB of the gain lost at tt sits in the NMOS bulk terminals, which this extraction chains to one end under M2 since the hold switches were widened; the design notes give what was tried, and the own target stays open in `signoff/pending`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
 
 The supply bench has no row, and `signoff run` leaves out a bench that no row uses, so `make test` runs it at the four corners with `signoff sim` (`make supply`, its figures in build/signoff/witness-pulse-supply). On the extracted core the transfer from vdd to out is -4.7 dB at 4 GHz at tt and at most -2.9 dB anywhere from 3.1 to 5 GHz at the four corners, and a flat 0.73 nV/rtHz on vdd in the band (ss_cold, the least of the four) raises F_p by 0.1 dB. The datasheet gives the curves and the design notes name the paths (section Supply).
 
