@@ -36,7 +36,7 @@ The figures come from `signoff run` on each configuration of this revision, the 
 | Gain at 4 GHz into 150 fF | ac | extracted | 15.98 dB | 14.39 dB (ss_cold) | at least 12 dB |
 | Gain at 4 GHz, 20 mismatch seeds at ss_cold and ss_hot | ac | extracted | 13.46 dB least (ss_cold), 14.07 dB (ss_hot) | | at least 12 dB |
 | Flatness, 3.1 to 5 GHz | ac | extracted | 1.80 dB | 1.94 dB (ff_cold) | at most 3 dB |
-| Flatness with La 5 % low and 5 % high (own row flatness_coil) | ac | extracted | 1.46 and 2.11 dB | 2.27 dB (ff_cold, La 3.78 nH) | at most 3 dB |
+| Flatness with La 5 % low and 5 % high (own row flatness_coil) | ac | extracted | 1.48 and 2.13 dB | 2.28 dB (ff_cold, La 3.78 nH) | at most 3 dB |
 | Input P1dB at 4 GHz | compression | extracted | -16.0 dBm | -17.2 dBm (ss_cold) | at least -25 dBm |
 | Test-mode gain error | testmode | extracted | 0.002 dB | 0.136 dB (ss_hot) | at most 1.5 dB, own row at tt at most 0.05 dB |
 | Test-mode error, 20 mismatch seeds | testmode | extracted | 0.066 dB worst | | at most 1.5 dB |
@@ -47,7 +47,7 @@ The figures come from `signoff run` on each configuration of this revision, the 
 | Test-mode error with a 50 ohm antenna on rf_in | testmode_antenna | extracted | 3.98 dB | 4.41 dB (ss_hot) | stretch, at most 1.5 dB, missed |
 | Reference settling after a 10 us ramp, core_en rising with the supply | startup | extracted | 0 us | 0 us | at most 2 us |
 | Supply power, test circuit off | power | extracted | 10.26 mW | | at most 12 mW |
-| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.04 dB | 14.35 dB (ss_cold) | at least 12 dB |
+| Whole circuit with controller, pulse gain at 4 GHz | pulse | extracted | 16.04 dB | 14.34 dB (ss_cold) | at least 12 dB |
 | Edwards-Sinsky mu, 10 MHz to 30 GHz, att_en held low through 1 kohm | stability | extracted | 1.18 | 1.14 (ss_cold) | at least 1 |
 | Model F_p against transistor F_p | model | model, extracted | 0.031 dB | 0.035 dB (ss_hot) | at most 0.5 dB, own row at most 0.15 dB |
 | Detectors unsettled at test_ready | pulse | extracted | 0.9 uV | 5.1 uV (ss_cold) | at most 50 uV |
@@ -58,7 +58,7 @@ The figures come from `signoff run` on each configuration of this revision, the 
 | Unknown outputs after reset, routed netlist with the kit's cell models (own row logic_reset_gates) | flow | routed | 0 | | 0 |
 | Wake-up to within 1 dB of the 4 GHz amplitude after the slot opens (own row wake_ns) | wake | extracted | 1.75 ns | 3.0 ns (ss_cold) | at most 5 ns |
 | Average power, slot 20 ns every 200 ns (own row duty_power) | duty_power | extracted | 1.13 mW | | at most 1.3 mW |
-| Pulse gain at 4 GHz in the slots, with controller (own row duty_function) | duty_function | extracted | 15.83 dB | 14.29 dB (ss_cold) | at least 12 dB |
+| Pulse gain at 4 GHz in the slots, with controller (own row duty_function) | duty_function | extracted | 15.79 dB | 14.29 dB (ss_cold) | at least 12 dB |
 | Core gain, gate to output at 4 GHz | core_gain (lna_core) | extracted | 8.20 dB | 6.43 dB (ss_cold) | at least 4.2 dB |
 | Smaller cascode saturation margin | headroom (witness-pulse-schematic) | schematic | 172 mV | 85 mV (ss_bcs_hot) | at least 50 mV |
 | Smaller cascode margin, 20 seeds at ff_hot_low, ss_bcs_hot and ff_hot_high | headroom (witness-pulse-schematic) | schematic | 69 mV least (ss_bcs_hot) | | at least 50 mV |
@@ -67,7 +67,7 @@ The figures come from `signoff run` on each configuration of this revision, the 
 
 signoff's own table (spec/values.csv) calls every figure of a configuration of kind models "schematic". Its note "beta_ref, attenuator, env_detector: simulated from the SPICE netlist, with no layout extracted" names the blocks that stayed schematics, and the run folders hold the extracted lna_core in each bench's cells.spice. The saturation margins are read by device probes, which the extracted netlist does not keep, so they come from the schematic, whose DC point the capacitance-only extraction leaves in place. The model takes M1's drain and induced gate noise, their correlation and its intrinsic gate capacitance from a two-port run of the device at each corner, and the load, cascode and follower noise from block runs at the amplifier's operating point. It reads no noise of the top level. It puts the drawn match 0.005 to 0.028 dB above the F_p minimum kept to 2.5 dB of flatness with La 5 % off, after La was moved from 3.9 to 3.6 nH (design notes, section Match against flatness). The 20-seed runs of the row gain_seeds give a gain sigma of 0.41 dB at ss_cold and 0.24 dB at ss_hot on the extracted core. Before the duty-cycled mode the run at ss_cold gave 0.33 dB, and at tt 0.22 dB (`signoff sim signoff/witness-pulse.toml ac --corner tt --samples 20`, not rerun since). The new devices take their own mismatch draws, so the same seeds now draw every device differently, and 20 samples put the sigma within about 30 % of its true value.
 
-The drawn core holds 721 fF of wiring capacitance in all (64 fF on g and 28 fF on the follower's gate sfg; 434 fF before the duty-cycled mode's logic row and switches) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. There F_p rises 0.123 dB at tt and 0.160 dB at ss_hot, the gain falls 0.36 and 0.40 dB, and the flatness is at most 2.58 dB. Before the duty-cycled mode the rises were 0.091 and 0.110 dB and the falls 0.17 and 0.18 dB. 0.14 dB of the gain lost at tt sits in the NMOS bulk terminals, which this extraction chains to one end under M2 since the hold switches were widened; the design notes give what was tried, and the own target stays open in `signoff/pending`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
+The drawn core holds 721 fF of wiring capacitance in all (65 fF on g and 28 fF on the follower's gate sfg; 434 fF before the duty-cycled mode's logic row and switches) in Magic's extraction of this layout (`make merged`). That extraction carries no wiring resistance. `make rc` (outside CI) runs the noise and ac benches on an extraction of the same layout with wiring resistance as well, beside the capacitance-only one, and writes the comparison to `doc/rc.rst`. There F_p rises 0.123 dB at tt and 0.160 dB at ss_hot, the gain falls 0.36 and 0.40 dB, and the flatness is at most 2.58 dB. Before the duty-cycled mode the rises were 0.091 and 0.110 dB and the falls 0.17 and 0.18 dB. 0.14 dB of the gain lost at tt sits in the NMOS bulk terminals, which this extraction chains to one end under M2 since the hold switches were widened; the design notes give what was tried, and the own target stays open in `signoff/pending`. Magic extracts no poly resistance, so the gate fingers' own resistance, about 0.17 ohm for M1 contacted at both ends, is in neither extraction.
 
 The supply bench has no row, and `signoff run` leaves out a bench that no row uses, so `make test` runs it at the four corners with `signoff sim` (`make supply`, its figures in build/signoff/witness-pulse-supply). On the extracted core the transfer from vdd to out is -4.7 dB at 4 GHz at tt and at most -2.9 dB anywhere from 3.1 to 5 GHz at the four corners, and a flat 0.73 nV/rtHz on vdd in the band (ss_cold, the least of the four) raises F_p by 0.1 dB. The datasheet gives the curves and the design notes name the paths (section Supply).
 
@@ -92,7 +92,7 @@ Any row not met or part not built is listed in `signoff/pending`, which CI print
 
 ## Run times
 
-A clean-clone `.ci/run` of this revision with an empty HOME took 46 min 16 s on 8 cores, and every configuration ended SIGNOFF PASS. In it the amplifier's configuration took 2500 s of benches and 153 s for its five planted faults, and the longest test-mode run (ss_hot) about 11 minutes. The same circuits took 29 min 29 s (1586 s of benches, 124 s of faults) and 27 min 39 s in two clean-clone runs on an earlier machine, and each long bench's longest run here took 1.6 to 2.3 times its time in the table below (both read from the run folders' file times); the whole run is over the 30-minute aim on this machine and was within a few minutes of it on that one; the drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The duty-cycled mode's logic row and switches added about 50 devices to the extracted core and the reference, which nearly doubled the time of every long transient against the 10 min 32 s of the last revision. The longest run of each bench, from a clean-clone run of the commit before (24 min 4 s, the same circuits), was:
+A clean-clone `.ci/run` of this revision with an empty HOME took 34 min 21 s on 8 cores, and every configuration ended SIGNOFF PASS. In it the amplifier's configuration took 1845 s of benches and 124 s for its five planted faults, and the longest test-mode run (ss_hot) about 8 minutes. The same circuits took 29 min 29 s (1586 s of benches, 124 s of faults) and 27 min 39 s in two clean-clone runs on an earlier machine, and each long bench's longest run here took 1.1 to 1.5 times its time in the table below (both read from the run folders' file times); the whole run is over the 30-minute aim on this machine and was within a few minutes of it on that one; the drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The duty-cycled mode's logic row and switches added about 50 devices to the extracted core and the reference, which nearly doubled the time of every long transient against the 10 min 32 s of the last revision. The longest run of each bench, from a clean-clone run of the commit before (24 min 4 s, the same circuits), was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
@@ -143,13 +143,13 @@ The machine also needs ngspice 45 with the kit's OSDI models, Icarus Verilog wit
 
 ## Test mode
 
-In test mode rf_in must be left unterminated, as at wafer sort before the antenna is attached. The attenuator stands in for the antenna with an open-circuit ratio A of 0.40 and a Thevenin resistance of 50 ohm at tt, and the tone's level V1 is 30 mV. A is above the 2 over the gain that would give both detectors the same amplitude, so that det_out steps at least 5 mV at V1 at ss_hot, where heat flattens the detector law (6.4 mV there, 12.1 mV at tt, row det_out_step). The tester procedure, with its waits and conditions, is in the datasheet, and `witness_pulse/tester.py` runs it on each sample of the test-mode bench.
+In test mode rf_in must be left unterminated, as at wafer sort before the antenna is attached. The attenuator stands in for the antenna with an open-circuit ratio A of 0.40 and a Thevenin resistance of 50 ohm at tt, and the tone's level V1 is 30 mV. A is above the 2 over the gain that would give both detectors the same amplitude, so that det_out steps at least 5 mV at V1 at ss_hot, where heat flattens the detector law (6.2 mV there, 11.8 mV at tt, row det_out_step). The tester procedure, with its waits and conditions, is in the datasheet, and `witness_pulse/tester.py` runs it on each sample of the test-mode bench.
 
-The tester's constants (A, the resistance at tt, the slope and the mode offset) live in `witness_pulse/tester_constants.txt`, which `make tester-constants` writes from the small-signal decks of the test-error model run on the design at tt (`sweeps/tester-constants.toml`), naming itself on the file's first line. The tester, the test-error model and the datasheet read that file. The command is run after every design change, outside CI, and the row test_error_tt (at most 0.05 dB at tt) fails when the constants go stale. With the constants of this revision the estimate reads 0.002 dB off at tt and at most 0.137 dB off at the corners.
+The tester's constants (A, the resistance at tt, the slope and the mode offset) live in `witness_pulse/tester_constants.txt`, which `make tester-constants` writes from the small-signal decks of the test-error model run on the design at tt (`sweeps/tester-constants.toml`), naming itself on the file's first line. The tester, the test-error model and the datasheet read that file. The command is run after every design change, outside CI, and the row test_error_tt (at most 0.05 dB at tt) fails when the constants go stale. With the constants of this revision the estimate reads 0.002 dB off at tt and at most 0.136 dB off at the corners.
 
-A 50 ohm antenna on rf_in shares the attenuator's output with the core's input. In the bench testmode_antenna it made the estimate read 3.97 dB low at tt and up to 4.40 dB low at ss_hot, so the procedure holds only with rf_in open. That figure is a stretch row, printed and gating nothing.
+A 50 ohm antenna on rf_in shares the attenuator's output with the core's input. In the bench testmode_antenna it made the estimate read 3.98 dB low at tt and up to 4.41 dB low at ss_hot, so the procedure holds only with rf_in open. That figure is a stretch row, printed and gating nothing.
 
-The model bench predicts the signed test-mode error (estimate less AC gain) as the sum of its terms: detector mismatch over the detector law, the attenuator's ratio against the constant A, the residual of the resistance correction, the change of the mode offset with the corner, and the loading. Each term comes from small decks of the blocks at the same corner (benches/testerror_*.sp), and the sigmas from the kit's mismatch coefficients, stepped device by device. At tt it predicts +0.005 dB with a sigma of 0.031 dB, against -0.002 dB on the nominal sample and a sigma of 0.034 dB over the 20 seeds. The goal test_sigma_ratio holds the ratio of the two sigmas between 0.76 and 1.46, the 95 % range of a 20-sample sigma, and it is 0.91 in this run. The model's mean lies within 0.01 dB of the transistor run at every corner.
+The model bench predicts the signed test-mode error (estimate less AC gain) as the sum of its terms: detector mismatch over the detector law, the attenuator's ratio against the constant A, the residual of the resistance correction, the change of the mode offset with the corner, and the loading. Each term comes from small decks of the blocks at the same corner (benches/testerror_*.sp), and the sigmas from the kit's mismatch coefficients, stepped device by device. At tt it predicts +0.004 dB with a sigma of 0.031 dB, against -0.002 dB on the nominal sample and a sigma of 0.026 dB over the 20 seeds. The goal test_sigma_ratio holds the ratio of the two sigmas between 0.76 and 1.46, the 95 % range of a 20-sample sigma, and it is 1.20 in this run. The model's mean lies within 0.01 dB of the transistor run at every corner.
 
 ## Duty-cycled mode
 
