@@ -424,7 +424,7 @@ Drawn core
   133 each of Cnt.h, M1.c and M1.c1. Both bars now take their offsets from one
   place, measured from the active edge.
 - **LU.b.** Parts of the cascode and the sink were more than 20 um from a
-  substrate tie. The rule holds for each part of the N+ active, while the
+  substrate tie. The rule applies to each part of the N+ active, while the
   kit's deck flags a device only when no part of it is within 20 um, so it
   passed the top middle of the 33 um cascode, 20.1 um from the tie at its
   right end and 20.6 um from the source collector's. The cascode has a tie at
@@ -566,9 +566,9 @@ Drawn core
 
 - **The bulk terminals lost their ties in the extraction with resistance.**
   With the hold switches widened, ``make rc`` chains the bulk terminals of
-  M2's fingers to one end, where they had about 6 ohm each: the far finger
-  sits 338 ohm from the vss port and 20 of M1's fingers 54 ohm, by the
-  resistance network of that extraction. Tied straight to vss in a copy of
+  M2's fingers to one end, where the drawing before gave about 6 ohm each:
+  the far finger sits 338 ohm from the vss port and 20 of M1's fingers
+  54 ohm, by the resistance network of that extraction. Tied straight to vss in a copy of
   its tt ac deck (not kept) they give back 0.14 dB of the 0.36 dB of gain
   that the resistance costs at tt. The source and drain paths are as before. The
   drawing just before that change showed none of it (0.21 dB in all), and

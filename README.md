@@ -92,7 +92,7 @@ Any row not met or part not built is listed in `signoff/pending`, which CI print
 
 ## Run times
 
-A clean-clone `.ci/run` of this revision with an empty HOME took 34 min 21 s on 8 cores, and every configuration ended SIGNOFF PASS. In it the amplifier's configuration took 1845 s of benches and 124 s for its five planted faults, and the longest test-mode run (ss_hot) about 8 minutes. The same circuits took 29 min 29 s (1586 s of benches, 124 s of faults) and 27 min 39 s in two clean-clone runs on an earlier machine, and each long bench's longest run here took 1.1 to 1.5 times its time in the table below (both read from the run folders' file times); the whole run is over the 30-minute aim on this machine and was within a few minutes of it on that one; the drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The duty-cycled mode's logic row and switches added about 50 devices to the extracted core and the reference, which nearly doubled the time of every long transient against the 10 min 32 s of the last revision. The longest run of each bench, from a clean-clone run of the commit before (24 min 4 s, the same circuits), was:
+A clean-clone `.ci/run` of this revision with an empty HOME took 34 min 21 s on 8 cores, and every configuration ended SIGNOFF PASS. In it the amplifier's configuration took 1845 s of benches and 124 s for its five planted faults, and the longest test-mode run (ss_hot) about 8 minutes. The circuits before the cascode's second substrate tie took 29 min 29 s (1586 s of benches, 124 s of faults) and 27 min 39 s in two clean-clone runs on an earlier machine, and each long bench's longest run here took 1.1 to 1.5 times its time in the table below (both read from the run folders' file times); the whole run is over the 30-minute aim on this machine and was within a few minutes of it on that one; the drawn core's configuration (DRC, LVS and its planted fault included) and the schematic configuration take seconds. `.ci/run` adds the build, the unit tests and the supply bench. The duty-cycled mode's logic row and switches added about 50 devices to the extracted core and the reference, which nearly doubled the time of every long transient against the 10 min 32 s of the last revision. The longest run of each bench, from a clean-clone run of the commit before (24 min 4 s, the same circuits), was:
 
 | Bench | Runs | Longest run |
 |---|---|---|
